@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""128-cycle conversions on transistors at -20, 27 and 60 C against the model, at one corner."""
+import json
+import os
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+from counts import conversions                       # noqa: E402
+from model import blocks, controller, decks, loop, subranges   # noqa: E402
+from model.decode import decode                      # noqa: E402
+from model.ngspice import read_columns, run          # noqa: E402
+
+TEMPERATURES = (-20, 27, 60)
+CU_OVER_CINT = 1 / 8
+DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
+DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
+               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"])
+STOP = 3.0e-3
+
+
+def compile_controller(workdir):
+    vvp = Path(workdir) / "controller.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(vvp),
+                    str(ROOT / "bench/cosim_top.sv"), str(ROOT / "rtl/thermo_ctrl.sv")], check=True)
+    return vvp
+
+
+def transistor_deck(header, netlist, temp, vvp, vddd):
+    lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level()
+    half = vddd / 2
+    lines += [
+        # reset, enable and one start, as the microcontroller drives them
+        "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
+        "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",
+        "Vstart start 0 pwl(0 0 12u 0 12.005u {vddd} 22u {vddd} 22.005u 0)",
+        f"adigital [{' '.join(DIGITAL_IN)}] [{' '.join('d_' + n for n in DIGITAL_IN)}] to_digital",
+        f".model to_digital adc_bridge(in_low={half} in_high={half})",
+        f"acontroller [{' '.join('d_' + n for n in DIGITAL_IN)}] "
+        f"[{' '.join('d_' + n for n in DIGITAL_OUT)}] controller",
+        f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]',
+        f"aanalog [{' '.join('d_' + n for n in DIGITAL_OUT[:10])}] "
+        f"[{' '.join(n + '_drive' for n in DIGITAL_OUT[:10])}] to_analog",
+        f"aoutputs [{' '.join('d_' + n for n in DIGITAL_OUT[10:])}] [{' '.join(DIGITAL_OUT[10:])}] to_analog",
+        f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
+    ]
+    saves = ["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
+    lines += decks.control(f"tran 10n {STOP} 0 50n", saves, "conversion.dat", stop_when=f"v(valid) > {half}")
+    return "\n".join(lines), saves
+
+
+def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
+    deck, saves = transistor_deck(header, netlist, temp, vvp, vddd)
+    run(deck, workdir, "conversion")
+    names = [s[2:-1] for s in saves]
+    columns = read_columns(Path(workdir) / "conversion.dat", names)
+    columns["time"] = columns.pop("x")
+    if np.max(columns["valid"]) < vddd / 2:
+        raise RuntimeError(f"no reading finished at {temp} C")
+    return conversions(columns, vddd, table)
+
+
+def model_parameters(header, netlist, workdir, temp, table, sweep_temps):
+    fronts = {r.name: blocks.frontend_sweep(header, netlist, Path(workdir) / f"frontend_{r.name}", r, sweep_temps)
+              for r in table.ranges}
+    idle = blocks.idle_modulator(header, netlist, Path(workdir) / "idle", temp)
+    threshold = blocks.comparator_threshold(header, netlist, Path(workdir) / "comparator", temp)
+    return fronts, idle, threshold
+
+
+def model_count(front, subrange, temp, idle, threshold):
+    dv = float(np.interp(temp, front["temp"], front["dv"]))
+    vbe = float(np.interp(temp, front["temp"], front["vbe"]))
+    return loop.convert(dv, vbe, subrange.a0, subrange.a1, subrange.b, CU_OVER_CINT,
+                        start=idle["start"], step=idle["step"], threshold=threshold)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
+    table = subranges.load()
+    vvp = compile_controller(workdir)
+    sweep = np.arange(-25.0, 66.0, 1.0)
+
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
+        transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp, vddd, table)
+                      for t in TEMPERATURES}
+        # block simulations for the model, one after another on a fourth thread
+        parameters = pool.submit(lambda: {t: model_parameters(header, netlist, workdir / f"model{t}", t, table, sweep)
+                                          for t in TEMPERATURES})
+        measured = {t: future.result() for t, future in transistor.items()}
+        model = parameters.result()
+
+    errors = []
+    readings = {}
+    report = {}
+    for temp in TEMPERATURES:
+        fronts, idle, threshold = model[temp]
+        rows = []
+        for conversion in measured[temp]:
+            subrange = table[conversion["range"]]
+            expected = model_count(fronts[subrange.name], subrange, temp, idle, threshold)
+            compared = table.window_low <= expected <= table.window_high
+            if compared:
+                errors.append(abs(conversion["count"] - expected))
+            rows.append({**conversion, "model": expected, "compared": compared})
+            print(f"{temp:>4} C  {subrange.name}  count {conversion['count']:>3}  model {expected:>3}"
+                  f"  {'compared' if compared else 'outside the window, not compared'}")
+        predicted, _, _ = controller.reading(
+            lambda name: model_count(fronts[name], table[name], temp, idle, threshold), table)
+        if [r["range"] for r in rows] != [name for name, _ in predicted]:
+            print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
+        final = rows[-1]
+        readings[temp] = decode(final["count"], final["range"], table)
+        report[temp] = {"conversions": rows, "decoded_c": readings[temp], "start": idle["start"],
+                        "step": idle["step"], "threshold": threshold}
+        print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {readings[temp]:.2f} C")
+
+    (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
+    if not errors:
+        sys.exit("no conversion had a model count inside the window")
+    decoded = [readings[t] for t in TEMPERATURES]
+    print(f"count_error = {max(errors)}")
+    print(f"increasing = {int(all(b > a for a, b in zip(decoded, decoded[1:])))}")
+
+
+if __name__ == "__main__":
+    main()

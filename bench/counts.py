@@ -1,0 +1,82 @@
+"""Conversions read back from a transistor-level run's waveforms."""
+import numpy as np
+
+GROUP_UNITS = np.array([16, 8, 8, 4, 2, 1])     # DV5 .. DV0
+VBE_UNITS = np.array([2, 1])                    # VB1, VB0
+CYCLES = 128
+
+
+class WaveformError(ValueError):
+    pass
+
+
+def crossings(time, signal, level, rising):
+    """Times where the signal crosses the level in one direction, by linear interpolation."""
+    above = signal > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    t0, t1 = time[index], time[index + 1]
+    s0, s1 = signal[index], signal[index + 1]
+    return t0 + (level - s0) * (t1 - t0) / (s1 - s0)
+
+
+def level_at(time, signal, when, threshold):
+    return np.interp(when, time, signal) > threshold
+
+
+def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
+    """Every complete conversion as a dict of range, count, a0, a1 and b.
+
+    A conversion starts at the rising clock edge where INT_RST falls. Its decisions are COMP at the
+    next `cycles` rising edges, each read `guard` ahead of the edge, and its unit counts are DV and
+    VB read early in each clock-high phase, where the integrator takes its charge.
+    """
+    needed = ["time", "clk", "comp", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise WaveformError(f"missing waveforms: {', '.join(missing)}")
+    time = np.asarray(waves["time"], float)
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) <= 0):
+        raise WaveformError("time must increase")
+    for name in needed[1:]:
+        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
+            raise WaveformError(f"waveform {name} is garbled")
+    half = vdd / 2
+    edges = crossings(time, np.asarray(waves["clk"]), half, rising=True)
+    starts = crossings(time, np.asarray(waves["int_rst"]), half, rising=False)
+    if len(edges) > 1:
+        period = float(np.median(np.diff(edges)))
+    else:
+        raise WaveformError("no clock")
+    found = []
+    for start in starts:
+        opening = edges[edges <= start]
+        following = edges[edges > start][:cycles]
+        if len(opening) == 0 or len(following) < cycles:
+            raise WaveformError(f"conversion from {start:.6g} s has only {len(following)} clock edges")
+        decisions = level_at(time, np.asarray(waves["comp"]), following - guard, half)
+        # cycle k integrates after edge k-1 with the units that decision k-1 chose
+        middle = np.r_[opening[-1], following[:-1]] + period / 4
+        dv = np.array([level_at(time, np.asarray(waves[f"dv{k}"]), middle, half) for k in range(5, -1, -1)])
+        vb = np.array([level_at(time, np.asarray(waves[f"vb{k}"]), middle, half) for k in (1, 0)])
+        units = GROUP_UNITS @ dv
+        vbe_units = set((VBE_UNITS @ vb).tolist())
+        # the first cycle after the reset runs with a0; a one selects a1 for the next cycle
+        after_zero = set(units[np.r_[True, ~decisions[:-1]]].tolist())
+        after_one = set(units[np.r_[False, decisions[:-1]]].tolist())
+        if len(after_zero) != 1 or len(after_one) > 1 or len(vbe_units) != 1:
+            raise WaveformError(f"conversion from {start:.6g} s has unit counts that change "
+                                f"against its decisions: {sorted(after_zero)} {sorted(after_one)}")
+        a0 = after_zero.pop()
+        a1 = after_one.pop() if after_one else None
+        b = vbe_units.pop()
+        name = next((r.name for r in table.ranges if r.a0 == a0 and r.b == b
+                     and (a1 is None or r.a1 == a1)), None)
+        if name is None:
+            raise WaveformError(f"conversion from {start:.6g} s has units a0={a0} a1={a1} b={b} "
+                                "that match no sub-range")
+        found.append({"start": float(start), "range": name, "count": int(decisions.sum()),
+                      "a0": int(a0), "a1": a1, "b": int(b)})
+    return found

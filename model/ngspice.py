@@ -1,0 +1,92 @@
+"""Running ngspice on decks made from a corner header and the cells' netlist."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+CELL_LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def header_without_temp(header_path):
+    """The corner header with its .temp line removed, and the supply it sets."""
+    text = Path(header_path).read_text()
+    if not re.search(r"^\.param vdd=", text, re.M):
+        raise SimulationError(f"{header_path}: no .param vdd line")
+    return re.sub(r"^\.temp .*$", "", text, flags=re.M)
+
+
+def kit_cell(name):
+    """One subcircuit of the kit's standard-cell netlist, copied for a run."""
+    text = CELL_LIBRARY.read_text()
+    match = re.search(rf"^\.subckt {re.escape(name)} .*?^\.ends", text, re.M | re.S)
+    if not match:
+        raise SimulationError(f"{name} is not in {CELL_LIBRARY}")
+    return match.group(0) + "\n"
+
+
+def run(deck_text, workdir, name, timeout_s=None):
+    """Write the deck, run ngspice in batch mode and return its log. Any error raises."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                stderr=subprocess.STDOUT, timeout=timeout_s)
+    text = log.read_text(errors="replace")
+    failed = [line for line in text.splitlines()
+              if re.search(r"\berror\b|simulation interrupted|timestep too small|singular matrix",
+                           line, re.I) and "no error" not in line.lower()]
+    if result.returncode != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + " | ".join(failed[:5]))
+    return text
+
+
+def read_columns(path, names):
+    """wrdata output as a dict of arrays: x first, then one column a vector."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"{path} is missing")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path}: expected {2 * len(names)} columns, found {data.shape[1]}")
+    columns = {"x": data[:, 0]}
+    for index, name in enumerate(names):
+        columns[name] = data[:, 2 * index + 1]
+    return columns
+
+
+def corner_header(path, process="tt", res="typical", cap="typical", vdd=1.8, temp=27):
+    """A corner header of the kit's combined models, for runs made outside the sign-off command."""
+    combined = KIT / "libs.tech/combined"
+    res_file = {"typical": "nom", "high": "high", "low": "low"}[res]
+    cap_file = {"typical": "nom", "high": "high", "low": "low"}[cap]
+    lines = [f"* {process} corner", ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {combined}/continuous/parameters_fet_{process}.spice",
+             f".include {combined}/continuous/parameters_res_{res_file}.spice",
+             f".include {combined}/continuous/parameters_cap_{cap_file}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {combined}/continuous/models_{part}.spice")
+    lines += [f".include {combined}/corners/{process}.spice",
+              f".include {combined}/corners/{process}/specialized_cells.spice",
+              f".include {combined}/rescap/res_{res}__cap_{cap}.spice",
+              f".include {combined}/rescap/res_{res}__cap_{cap}__lin.spice",
+              f".temp {temp}", f".param vdd={vdd}", f".param vddd={vdd}", ""]
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def cells_netlist(path, names=("bias", "frontend", "ota", "sampler", "integrator", "comparator", "phasegen")):
+    """The leaf blocks of spice/ in one file."""
+    Path(path).write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names))
+    return Path(path)

@@ -1,0 +1,24 @@
+.subckt thermo_analog VDDA VSS EN CLK INT_RST DV5 DV4 DV3 DV2 DV1 DV0 VB1 VB0 COMP
+
+* BIAS AND FRONT END
+Xbias VDDA VSS EN IREF IBIAS VCM bias
+Xfrontend VDDA VSS EN IREF VEH VEL VBE frontend
+
+* PHASES
+Xphasegen VDDA VSS EN CLK P1 P1B P1E P1EB P2 P2B P2E P2EB STROBE phasegen
+
+* MODULATOR
+Xsampler VDDA VSS VEH VEL VBE VG P1 P2 DV5 DV4 DV3 DV2 DV1 DV0 VB1 VB0 sampler
+Xota VDDA VSS EN VCM VG OUT IBIAS ota
+Xintegrator VDDA VSS VG OUT P1E P1EB P2E P2EB INT_RST integrator
+Xcomparator VDDA VSS EN OUT VCM STROBE COMP comparator
+
+* WIRE LOADS
+* VG runs from the capacitor array to the OTA input, VEH/VEL/VBE from the pnp array to the array
+Cvg VG VSS 20f
+Cveh VEH VSS 15f
+Cvel VEL VSS 15f
+Cvbe VBE VSS 10f
+Cvcm VCM VSS 15f
+Cout OUT VSS 10f
+.ends thermo_analog

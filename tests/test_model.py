@@ -1,0 +1,98 @@
+import dataclasses
+
+import numpy as np
+import pytest
+
+from model import controller, loop, subranges
+from model.decode import decode, fit, mean_count
+
+
+@pytest.fixture
+def table():
+    return subranges.load()
+
+
+def balance(density_wanted, a0=29, a1=21, b=2, dv=0.054):
+    """VBE that gives the wanted density with these unit counts."""
+    return (a0 * dv - density_wanted * (a0 - a1) * dv) / b
+
+
+@pytest.mark.parametrize("wanted", [0.2, 0.5, 0.8])
+def test_count_follows_density(wanted):
+    vbe = balance(wanted)
+    assert loop.density(0.054, vbe, 29, 21, 2) == pytest.approx(wanted)
+    count = loop.convert(0.054, vbe, 29, 21, 2, 1 / 8)
+    assert abs(count - 128 * wanted) <= 1
+
+
+def test_count_falls_as_vbe_rises():
+    low = loop.convert(0.054, balance(0.3), 29, 21, 2, 1 / 8)
+    high = loop.convert(0.054, balance(0.6), 29, 21, 2, 1 / 8)
+    assert high > low
+    assert high - low == pytest.approx(0.3 * 128, abs=2)
+
+
+def test_threshold_and_start_shift_by_at_most_one_count():
+    vbe = balance(0.41)
+    plain = loop.convert(0.054, vbe, 29, 21, 2, 1 / 8)
+    for start, threshold in [(0.02, 0.0), (0.0, 0.02), (-0.02, 0.01)]:
+        shifted = loop.convert(0.054, vbe, 29, 21, 2, 1 / 8, start=start, threshold=threshold)
+        assert abs(shifted - plain) <= 1
+
+
+def test_drift_per_cycle_moves_the_count():
+    vbe = balance(0.5)
+    step = 0.1 * 0.054 * 8 / 8           # a tenth of the full-scale step each cycle
+    plain = loop.convert(0.054, vbe, 29, 21, 2, 1 / 8)
+    drifting = loop.convert(0.054, vbe, 29, 21, 2, 1 / 8, step=step)
+    assert drifting - plain == pytest.approx(0.1 * 128, abs=2)
+
+
+def test_vectorised_loop_matches_scalar():
+    vbes = np.array([balance(d) for d in (0.15, 0.45, 0.85)])
+    many = loop.convert_many(0.054, vbes, 35, 25, 2, 1 / 8, start=0.003)
+    single = [loop.convert(0.054, v, 35, 25, 2, 1 / 8, start=0.003) for v in vbes]
+    assert list(many) == single
+
+
+def synthetic_front(temps):
+    kelvin = temps + 273.15
+    dv = 8.617e-5 * kelvin * np.log(8)
+    vbe = 1.2 - 2.0e-3 * kelvin + 0.0 * temps
+    return {"temp": temps, "dv": dv, "vbe": vbe}
+
+
+def test_decode_inverts_the_mean_count(table):
+    front = synthetic_front(np.arange(-25.0, 66.0, 1.0))
+    subrange = table["M"]
+    coefficients = {subrange.name: tuple(fit(front, subrange))}
+    counts = mean_count(front, subrange)
+    for temp in (10.0, 20.0, 30.0):
+        count = float(np.interp(temp, front["temp"], counts))
+        assert decode(count, "M", table, coefficients) == pytest.approx(temp, abs=0.05)
+
+
+def test_reading_rules():
+    plain = subranges.load(thresholds=None)
+    cores = {"L": (34, 104), "M": (28, 101), "H": (33, 104)}
+    table = subranges.Table(plain.window_low, plain.window_high, tuple(
+        dataclasses.replace(r, core_low=cores[r.name][0], core_high=cores[r.name][1]) for r in plain.ranges), {})
+    window = (table.window_low, table.window_high)
+    m = table["M"]
+    # inside M's core: one conversion, the next reading stays in M
+    runs, following, outside = controller.reading(lambda name: (m.core_low + m.core_high) // 2, table)
+    assert [name for name, _ in runs] == ["M"] and following == "M" and not outside
+    # far below the window in M: repeat in L
+    counts = {"M": window[0] - 5, "L": 60, "H": 60}
+    runs, following, _ = controller.reading(counts.get, table)
+    assert [name for name, _ in runs] == ["M", "L"] and following == "L"
+    # above M's core but inside the window, on the first reading: one repeat in H
+    counts = {"M": m.core_high + 2, "H": 40, "L": 60}
+    runs, following, _ = controller.reading(counts.get, table)
+    assert [name for name, _ in runs] == ["M", "H"]
+    # the same count on a later reading is kept, and moves the next reading to H
+    runs, following, _ = controller.reading(counts.get, table, first=False)
+    assert [name for name, _ in runs] == ["M"] and following == "H"
+    # below the window in L: out of range, no repeat
+    runs, following, outside = controller.reading(lambda name: 2, table, start="L", first=False)
+    assert [name for name, _ in runs] == ["L"] and outside
