@@ -27,7 +27,7 @@ STOP = 3.0e-3
 
 
 def compile_controller(workdir):
-    vvp = Path(workdir) / "controller.vvp"
+    vvp = (Path(workdir) / "controller.vvp").resolve()
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(vvp),
                     str(ROOT / "bench/cosim_top.sv"), str(ROOT / "rtl/thermo_ctrl.sv")], check=True)
     return vvp

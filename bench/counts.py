@@ -38,7 +38,8 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
     if missing:
         raise WaveformError(f"missing waveforms: {', '.join(missing)}")
     time = np.asarray(waves["time"], float)
-    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) <= 0):
+    # a simulator repeats a time point at a breakpoint, so time only has to not go back
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
         raise WaveformError("time must increase")
     for name in needed[1:]:
         if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):

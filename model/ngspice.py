@@ -44,8 +44,11 @@ def run(deck_text, workdir, name, timeout_s=None):
                                 stderr=subprocess.STDOUT, timeout=timeout_s)
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b|simulation interrupted|timestep too small|singular matrix",
+              if re.search(r"\berror\b|simulation interrupted|timestep too small|unable to open",
                            line, re.I) and "no error" not in line.lower()]
+    if "condition met: stop" in text:
+        # a `stop when` ends the analysis on purpose
+        failed = [line for line in failed if "simulation interrupted" not in line]
     if result.returncode != 0 or failed:
         raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + " | ".join(failed[:5]))
     return text

@@ -61,13 +61,15 @@ module thermo_ctrl (
 
   // Group 8 appears twice, so a unit count maps to the six groups here.
   function automatic logic [5:0] groups(input logic [5:0] units);
+    logic       sixteen, first_eight, second_eight;
     logic [5:0] rest;
-    rest = units;
-    groups = 6'b0;
-    if (rest >= 6'd16) begin groups[5] = 1'b1; rest = rest - 6'd16; end
-    if (rest >= 6'd8)  begin groups[4] = 1'b1; rest = rest - 6'd8;  end
-    if (rest >= 6'd8)  begin groups[3] = 1'b1; rest = rest - 6'd8;  end
-    groups[2:0] = rest[2:0];
+    sixteen      = units >= 6'd16;
+    rest         = sixteen ? units - 6'd16 : units;
+    first_eight  = rest >= 6'd8;
+    rest         = first_eight ? rest - 6'd8 : rest;
+    second_eight = rest >= 6'd8;
+    rest         = second_eight ? rest - 6'd8 : rest;
+    groups       = {sixteen, first_eight, second_eight, rest[2], rest[1], rest[0]};
   endfunction
 
   function automatic logic [7:0] core_low(input logic [1:0] range);
@@ -198,8 +200,9 @@ module thermo_ctrl (
     EN      = state == WAKE || state == RESET || state == CONVERT || state == JUDGE;
     INT_RST = state == RESET;
     BUSY    = state == WAKE || state == RESET || state == CONVERT || state == JUDGE || state == READY;
-    DV      = state == CONVERT ? groups(units_after(range_now, decision)) : 6'b0;
-    VB      = state == CONVERT ? vbe_units(range_now) : 2'b0;
   end
+
+  assign DV = state == CONVERT ? groups(units_after(range_now, decision)) : 6'b0;
+  assign VB = state == CONVERT ? vbe_units(range_now) : 2'b0;
 
 endmodule

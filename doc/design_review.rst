@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and saw only the
+requirements and the plan. Each finding below names its failing case, the fix that went into the
+plan, and the test or run that covers it now. Runs that do not exist yet are said so in the last
+column, and stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+   * - R1
+     - high
+     - All 42 units step from VCM to VCM + Vos each cycle, so 1 mV of OTA offset moved the
+       density by 0.12 in M, and near 7 C neither M nor L gave a valid count.
+     - Offset-compensated (correlated double sampling) integrator. The model takes the reset level
+       and the drift per cycle from a simulation of the whole modulator with no input.
+     - ``integrator`` bench (charge per cycle with no input, every corner); the conversion bench's
+       own idle-modulator run that feeds the model. The 30-sample mismatch run of the integrator
+       bench as a make target does not exist yet.
+   * - R2
+     - high
+     - Chopping set at the rising edge changed the nodes of cycle 64 between P1 and P2.
+     - Chopping dropped. P1 depends on no control input.
+     - ``logic`` bench: DV and VB may change only at a rising clock edge.
+   * - R3
+     - medium
+     - With chopping the quantization window was 3 counts wide.
+     - Chopping dropped. The model follows the circuit's reset level and comparator threshold.
+     - ``tests/test_model.py`` (count against a known density, start and threshold within one
+       count); conversion rows.
+   * - R4
+     - high
+     - The sampler's load lowered the 1:8 ratio to 7.74 and moved counts by 7 against a model fed
+       by an unloaded front end.
+     - VBE from its own centre device Q_B, Cu of 25 fF, and a model front end carrying the
+       sampler's average load.
+     - The model's front-end sweep (``model/blocks.py``) carries the load as the equivalent
+       resistors of the switched groups; conversion rows.
+   * - R5
+     - high
+     - About 13 mirror gates on one diode at one unit gave a 2.1 us time constant at ss_cold and a
+       wake-up near 20 us.
+     - The front-end mirror has its own 2-unit diode fed from IREF. The start-up kick is gated by
+       EN.
+     - ``wakeup`` row at every corner, measured on the front-end current.
+   * - R6
+     - medium
+     - Without overlap between sub-ranges the reading alternated at 34 C.
+     - Cores overlap by 2 C, which gives each move 2 C of hysteresis.
+     - ``logic`` bench readings around each boundary. The model check that each guarded span stays
+       inside densities 0.1 to 0.9 at every corner does not exist yet.
+   * - R7
+     - medium
+     - A reading at 50 C ended in H, and the next START ran in H although the first conversion
+       after wake-up should start in M.
+     - Wake-up in that rule means ENABLE rising or reset.
+     - ``logic`` bench: the first reading after ENABLE and a later START.
+   * - R8
+     - medium
+     - Five conversions in one bench run took over 15 minutes.
+     - The three temperatures run as three single-thread ngspice runs side by side.
+     - Bench run times in the conversion bench's log; CI time in the README.
+   * - R9
+     - medium
+     - A straight-line decode per sub-range left 0.47 C after trim.
+     - Second-order decode per sub-range.
+     - ``tests/test_model.py`` (decode inverts the model's mean count). The ``temp_error`` row
+       needs the model with mismatch, which does not exist yet.
+   * - R10
+     - medium
+     - About 90 static gates leak 25 to 35 nA at ff_hot, and an ungated start-up branch kicks in
+       power-down.
+     - Start-up gated by EN. Budget 60 nA, printed per block.
+     - ``powerdown`` bench, whole and per block.
+   * - R11
+     - medium
+     - The comparator evaluated at the clock fall, as P2E only started to open.
+     - STROBE with the clock fall, and P2E at least 50 ns later.
+     - ``phasegen`` bench: non-overlap gap, early opening and strobe lead, at every corner.
