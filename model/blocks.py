@@ -26,17 +26,36 @@ def frontend_sweep(header, netlist, workdir, subrange, temps, vdd_load=True):
         "Xota vdda 0 en vcm out out ibias ota",
         f"Rdelta veh vel {r_delta:.6g}",
         f"Rvbe vbe 0 {r_vbe:.6g}",
-    ]
+        # one mirror unit copied twice at the same gate, one 1 mV stronger, for its gm/ID
+        "Vnear near 0 0.6",
+        "Vstep iref stepped 1m",
+    ] + mirror_unit("copy", "iref", "near") + mirror_unit("stepped_copy", "stepped", "near")
     temps = np.asarray(temps, float)
     step = temps[1] - temps[0] if len(temps) > 1 else 1.0
     analysis = f"dc temp {temps[0]} {temps[-1]} {step}"
     data = f"frontend_{subrange.name}.dat"
-    lines += decks.control(analysis, ["v(veh)", "v(vel)", "v(vbe)"], data)
+    saves = ["v(veh)", "v(vel)", "v(vbe)", "i(vcopy)", "i(vstepped_copy)"]
+    lines += decks.control(analysis, saves, data)
     run("\n".join(lines), workdir, f"frontend_{subrange.name}")
-    columns = read_columns(f"{workdir}/{data}", ["veh", "vel", "vbe"])
+    columns = read_columns(f"{workdir}/{data}", ["veh", "vel", "vbe", "copy", "stepped"])
     if len(columns["x"]) != len(temps) or np.max(np.abs(columns["x"] - temps)) > 1e-6:
         raise SimulationError("front-end sweep did not cover the temperatures asked for")
-    return {"temp": temps, "dv": columns["veh"] - columns["vel"], "vbe": columns["vbe"]}
+    gm_over_id = np.log(columns["stepped"] / columns["copy"]) / 1e-3
+    return {"temp": temps, "dv": columns["veh"] - columns["vel"], "vbe": columns["vbe"],
+            "mirror_gm_over_id": gm_over_id}
+
+
+MIRROR_WIDTH = 1.5                # each front-end mirror unit is two stacked pfets of this size
+MIRROR_LENGTH = 20.0
+
+
+def mirror_unit(name, gate, drain):
+    area = MIRROR_WIDTH * 0.29
+    perimeter = 2 * (MIRROR_WIDTH + 0.29)
+    size = f"w={MIRROR_WIDTH} l={MIRROR_LENGTH} ad={area} as={area} pd={perimeter} ps={perimeter}"
+    return [f"V{name} {name}_drain {drain} 0",
+            f"X{name}_upper {name}_drain {gate} {name}_middle vdda sky130_fd_pr__pfet_01v8 {size}",
+            f"X{name}_lower {name}_middle {gate} vdda vdda sky130_fd_pr__pfet_01v8 {size}"]
 
 
 def idle_modulator(header, netlist, workdir, temp, cycles=8):
@@ -70,11 +89,13 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
     return {"start": float(start), "step": float(step), "samples": samples}
 
 
-def comparator_threshold(header, netlist, workdir, temp, span=6e-3, strobes=120):
+def comparator_threshold(header, netlist, workdir, temp, span=16e-3, strobes=320):
     """Input difference at which the comparator's decision turns to one, on a slow ramp."""
     strobe_period = 2e-6
     stop = strobes * strobe_period
     lines = decks.preamble("comparator threshold", header, netlist, temp) + [
+        # the default tolerance resolves only about 0.5 mV on nodes near 0.55 V
+        ".options reltol=1e-5",
         "Vdda vdda 0 {vdd}",
         "Venable en 0 {vdd}",
         "Vcm vcm_source 0 0.55",

@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Model error after a one-point trim, 1000 chips with mismatch, from block simulations at one corner."""
+import json
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, chips, subranges   # noqa: E402
+
+CHIPS = 1000
+SEED = 20261221
+IDLE_TEMPS = (-20.0, 27.0, 60.0)
+SWEEP = np.arange(-25.0, 66.0, 1.0)
+READ_TEMPS = np.arange(-20.0, 60.01, 0.5)
+
+
+def parameters(header, netlist, workdir, table):
+    with ThreadPoolExecutor(max_workers=len(IDLE_TEMPS)) as pool:
+        idle = [pool.submit(blocks.idle_modulator, header, netlist, workdir / f"idle{t:g}", t) for t in IDLE_TEMPS]
+        fronts = {r.name: blocks.frontend_sweep(header, netlist, workdir / f"frontend_{r.name}", r, SWEEP)
+                  for r in table.ranges}
+        thresholds = [blocks.comparator_threshold(header, netlist, workdir / f"comparator{t:g}", t)
+                      for t in IDLE_TEMPS]
+        runs = [future.result() for future in idle]
+    levels = {"temp": np.array(IDLE_TEMPS), "start": np.array([r["start"] for r in runs]),
+              "step": np.array([r["step"] for r in runs])}
+    return fronts, levels, np.array(thresholds)
+
+
+def main():
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    workdir = Path(os.environ["SIGNOFF_DIR"])
+    table = subranges.load()
+    fronts, idle, threshold = parameters(header, netlist, workdir, table)
+
+    gm_over_id = float(np.interp(27.0, fronts["M"]["temp"], fronts["M"]["mirror_gm_over_id"]))
+    population = chips.draw(CHIPS, SEED, gm_over_id)
+    worst, per_range = chips.error_after_trim(population, fronts, table, idle, threshold, READ_TEMPS)
+
+    # density at the guarded ends of each sub-range, nominal chip, no noise
+    densities = {}
+    for subrange in table.ranges:
+        ends = chips.counts(chips.nominal(), fronts[subrange.name], subrange, subrange.guarded, idle, threshold)
+        densities[subrange.name] = (ends[0] / 128).tolist()
+        print(f"{subrange.name}: density {densities[subrange.name][0]:.3f} to {densities[subrange.name][1]:.3f} "
+              f"over {subrange.guarded[0]:g} to {subrange.guarded[1]:g} C, worst error {per_range[subrange.name]:.3f} C")
+    print(f"drift per cycle {', '.join(f'{s * 1e3:.2f}' for s in idle['step'])} mV at "
+          f"{', '.join(f'{t:g}' for t in IDLE_TEMPS)} C")
+    (workdir / "accuracy.json").write_text(json.dumps({
+        "worst_per_chip": worst.tolist(), "per_range": per_range, "densities": densities,
+        "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),
+        "threshold": threshold.tolist(), "mirror_gm_over_id": gm_over_id}, indent=1))
+    flat = [d for pair in densities.values() for d in pair]
+    print(f"temp_error_c = {worst.max():.4f}")
+    print(f"temp_error_3sigma_c = {np.mean(worst) + 3 * np.std(worst):.4f}")
+    print(f"density_low = {min(flat):.4f}")
+    print(f"density_high = {max(flat):.4f}")
+
+
+if __name__ == "__main__":
+    main()
