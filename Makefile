@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid rtl params typical test pytest signoff pending clean
+.PHONY: setup gmid rtl params typical test pytest signoff review pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -27,10 +27,13 @@ pytest: setup
 signoff: setup rtl
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
+review: setup
+	bash bench/review.sh
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest signoff pending
+test: pytest review signoff pending
 
 clean:
 	rm -rf build
