@@ -37,6 +37,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
     lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level()
     half = vddd / 2
     lines += [
+        # as in the model's idle run: slow phase edges need the tight truncation tolerance
+        ".options trtol=1",
         # reset, enable and one start, as the microcontroller drives them
         "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
         "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",

@@ -72,6 +72,9 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
     stop = reset_end + (cycles + 0.6) * period
     lines = decks.preamble("integrator with no input", header, netlist, temp) + decks.top_level()
     lines += [
+        # the default truncation tolerance crosses the slow P2E edge in one step, which moves the
+        # charge per cycle by about 1 fC
+        ".options trtol=1",
         "Ven en_drive 0 pwl(0 0 1u 0 1.005u {vddd})",
         f"Vint_rst int_rst_drive 0 pwl(0 0 {reset_start + 20e-9} 0 {reset_start + 25e-9} {{vddd}}"
         f" {reset_end + 20e-9} {{vddd}} {reset_end + 25e-9} 0)",
@@ -79,7 +82,7 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
     for name in decks.CONTROLS[2:]:
         lines.append(f"V{name} {name}_drive 0 0")
     saves = ["v(clk)", "v(xanalog.out)", "v(xanalog.vcm)"]
-    lines += decks.control(f"tran 10n {stop:.9g} 0 50n", saves, "idle.dat")
+    lines += decks.control(f"tran 10n {stop:.9g} 0 20n", saves, "idle.dat")
     run("\n".join(lines), workdir, "idle")
     columns = read_columns(f"{workdir}/idle.dat", ["clk", "out", "vcm"])
     falls = reset_end + period / 2 + period * np.arange(cycles)
@@ -89,7 +92,7 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
     return {"start": float(start), "step": float(step), "samples": samples}
 
 
-def comparator_threshold(header, netlist, workdir, temp, span=16e-3, strobes=320):
+def comparator_threshold(header, netlist, workdir, temp, span=40e-3, strobes=400):
     """Input difference at which the comparator's decision turns to one, on a slow ramp."""
     strobe_period = 2e-6
     stop = strobes * strobe_period

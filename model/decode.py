@@ -6,16 +6,24 @@ from . import loop
 CYCLES = 128
 
 
-def mean_count(front, subrange):
-    """The count without quantization, 128 D, against the front end's temperatures."""
-    return CYCLES * loop.density(front["dv"], front["vbe"], subrange.a0, subrange.a1, subrange.b)
+CINT_UNITS = 8
 
 
-def fit(front, subrange):
+def mean_count(front, subrange, step=0.0):
+    """The count without quantization against the front end's temperatures.
+
+    With no drift it is 128 D. A drift of the integrator output of `step` volts a cycle adds the
+    charge Cint step each cycle, which the loop balances with (a0 - a1) Cu dV.
+    """
+    density = loop.density(front["dv"], front["vbe"], subrange.a0, subrange.a1, subrange.b)
+    return CYCLES * (density + CINT_UNITS * step / ((subrange.a0 - subrange.a1) * front["dv"]))
+
+
+def fit(front, subrange, step=0.0):
     """Coefficients c0, c1, c2 of T = c0 + c1 N + c2 N^2 over the guarded span."""
     temps = np.asarray(front["temp"])
     inside = (temps >= subrange.guarded[0]) & (temps <= subrange.guarded[1])
-    counts = mean_count(front, subrange)[inside]
+    counts = mean_count(front, subrange, step)[inside]
     return np.polynomial.polynomial.polyfit(counts, temps[inside], 2)
 
 

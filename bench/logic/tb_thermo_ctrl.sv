@@ -51,7 +51,8 @@ module tb_thermo_ctrl;
 
   always @(negedge CLK) begin
     if (!EN || INT_RST) integrator = 0.0;
-    else integrator += (units(DV) * delta_vbe(temperature) - (2 * VB[1] + VB[0]) * vbe(temperature)) / 8.0;
+    else integrator += (units(DV) * delta_vbe(temperature) - (2 * VB[1] + VB[0]) * vbe(temperature)) / 8.0
+                       + `FIT_STEP;
     COMP <= EN && integrator > 0.0;
   end
 
@@ -62,7 +63,7 @@ module tb_thermo_ctrl;
       2: begin a0 = `SUBRANGE_H_A0; a1 = `SUBRANGE_H_A1; b = `SUBRANGE_H_B; end
       default: begin a0 = `SUBRANGE_M_A0; a1 = `SUBRANGE_M_A1; b = `SUBRANGE_M_B; end
     endcase
-    return 128.0 * (a0 * delta_vbe(celsius) - b * vbe(celsius)) / ((a0 - a1) * delta_vbe(celsius));
+    return 128.0 * (a0 * delta_vbe(celsius) - b * vbe(celsius) + 8.0 * `FIT_STEP) / ((a0 - a1) * delta_vbe(celsius));
   endfunction
 
   // MONITORS

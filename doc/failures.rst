@@ -1,0 +1,78 @@
+Design failures
+===============
+
+Each entry names what went wrong, why, and what was changed. Entries are grouped by block.
+
+Bias and front end
+------------------
+
+* **Wake-up measure never settled.** Trapezoidal ringing made the front-end current alternate by
+  about 2 % from step to step. Fix: ``.options method=gear`` in the wake-up and start-up decks.
+* **Ratio sigma too large.** A single L=16 mirror unit gave 0.93 % sigma over 30 samples and L=20
+  gave 0.75 %, and changing W did not help. Fix: two stacked L=20 devices a unit (0.36 %).
+* **Start-up switch on the source side.** The EN switch's turn-on lifted the sense node to
+  0.75 V and weakened the kick. Fix: the switch moved to the drain side, and the scheme was then
+  replaced (next entry).
+* **Start-up failed a 100 us supply ramp.** The sense node rose with VDDA through the kick
+  device's gate capacitance, and the bias stayed at 2 pA. Fix: an nMOS kick referenced to VSS,
+  with its gate node preset high and coupled to VDDA by a MIM.
+* **Diode start-up stalled.** Two nMOS diodes from PG to NG turned off at 0.9 V while the loop
+  was still at nA levels, and the loop stayed stuck for over 50 us. Fix: dropped.
+* **Slow wake-up after a short kick.** IREF slewed down from VDDA at 0.5 uA, giving 15 to 17 us.
+  Fix: a longer NG copy (L=8) lengthens the kick, now 5 to 10 us.
+* **Stacked mirror gates slowed wake-up.** W=2 stacks woke in 13.6 us at ss_cold. Fix: W=1.5
+  with the longer kick.
+
+OTA and integrator
+------------------
+
+* **Loop bench railed.** VG has only capacitors in P2, so the operating point railed the OTA and
+  the loop gain read -84 dB. Fix: a 1e12 H bench inductor from OUT to VG sets the operating point
+  without touching the loop above 1 Hz.
+* **OTA gain 69 dB.** nMOS cascodes at L=1 and sinks at L=4 had too little gm times ro. Fix:
+  cascodes at L=2 and sinks at L=8 (75 to 76 dB).
+* **Top mirror out of saturation at ss_cold.** The VBP2 diode at L=8 left 0.125 V across it.
+  Fix: the diode at L=16 (0.2 V).
+* **Gain falls at the low end of the output range.** The sink and cascode need about 0.2 V, so
+  the gain is 57 to 64 dB at OUT = 0.25 V. Lowering VBN2 cost mid-range gain. Not fixed; normal
+  operation stays within VCM +/- 0.1 V.
+* **Part of each step undone.** Bottom plates that returned 35 ns before P2E opened undid 6 % of
+  the step. Fix (timing rule): P2 falls only after P2E, which the phase generator keeps.
+
+Phase generator, comparator and sampler
+---------------------------------------
+
+* **Comparator offset unresolved.** The default reltol resolves only about 0.5 mV on 0.55 V nodes,
+  and strobes 1 us apart left INM with memory. Fix: ``reltol=1e-5`` and strobes further apart in
+  the comparator decks.
+* **Comparator offset of -5 mV.** TAIL rising kicks INP through Cgs, and INP's 200 fF sees ten
+  times the step that INM's 2 pF does. Fix: input pair halved to W=1 and a TAIL reset device. The
+  remaining -0.5 to -5.5 mV is deterministic and is a model parameter.
+* **P1E seemed to rise before P1.** The L=8 gate of the GO stage loaded P1, and 7 ns time steps
+  blurred the edges. Fix: GO driven from LATE, the AND gate takes the phase through two inverters,
+  and the phase deck uses ``trtol=1``.
+* **Group charge read wrong by 1 fC.** Stand-in integrator switches injected onto TOP, and
+  integrating current spikes over coarse steps was inaccurate. Fix: charge read as a voltage
+  step on 100 pF.
+* **Gap of 23 ns at ff_hot.** Fix: a 0.42/8 pull-up into a 6x6 MIM in the gap stage (34 ns).
+* **Minimum-length pfets leak 21 nA/um at ff_hot.** Fix: L=0.5 or longer on every logic device.
+
+Whole converter
+---------------
+
+* **Controller silently missing.** The first conversion run named the compiled controller by a
+  relative path, ngspice could not open it, and the run went on with the controller's outputs
+  stuck. Fix: an absolute path, and the run fails on ngspice's "unable to open".
+* **Icarus crashed on the testbench.** vvp 13 segfaults on a queue passed as a task argument.
+  Fix: the expected sub-ranges are passed as a string of letters.
+* **A finished reading counted as a failed run.** ``stop when VALID`` interrupts the transient,
+  which the run checker took for a failure. Fix: an interruption is accepted where ngspice reports
+  that the stop condition was met.
+* **Integrator drift of a quarter of full scale.** With no group switching, the modulator's output
+  rose by 8.5 mV a cycle with the first phase generator and by 13.7 mV with the second, against
+  54 mV for the full-scale step. The unity-gain switch's injection on P1E pulls VG down in the gap,
+  and the OTA returns that charge through Cint in P2. At 27 C the first conversion in M read 103,
+  above M's core, and repeated in H. The model followed the circuit to one count, but the densities
+  left their window.
+* **Comparator threshold off the model's ramp.** Kickback gives a threshold of -3 mV at tt, beyond
+  the model's first +/-3 mV ramp. Fix: a ramp of +/-20 mV over 400 strobes with ``reltol=1e-5``.
