@@ -1,0 +1,85 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the typical-corner model (schematic block simulations).
+
+Run from the project root as `python3 doc/plots.py`; writes doc/img/*.png.
+"""
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, chips, decode, subranges   # noqa: E402
+from model.ngspice import cells_netlist, corner_header   # noqa: E402
+
+IMAGES = ROOT / "doc/img"
+WORK = ROOT / "build/plots"
+TEMPS = (-20.0, 27.0, 60.0)
+
+
+def main():
+    WORK.mkdir(parents=True, exist_ok=True)
+    IMAGES.mkdir(parents=True, exist_ok=True)
+    header = corner_header(WORK / "header.spice")
+    netlist = cells_netlist(WORK / "cells.spice")
+    table = subranges.load()
+    sweep = np.arange(-25.0, 66.0, 1.0)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        runs = [pool.submit(blocks.idle_modulator, header, netlist, WORK / f"idle{t:g}", t) for t in TEMPS]
+        fronts = {r.name: blocks.frontend_sweep(header, netlist, WORK / r.name, r, sweep) for r in table.ranges}
+        threshold = np.array([blocks.comparator_threshold(header, netlist, WORK / f"cmp{t:g}", t) for t in TEMPS])
+        idle = [run.result() for run in runs]
+    levels = {"temp": np.array(TEMPS), "start": np.array([r["start"] for r in idle]),
+              "step": np.array([r["step"] for r in idle])}
+
+    # COUNTS AGAINST TEMPERATURE
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for subrange, colour in zip(table.ranges, ("tab:blue", "tab:green", "tab:red")):
+        temps = np.arange(subrange.guarded[0], subrange.guarded[1] + 0.01, 0.5)
+        counts = chips.counts(chips.nominal(), fronts[subrange.name], subrange, temps, levels, threshold)[0]
+        axes.step(temps, counts, where="mid", color=colour, label=f"{subrange.name}")
+        axes.axvspan(*subrange.core, color=colour, alpha=0.06)
+    axes.axhline(table.window_low, color="grey", linestyle=":")
+    axes.axhline(table.window_high, color="grey", linestyle=":")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("count of 128")
+    axes.set_title("Count per sub-range, model at tt (schematic blocks)")
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(IMAGES / "counts.png")
+
+    # ERROR AFTER TRIM
+    gm_over_id = float(np.interp(27.0, fronts["M"]["temp"], fronts["M"]["mirror_gm_over_id"]))
+    population = chips.draw(1000, 20261221, gm_over_id)
+    at_trim = chips.readings(chips.counts(population, fronts["M"], table["M"], [27.0], levels, threshold, 1),
+                             "M", table)[:, 0]
+    trim = np.round((27.0 - at_trim) / chips.TRIM_STEP) * chips.TRIM_STEP
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    for subrange, colour in zip(table.ranges, ("tab:blue", "tab:green", "tab:red")):
+        temps = np.arange(max(subrange.guarded[0], -20.0), min(subrange.guarded[1], 60.0) + 0.01, 0.5)
+        reading = chips.readings(chips.counts(population, fronts[subrange.name], subrange, temps, levels,
+                                              threshold, 1), subrange.name, table)
+        error = reading + trim[:, None] - temps[None, :]
+        axes.fill_between(temps, error.min(axis=0), error.max(axis=0), color=colour, alpha=0.3,
+                          label=f"{subrange.name}, all of 1000 chips")
+        axes.plot(temps, np.median(error, axis=0), color=colour)
+    axes.axhline(2.0, color="black", linestyle="--")
+    axes.axhline(-2.0, color="black", linestyle="--")
+    axes.set_xlabel("temperature (C)")
+    axes.set_ylabel("error after trim at 27 C (C)")
+    axes.set_title("Error after a one-point trim, model with mismatch at tt")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(IMAGES / "error.png")
+    print("wrote", IMAGES / "counts.png", IMAGES / "error.png")
+
+
+if __name__ == "__main__":
+    main()
