@@ -15,15 +15,16 @@ sys.path.insert(0, str(ROOT / "bench"))
 
 from counts import conversions                       # noqa: E402
 from model import blocks, controller, decks, loop, subranges   # noqa: E402
-from model.decode import decode                      # noqa: E402
+from model.chips import readings                     # noqa: E402
 from model.ngspice import read_columns, run          # noqa: E402
 
 TEMPERATURES = (-20, 27, 60)
 CU_OVER_CINT = 1 / 8
-DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
+DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"] + [f"trim{k}" for k in range(7, -1, -1)]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
-               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"])
-STOP = 3.0e-3
+               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
+               + [f"reading{k}" for k in range(11, -1, -1)])
+STOP = 3.3e-3
 
 
 def compile_controller(workdir):
@@ -43,6 +44,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
         "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",
         "Vstart start 0 pwl(0 0 12u 0 12.005u {vddd} 22u {vddd} 22.005u 0)",
+        "Vtrim trim 0 0",
+    ] + [f"Rtrim{k} trim trim{k} 1k" for k in range(8)] + [
         f"adigital [{' '.join(DIGITAL_IN)}] [{' '.join('d_' + n for n in DIGITAL_IN)}] to_digital",
         f".model to_digital adc_bridge(in_low={half} in_high={half})",
         f"acontroller [{' '.join('d_' + n for n in DIGITAL_IN)}] "
@@ -103,7 +106,7 @@ def main():
         model = parameters.result()
 
     errors = []
-    readings = {}
+    decoded = {}
     report = {}
     for temp in TEMPERATURES:
         fronts, idle, threshold = model[temp]
@@ -122,17 +125,17 @@ def main():
         if [r["range"] for r in rows] != [name for name, _ in predicted]:
             print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
         final = rows[-1]
-        readings[temp] = decode(final["count"], final["range"], table)
-        report[temp] = {"conversions": rows, "decoded_c": readings[temp], "start": idle["start"],
+        decoded[temp] = float(readings(final["count"], final["range"], table))
+        report[temp] = {"conversions": rows, "decoded_c": decoded[temp], "start": idle["start"],
                         "step": idle["step"], "threshold": threshold}
-        print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {readings[temp]:.2f} C")
+        print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
 
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
     if not errors:
         sys.exit("no conversion had a model count inside the window")
-    decoded = [readings[t] for t in TEMPERATURES]
+    in_order = [decoded[t] for t in TEMPERATURES]
     print(f"count_error = {max(errors)}")
-    print(f"increasing = {int(all(b > a for a, b in zip(decoded, decoded[1:])))}")
+    print(f"increasing = {int(all(b > a for a, b in zip(in_order, in_order[1:])))}")
 
 
 if __name__ == "__main__":

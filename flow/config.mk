@@ -21,8 +21,8 @@ export SLOW_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
-export DIE_AREA = 0 0 100 100
-export CORE_AREA = 10 10 90 90
+export DIE_AREA = 0 0 170 170
+export CORE_AREA = 10 10 160 160
 
 # REPAIR AND ROUTING
 export HOLD_SLACK_MARGIN = 0.05

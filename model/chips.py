@@ -5,7 +5,7 @@ import numpy as np
 
 from . import kit, loop
 from .blocks import MIRROR_LENGTH, MIRROR_WIDTH
-from .decode import decode
+from .decode import READING_STEPS, decode, reading_code
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
@@ -100,7 +100,9 @@ def counts(chips, front, subrange, temps, idle, threshold, noise_seed=None, cycl
 
 
 def readings(count_array, range_name, table):
-    """READING in C: the decode quantized to 1/16 C."""
+    """READING in C, as the controller computes it where its constants exist."""
+    if table.fixed and range_name in table.fixed:
+        return reading_code(count_array, table.fixed[range_name]) / READING_STEPS
     return np.round(decode(count_array, range_name, table) / TRIM_STEP) * TRIM_STEP
 
 

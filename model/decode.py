@@ -31,3 +31,20 @@ def decode(count, range_name, table, coefficients=None):
     coefficients = coefficients or table.decode
     c0, c1, c2 = coefficients[range_name]
     return c0 + c1 * count + c2 * count * count
+
+
+FRACTION_BITS = 20
+READING_STEPS = 16                 # READING counts 1/16 C
+
+
+def fixed_point(coefficients):
+    """The controller's integer constants: each coefficient in 1/16 C, scaled by 2^16."""
+    return tuple(int(round(c * READING_STEPS * 2 ** FRACTION_BITS)) for c in coefficients)
+
+
+def reading_code(count, constants, trim=0):
+    """READING as the controller computes it: round(k0 + k1 N + k2 N^2) in 1/16 C, plus TRIM."""
+    k0, k1, k2 = constants
+    count = np.asarray(count, dtype=np.int64)
+    wide = k0 + k1 * count + k2 * count * count
+    return ((wide + 2 ** (FRACTION_BITS - 1)) >> FRACTION_BITS) + trim

@@ -29,6 +29,7 @@ def thresholds(table, fronts, step):
             "guarded_counts": [round(float(g), 2) for g in guarded],
             "decode": [float(c) for c in decode.fit(front, subrange, step)],
         }
+        result[subrange.name]["decode_fixed"] = list(decode.fixed_point(result[subrange.name]["decode"]))
     return result
 
 
@@ -37,7 +38,8 @@ def write_toml(path, table, result):
     for name, entry in result.items():
         lines += [f"[{name}]", f"core_low = {entry['core_low']}", f"core_high = {entry['core_high']}",
                   f"guarded_counts = {entry['guarded_counts']}",
-                  "decode = [" + ", ".join(f"{c:.9g}" for c in entry["decode"]) + "]", ""]
+                  "decode = [" + ", ".join(f"{c:.9g}" for c in entry["decode"]) + "]",
+                  "decode_fixed = [" + ", ".join(str(k) for k in entry["decode_fixed"]) + "]", ""]
     Path(path).write_text("\n".join(lines))
 
 
@@ -51,6 +53,12 @@ def write_header(path, table, result):
                   f"`define SUBRANGE_{subrange.name}_B 2'd{subrange.b}",
                   f"`define SUBRANGE_{subrange.name}_CORE_LOW 8'd{entry['core_low']}",
                   f"`define SUBRANGE_{subrange.name}_CORE_HIGH 8'd{entry['core_high']}"]
+        for index, constant in enumerate(entry["decode_fixed"]):
+            sign = "-" if constant < 0 else ""
+            width = (32, 24, 16)[index]
+            lines.append(f"`define SUBRANGE_{subrange.name}_K{index} ({sign}{width}'sd{abs(constant)})")
+        for index, coefficient in enumerate(entry["decode"]):
+            lines.append(f"`define SUBRANGE_{subrange.name}_C{index} {coefficient:.9g}")
     Path(path).write_text("\n".join(lines) + "\n")
 
 

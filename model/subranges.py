@@ -28,6 +28,7 @@ class Table:
     window_high: int
     ranges: tuple
     decode: dict          # range name to (c0, c1, c2) of T = c0 + c1 N + c2 N^2
+    fixed: dict = None    # range name to the controller's integer decode constants
 
     def __getitem__(self, name):
         return self.ranges[NAMES.index(name)]
@@ -44,4 +45,6 @@ def load(table=TABLE, thresholds=THRESHOLDS):
                                tuple(entry["core"]), tuple(entry["guarded"]),
                                int(limits.get("core_low", 0)), int(limits.get("core_high", 0))))
     decode = {name: tuple(counts[name]["decode"]) for name in NAMES if "decode" in counts.get(name, {})}
-    return Table(int(raw["window"]["low"]), int(raw["window"]["high"]), tuple(ranges), decode)
+    fixed = {name: tuple(int(k) for k in counts[name]["decode_fixed"])
+             for name in NAMES if "decode_fixed" in counts.get(name, {})}
+    return Table(int(raw["window"]["low"]), int(raw["window"]["high"]), tuple(ranges), decode, fixed)

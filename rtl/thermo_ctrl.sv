@@ -7,6 +7,7 @@ module thermo_ctrl (
   input  logic       ENABLE,
   input  logic       START,
   input  logic       COMP,          // comparator decision, valid at the rising edge
+  input  logic signed [7:0] TRIM,    // 1/16 C, added to the reading
   output logic       EN,            // analog enable
   output logic       INT_RST,       // integrator reset
   output logic [5:0] DV,            // delta-VBE groups of 1, 2, 4, 8, 8 and 16 units
@@ -15,7 +16,8 @@ module thermo_ctrl (
   output logic [1:0] RANGE,         // 0 = L, 1 = M, 2 = H
   output logic       VALID,
   output logic       BUSY,
-  output logic       OUT_OF_RANGE
+  output logic       OUT_OF_RANGE,
+  output logic signed [11:0] READING // 1/16 C
 );
 
   // STATES
@@ -26,7 +28,8 @@ module thermo_ctrl (
     RESET   = 3'd3,
     CONVERT = 3'd4,
     JUDGE   = 3'd5,
-    READY   = 3'd6
+    DECODE  = 3'd6,
+    READY   = 3'd7
   } state_t;
 
   localparam logic [1:0] RANGE_L = 2'd0;
@@ -88,6 +91,29 @@ module thermo_ctrl (
     endcase
   endfunction
 
+  // DECODE CONSTANTS
+  // T = k0 + N (k1 + N k2) in 1/16 C with 20 fraction bits
+  function automatic logic signed [31:0] decode_constant(input logic [1:0] range, input logic [1:0] index);
+    case ({range, index})
+      {RANGE_L, 2'd0}: decode_constant = `SUBRANGE_L_K0;
+      {RANGE_L, 2'd1}: decode_constant = 32'(`SUBRANGE_L_K1);
+      {RANGE_L, 2'd2}: decode_constant = 32'(`SUBRANGE_L_K2);
+      {RANGE_H, 2'd0}: decode_constant = `SUBRANGE_H_K0;
+      {RANGE_H, 2'd1}: decode_constant = 32'(`SUBRANGE_H_K1);
+      {RANGE_H, 2'd2}: decode_constant = 32'(`SUBRANGE_H_K2);
+      {RANGE_M, 2'd1}: decode_constant = 32'(`SUBRANGE_M_K1);
+      {RANGE_M, 2'd2}: decode_constant = 32'(`SUBRANGE_M_K2);
+      default:         decode_constant = `SUBRANGE_M_K0;
+    endcase
+  endfunction
+
+  // One shift-and-add a cycle: eight cycles for k1 + N k2, eight more for k0 + N (k1 + N k2).
+  logic signed [31:0] product, multiplicand, sum;
+  logic        [3:0]  step;
+  logic signed [11:0] reading_core;
+
+  assign sum = product + (COUNT[step[2:0]] ? multiplicand <<< step[2:0] : 32'sd0);
+
   // JUDGEMENT OF A FINISHED CONVERSION
   logic below_window, above_window, below_core, above_core;
   logic at_bottom, at_top;
@@ -125,6 +151,10 @@ module thermo_ctrl (
       RANGE        <= RANGE_M;
       VALID        <= 1'b0;
       OUT_OF_RANGE <= 1'b0;
+      product      <= 32'sd0;
+      multiplicand <= 32'sd0;
+      step         <= 4'd0;
+      reading_core <= 12'sd0;
     end else if (!ENABLE) begin
       state        <= OFF;
       cycle        <= 7'd0;
@@ -174,7 +204,10 @@ module thermo_ctrl (
             repeats      <= repeats + 2'd1;
             first_repeat <= first_repeat || first_conversion_repeat;
           end else begin
-            state        <= READY;
+            state        <= DECODE;
+            step         <= 4'd0;
+            product      <= decode_constant(range_now, 2'd1);
+            multiplicand <= decode_constant(range_now, 2'd2);
             COUNT        <= ones;
             RANGE        <= range_now;
             OUT_OF_RANGE <= outside_window;
@@ -182,6 +215,20 @@ module thermo_ctrl (
             // a count in a guard band moves the next reading
             if (!outside_window && below_core && !at_bottom) range_now <= range_now - 2'd1;
             if (!outside_window && above_core && !at_top)    range_now <= range_now + 2'd1;
+          end
+        end
+
+        DECODE: begin
+          step <= step + 4'd1;
+          if (step == 4'd7) begin
+            product      <= decode_constant(RANGE, 2'd0);
+            multiplicand <= sum;
+          end else begin
+            product <= sum;
+          end
+          if (step == 4'd15) begin
+            state        <= READY;
+            reading_core <= 12'((sum + 32'sd524288) >>> 20);
           end
         end
 
@@ -199,10 +246,12 @@ module thermo_ctrl (
   always_comb begin
     EN      = state == WAKE || state == RESET || state == CONVERT || state == JUDGE;
     INT_RST = state == RESET;
-    BUSY    = state == WAKE || state == RESET || state == CONVERT || state == JUDGE || state == READY;
+    BUSY    = state != OFF && state != IDLE;
   end
 
   assign DV = state == CONVERT ? groups(units_after(range_now, decision)) : 6'b0;
   assign VB = state == CONVERT ? vbe_units(range_now) : 2'b0;
+
+  assign READING = reading_core + 12'(TRIM);
 
 endmodule

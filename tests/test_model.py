@@ -96,3 +96,16 @@ def test_reading_rules():
     # below the window in L: out of range, no repeat
     runs, following, outside = controller.reading(lambda name: 2, table, start="L", first=False)
     assert [name for name, _ in runs] == ["L"] and outside
+
+
+def test_fixed_point_reading_matches_the_polynomial():
+    from model.decode import fixed_point, reading_code
+    coefficients = (-3.02286198, 0.329485177, 0.000495519115)
+    constants = fixed_point(coefficients)
+    counts = np.arange(0, 129)
+    exact = 16 * (coefficients[0] + coefficients[1] * counts + coefficients[2] * counts ** 2)
+    codes = reading_code(counts, constants)
+    assert np.max(np.abs(codes - exact)) <= 0.51
+    # rounding of negative readings goes to the nearest step, not toward zero
+    assert reading_code(0, constants) == round(16 * coefficients[0])
+    assert reading_code(10, constants, trim=-40) == reading_code(10, constants) - 40

@@ -15,10 +15,12 @@ module tb_thermo_ctrl;
   logic [5:0] DV;
   logic [1:0] VB, RANGE;
   logic [7:0] COUNT;
+  logic signed [7:0]  TRIM = 8'sd0;
+  logic signed [11:0] READING;
 
   always #5000 CLK = ~CLK;          // 100 kHz
 
-  thermo_ctrl dut (.CLK, .RST_N, .ENABLE, .START, .COMP, .EN, .INT_RST, .DV, .VB, .COUNT, .RANGE, .VALID, .BUSY, .OUT_OF_RANGE);
+  thermo_ctrl dut (.CLK, .RST_N, .ENABLE, .START, .COMP, .EN, .INT_RST, .DV, .VB, .COUNT, .RANGE, .VALID, .BUSY, .OUT_OF_RANGE, .TRIM, .READING);
 
   logic [22:0] outputs;
   assign outputs = {EN, INT_RST, DV, VB, COUNT, RANGE, VALID, BUSY, OUT_OF_RANGE};
@@ -64,6 +66,14 @@ module tb_thermo_ctrl;
       default: begin a0 = `SUBRANGE_M_A0; a1 = `SUBRANGE_M_A1; b = `SUBRANGE_M_B; end
     endcase
     return 128.0 * (a0 * delta_vbe(celsius) - b * vbe(celsius) + 8.0 * `FIT_STEP) / ((a0 - a1) * delta_vbe(celsius));
+  endfunction
+
+  function automatic real decoded(input int range, input int count);
+    case (range)
+      0: return `SUBRANGE_L_C0 + `SUBRANGE_L_C1 * count + `SUBRANGE_L_C2 * count * count;
+      2: return `SUBRANGE_H_C0 + `SUBRANGE_H_C1 * count + `SUBRANGE_H_C2 * count * count;
+      default: return `SUBRANGE_M_C0 + `SUBRANGE_M_C1 * count + `SUBRANGE_M_C2 * count * count;
+    endcase
   endfunction
 
   // MONITORS
@@ -147,8 +157,12 @@ module tb_thermo_ctrl;
     if (OUT_OF_RANGE !== out_of_range_expected) fail($sformatf("%0.1f C OUT_OF_RANGE %b", celsius, OUT_OF_RANGE));
     if (!out_of_range_expected && (COUNT < mean_count(RANGE, celsius) - 1.5 || COUNT > mean_count(RANGE, celsius) + 1.5))
       fail($sformatf("%0.1f C count %0d, model %0.2f", celsius, COUNT, mean_count(RANGE, celsius)));
-    $display("%6.1f C: range %0d count %0d (model %0.2f), %0d conversions", celsius, RANGE, COUNT,
-             mean_count(RANGE, celsius), ranges_run.size());
+    // READING is the decode in 1/16 C, rounded, plus TRIM
+    if (READING < 16.0 * decoded(RANGE, COUNT) + TRIM - 0.51 || READING > 16.0 * decoded(RANGE, COUNT) + TRIM + 0.51)
+      fail($sformatf("%0.1f C READING %0d for a decode of %0.3f C and TRIM %0d", celsius, READING,
+                     decoded(RANGE, COUNT), TRIM));
+    $display("%6.1f C: range %0d count %0d (model %0.2f), %0d conversions, READING %0d", celsius, RANGE, COUNT,
+             mean_count(RANGE, celsius), ranges_run.size(), READING);
   endtask
 
   task automatic enable_again();
@@ -190,6 +204,13 @@ module tb_thermo_ctrl;
     read_at(34.0, "H", 1'b0);
     read_at(32.0, "H", 1'b0);
     read_at(32.0, "M", 1'b0);
+
+    // TRIM moves READING both ways
+    TRIM = 8'sd37;
+    read_at(30.0, "M", 1'b0);
+    TRIM = -8'sd50;
+    read_at(30.0, "M", 1'b0);
+    TRIM = 8'sd0;
 
     // around the L and M cores
     read_at(7.0, "M", 1'b0);

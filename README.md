@@ -8,8 +8,8 @@ next conversion. A SystemVerilog controller sequences wake-up, conversion, sub-r
 power-down, and the analog part is powered down between readings.
 
 This is the first cut: every analog block is a hand-written transistor circuit and the whole
-sensor converts at the typical corner. The layout of the front-end core, the decode to READING,
-and several rows at the slow and fast corners are still open (see `signoff/pending`).
+sensor converts at the typical corner. The layout of the front-end core and the items listed in
+`signoff/pending` are still open.
 
 ## Block diagram
 
@@ -49,13 +49,39 @@ and several rows at the slow and fast corners are still open (see `signoff/pendi
 | VALID | out | a reading is ready |
 | BUSY | out | a reading is running |
 | OUT_OF_RANGE | out | the count lay outside the window 13 to 115 in L below or in H above |
+| TRIM[7:0] | in | signed trim in 1/16 C, added to READING |
+| READING[11:0] | out | signed temperature in 1/16 C: a second-order decode of COUNT for RANGE, plus TRIM |
 
 ## Results
 
 Every figure comes from a run of `signoff sim signoff/thermo.toml BENCH --corner CORNER` on the
 schematic with estimated wire loads (no layout is drawn yet), except where the model is named.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| conversion: count against the model (counts) | at most 3 | 2 | CONV_SS | CONV_FF | `conversion` bench, schematic against the model |
+| conversion: decoded -20, 27, 60 C (C) | increasing | -19.2, 27.6, 60.5 | DEC_SS | DEC_FF | `conversion` bench, schematic, decoded by the model |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.75 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
+| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.356 | | | `ratio` bench, schematic (core not drawn) |
+| OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | `loop` bench, schematic with wire loads |
+| wake-up to 0.1 % (us) | at most 20 | 5.1 | 10.2 | 8.4 | `wakeup` bench, schematic |
+| start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | `startup` bench, schematic |
+| converting power (uW) | at most 25 (stretch 12) | 10.3 | | | `power` bench, schematic |
+| power-down current (nA) | at most 100 | | | 0.48 | `powerdown` bench, schematic |
+| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 7996, 0.150, 0 | | | `flow` bench, routed at its slow and fast corners |
+
+Runs that no row calls, printed by `make review`:
+
+| run | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| integrator charge per cycle with no input (fC), design review R1 | -0.156 | -0.049 | -0.250 |
+| integrator reset level against VCM (mV) | 2.09 | 1.05 | 3.42 |
+| non-overlap gap (ns), design review R11 | 54.8 | 105.2 | 34.2 |
+| early phases ahead of P1 and P2 (ns) | 15.2 | 27.5 | 9.6 |
+| P2E opening after STROBE (ns), design review R11 | 116.5 | 214.3 | 75.9 |
+| comparator threshold, isolated (mV) | -3.3 | -0.5 | -5.5 |
+
 
 ## Use
 
