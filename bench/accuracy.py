@@ -3,7 +3,6 @@
 import json
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -11,26 +10,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, chips, subranges   # noqa: E402
+from model import chips, corner, subranges   # noqa: E402
 
 CHIPS = 1000
 SEED = 20261221
-IDLE_TEMPS = (-20.0, 27.0, 60.0)
-SWEEP = np.arange(-25.0, 66.0, 1.0)
 READ_TEMPS = np.arange(-20.0, 60.01, 0.5)
-
-
-def parameters(header, netlist, workdir, table):
-    with ThreadPoolExecutor(max_workers=len(IDLE_TEMPS)) as pool:
-        idle = [pool.submit(blocks.idle_modulator, header, netlist, workdir / f"idle{t:g}", t) for t in IDLE_TEMPS]
-        fronts = {r.name: blocks.frontend_sweep(header, netlist, workdir / f"frontend_{r.name}", r, SWEEP)
-                  for r in table.ranges}
-        thresholds = [blocks.comparator_threshold(header, netlist, workdir / f"comparator{t:g}", t)
-                      for t in IDLE_TEMPS]
-        runs = [future.result() for future in idle]
-    levels = {"temp": np.array(IDLE_TEMPS), "start": np.array([r["start"] for r in runs]),
-              "step": np.array([r["step"] for r in runs])}
-    return fronts, levels, np.array(thresholds)
 
 
 def main():
@@ -38,7 +22,8 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     table = subranges.load()
-    fronts, idle, threshold = parameters(header, netlist, workdir, table)
+    parameters = corner.simulate(header, netlist, workdir, table)
+    fronts, idle, threshold = parameters.fronts, parameters.idle, parameters.threshold
 
     gm_over_id = float(np.interp(27.0, fronts["M"]["temp"], fronts["M"]["mirror_gm_over_id"]))
     population = chips.draw(CHIPS, SEED, gm_over_id)
@@ -52,7 +37,10 @@ def main():
         print(f"{subrange.name}: density {densities[subrange.name][0]:.3f} to {densities[subrange.name][1]:.3f} "
               f"over {subrange.guarded[0]:g} to {subrange.guarded[1]:g} C, worst error {per_range[subrange.name]:.3f} C")
     print(f"drift per cycle {', '.join(f'{s * 1e3:.2f}' for s in idle['step'])} mV at "
-          f"{', '.join(f'{t:g}' for t in IDLE_TEMPS)} C")
+          f"{', '.join(f'{t:g}' for t in idle['temp'])} C")
+    for subrange in table.ranges:
+        shifts = ", ".join(f"{d * 1e3:+.3f}" for d in fronts[subrange.name]["dv_shift"])
+        print(f"{subrange.name}: sampled delta-VBE against DC {shifts} mV")
     (workdir / "accuracy.json").write_text(json.dumps({
         "worst_per_chip": worst.tolist(), "per_range": per_range, "densities": densities,
         "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),

@@ -14,12 +14,10 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from counts import conversions                       # noqa: E402
-from model import blocks, controller, decks, loop, subranges   # noqa: E402
-from model.chips import readings                     # noqa: E402
+from model import chips, controller, corner, decks, subranges   # noqa: E402
 from model.ngspice import read_columns, run          # noqa: E402
 
-TEMPERATURES = (-20, 27, 60)
-CU_OVER_CINT = 1 / 8
+TEMPERATURES = (-20.0, 27.0, 60.0)
 DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"] + [f"trim{k}" for k in range(7, -1, -1)]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
                + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
@@ -72,19 +70,10 @@ def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
     return conversions(columns, vddd, table)
 
 
-def model_parameters(header, netlist, workdir, temp, table, sweep_temps):
-    fronts = {r.name: blocks.frontend_sweep(header, netlist, Path(workdir) / f"frontend_{r.name}", r, sweep_temps)
-              for r in table.ranges}
-    idle = blocks.idle_modulator(header, netlist, Path(workdir) / "idle", temp)
-    threshold = blocks.comparator_threshold(header, netlist, Path(workdir) / "comparator", temp)
-    return fronts, idle, threshold
-
-
-def model_count(front, subrange, temp, idle, threshold):
-    dv = float(np.interp(temp, front["temp"], front["dv"]))
-    vbe = float(np.interp(temp, front["temp"], front["vbe"]))
-    return loop.convert(dv, vbe, subrange.a0, subrange.a1, subrange.b, CU_OVER_CINT,
-                        start=idle["start"], step=idle["step"], threshold=threshold)
+def model_count(parameters, subrange, temp):
+    counts = chips.counts(chips.nominal(), parameters.fronts[subrange.name], subrange, [temp],
+                          parameters.idle, parameters.threshold)
+    return int(counts[0, 0])
 
 
 def main():
@@ -94,40 +83,35 @@ def main():
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
     table = subranges.load()
     vvp = compile_controller(workdir)
-    sweep = np.arange(-25.0, 66.0, 1.0)
 
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp, vddd, table)
                       for t in TEMPERATURES}
-        # block simulations for the model, one after another on a fourth thread
-        parameters = pool.submit(lambda: {t: model_parameters(header, netlist, workdir / f"model{t}", t, table, sweep)
-                                          for t in TEMPERATURES})
+        # block simulations for the model, one at a time on a fourth thread
+        model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
         measured = {t: future.result() for t, future in transistor.items()}
-        model = parameters.result()
+        parameters = model.result()
 
     errors = []
     decoded = {}
     report = {}
     for temp in TEMPERATURES:
-        fronts, idle, threshold = model[temp]
         rows = []
         for conversion in measured[temp]:
             subrange = table[conversion["range"]]
-            expected = model_count(fronts[subrange.name], subrange, temp, idle, threshold)
+            expected = model_count(parameters, subrange, temp)
             compared = table.window_low <= expected <= table.window_high
             if compared:
                 errors.append(abs(conversion["count"] - expected))
             rows.append({**conversion, "model": expected, "compared": compared})
             print(f"{temp:>4} C  {subrange.name}  count {conversion['count']:>3}  model {expected:>3}"
                   f"  {'compared' if compared else 'outside the window, not compared'}")
-        predicted, _, _ = controller.reading(
-            lambda name: model_count(fronts[name], table[name], temp, idle, threshold), table)
+        predicted, _, _ = controller.reading(lambda name: model_count(parameters, table[name], temp), table)
         if [r["range"] for r in rows] != [name for name, _ in predicted]:
             print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
         final = rows[-1]
-        decoded[temp] = float(readings(final["count"], final["range"], table))
-        report[temp] = {"conversions": rows, "decoded_c": decoded[temp], "start": idle["start"],
-                        "step": idle["step"], "threshold": threshold}
+        decoded[temp] = float(chips.readings(final["count"], final["range"], table))
+        report[temp] = {"conversions": rows, "decoded_c": decoded[temp]}
         print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
 
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))

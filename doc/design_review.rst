@@ -41,8 +41,10 @@ column, and stand in ``signoff/pending``.
        by an unloaded front end.
      - VBE from its own centre device Q_B, Cu of 25 fF, and a model front end carrying the
        sampler's average load.
-     - The model's front-end sweep (``model/blocks.py``) carries the load as the equivalent
-       resistors of the switched groups; conversion rows.
+     - The model takes delta-VBE and VBE at the sampling instants from a run of the whole analog
+       part with each sub-range's groups switching (``model/blocks.py``, in the conversion and
+       model benches). The run shows that the emitters settle within each phase, so the sampled
+       levels lie within 0.01 mV of the unloaded ones; conversion rows.
    * - R5
      - high
      - About 13 mirror gates on one diode at one unit gave a 2.1 us time constant at ss_cold and a

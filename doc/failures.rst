@@ -74,5 +74,13 @@ Whole converter
   and the OTA returns that charge through Cint in P2. At 27 C the first conversion in M read 103,
   above M's core, and repeated in H. The model followed the circuit to one count, but the densities
   left their window.
+* **Model counts 2 to 4 below the transistors.** The model's front end carried the sampler as the
+  average resistors of its switched groups, as the plan asked. The counts on transistors were 2 at
+  tt and 4 at ss_cold above the model, all of the same sign. Cause: each pnp emitter settles within
+  about 100 ns of a group's switching, so the levels that the capacitors take at the end of a phase
+  are the unloaded ones; the average load shifted delta-VBE by about 0.4 mV, worth about 3 counts,
+  where the circuit has under 0.01 mV. Fix: the model takes delta-VBE and VBE at the sampling
+  instants from a run of the whole analog part with each sub-range's groups switching, and the DC
+  sweep only gives their shape in temperature.
 * **Comparator threshold off the model's ramp.** Kickback gives a threshold of -3 mV at tt, beyond
   the model's first +/-3 mV ramp. Fix: a ramp of +/-20 mV over 400 strobes with ``reltol=1e-5``.

@@ -4,7 +4,6 @@
 Run from the project root as `python3 doc/plots.py`; writes doc/img/*.png.
 """
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import matplotlib
@@ -16,12 +15,11 @@ import matplotlib.pyplot as plt   # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, chips, decode, subranges   # noqa: E402
+from model import chips, corner, subranges   # noqa: E402
 from model.ngspice import cells_netlist, corner_header   # noqa: E402
 
 IMAGES = ROOT / "doc/img"
 WORK = ROOT / "build/plots"
-TEMPS = (-20.0, 27.0, 60.0)
 
 
 def main():
@@ -30,14 +28,8 @@ def main():
     header = corner_header(WORK / "header.spice")
     netlist = cells_netlist(WORK / "cells.spice")
     table = subranges.load()
-    sweep = np.arange(-25.0, 66.0, 1.0)
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        runs = [pool.submit(blocks.idle_modulator, header, netlist, WORK / f"idle{t:g}", t) for t in TEMPS]
-        fronts = {r.name: blocks.frontend_sweep(header, netlist, WORK / r.name, r, sweep) for r in table.ranges}
-        threshold = np.array([blocks.comparator_threshold(header, netlist, WORK / f"cmp{t:g}", t) for t in TEMPS])
-        idle = [run.result() for run in runs]
-    levels = {"temp": np.array(TEMPS), "start": np.array([r["start"] for r in idle]),
-              "step": np.array([r["step"] for r in idle])}
+    parameters = corner.simulate(header, netlist, WORK, table)
+    fronts, levels, threshold = parameters.fronts, parameters.idle, parameters.threshold
 
     # COUNTS AGAINST TEMPERATURE
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)

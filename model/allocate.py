@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Unit counts a0, a1 and b of each sub-range that keep its guarded span inside the density limits.
 
-Prints the best candidates from the typical-corner front end; the chosen ones are written into
-model/subranges.toml by hand. Run from the project root as `python3 -m model.allocate`.
+Prints the best candidates from the typical-corner front end at DC; the chosen ones are written
+into model/subranges.toml by hand. Run from the project root as `python3 -m model.allocate`.
 """
 import argparse
 from pathlib import Path
@@ -48,9 +48,8 @@ def main():
     header = corner_header(workdir / "header.spice")
     netlist = cells_netlist(workdir / "cells.spice")
     table = subranges.load(thresholds=None)
+    front = blocks.frontend_sweep(header, netlist, workdir, "dc", np.arange(-25.0, 66.0, 1.0))
     for subrange in table.ranges:
-        front = blocks.frontend_sweep(header, netlist, workdir / subrange.name, subrange,
-                                      np.arange(-25.0, 66.0, 1.0))
         print(f"{subrange.name} guarded {subrange.guarded[0]} to {subrange.guarded[1]} C")
         for score, a0, a1, b, d in candidates(front, subrange.guarded, args.low, args.high)[:5]:
             print(f"  a0={a0:>2} a1={a1:>2} b={b}  density {d[0]:.3f} to {d[1]:.3f}  score {score:.3f}")

@@ -4,28 +4,17 @@ import numpy as np
 from . import decks
 from .ngspice import SimulationError, read_columns, run
 
-CLOCK = 100e3
-UNIT_CAP = 25e-15                 # Cu, for the sampler's average load
 
 
-def frontend_sweep(header, netlist, workdir, subrange, temps, vdd_load=True):
-    """VEH, VEL and VBE against temperature, loaded as the sampler loads them in this sub-range.
-
-    A capacitor switched at the clock rate is a resistor 1/(f C) on average: the delta-VBE groups
-    carry a Cu dV from VEH to VEL each cycle, and the VBE groups b Cu VBE out of VBE.
-    """
-    a_mean = 0.5 * (subrange.a0 + subrange.a1)
-    r_delta = 1.0 / (CLOCK * UNIT_CAP * a_mean)
-    r_vbe = 1.0 / (CLOCK * UNIT_CAP * subrange.b)
-    lines = decks.preamble("front end with the sampler's average load", header, netlist, 27) + [
+def frontend_sweep(header, netlist, workdir, name, temps):
+    """VEH, VEL and VBE of the front end against temperature, at DC with no sampler."""
+    lines = decks.preamble("front end at DC", header, netlist, 27) + [
         "Vdda vdda 0 {vdd}",
         "Venable enable 0 {vdd}",
         "Renable enable en 1k",
         "Xbias vdda 0 en iref ibias vcm bias",
         "Xfrontend vdda 0 en iref veh vel vbe frontend",
         "Xota vdda 0 en vcm out out ibias ota",
-        f"Rdelta veh vel {r_delta:.6g}",
-        f"Rvbe vbe 0 {r_vbe:.6g}",
         # one mirror unit copied twice at the same gate, one 1 mV stronger, for its gm/ID
         "Vnear near 0 0.6",
         "Vstep iref stepped 1m",
@@ -33,16 +22,89 @@ def frontend_sweep(header, netlist, workdir, subrange, temps, vdd_load=True):
     temps = np.asarray(temps, float)
     step = temps[1] - temps[0] if len(temps) > 1 else 1.0
     analysis = f"dc temp {temps[0]} {temps[-1]} {step}"
-    data = f"frontend_{subrange.name}.dat"
+    data = f"frontend_{name}.dat"
     saves = ["v(veh)", "v(vel)", "v(vbe)", "i(vcopy)", "i(vstepped_copy)"]
     lines += decks.control(analysis, saves, data)
-    run("\n".join(lines), workdir, f"frontend_{subrange.name}")
+    run("\n".join(lines), workdir, f"frontend_{name}")
     columns = read_columns(f"{workdir}/{data}", ["veh", "vel", "vbe", "copy", "stepped"])
     if len(columns["x"]) != len(temps) or np.max(np.abs(columns["x"] - temps)) > 1e-6:
         raise SimulationError("front-end sweep did not cover the temperatures asked for")
     gm_over_id = np.log(columns["stepped"] / columns["copy"]) / 1e-3
     return {"temp": temps, "dv": columns["veh"] - columns["vel"], "vbe": columns["vbe"],
             "mirror_gm_over_id": gm_over_id}
+
+
+def sampled_levels(header, netlist, workdir, subrange, temp, cycles=8):
+    """delta-VBE and VBE as the capacitors take them, with the sampler's real load.
+
+    The whole analog part runs with the groups of this sub-range switching, a0 and a1 in turn. The
+    delta-VBE groups leave VEH at the end of P1 and VEL at the end of P2, and the VBE groups leave
+    VBE at the end of P2, so the levels are read there, 20 ns ahead of each clock edge.
+    """
+    period = decks.PERIOD
+    reset_start = period / 2 + 3 * period
+    convert = reset_start + period
+    stop = convert + (cycles + 0.2) * period
+    bits_zero = dict(zip(decks.CONTROLS[2:8], groups(subrange.a0)))
+    bits_one = dict(zip(decks.CONTROLS[2:8], groups(subrange.a1)))
+    lines = decks.preamble(f"sampled levels in {subrange.name}", header, netlist, temp) + decks.top_level()
+    lines += [
+        ".options trtol=1",
+        "Ven en_drive 0 pwl(0 0 1u 0 1.005u {vddd})",
+        f"Vint_rst int_rst_drive 0 pwl(0 0 {reset_start + 20e-9} 0 {reset_start + 25e-9} {{vddd}}"
+        f" {convert + 20e-9} {{vddd}} {convert + 25e-9} 0)",
+    ]
+    for name in decks.CONTROLS[2:8]:
+        if bits_zero[name] == bits_one[name]:
+            level = "{vddd}" if bits_zero[name] else "0"
+            lines.append(f"V{name} {name}_drive 0 {level}")
+        else:
+            # a group that a0 has and a1 lacks toggles every cycle from the first conversion cycle
+            high, low = ("{vddd}", "0") if bits_zero[name] else ("0", "{vddd}")
+            lines.append(f"V{name} {name}_drive 0 pulse({low} {high} {convert + 20e-9} 5n 5n "
+                         f"{period - 5e-9} {2 * period})")
+    lines += [f"Vvb1 vb1_drive 0 {'{vddd}' if subrange.b & 2 else '0'}",
+              f"Vvb0 vb0_drive 0 {'{vddd}' if subrange.b & 1 else '0'}"]
+    saves = ["v(xanalog.veh)", "v(xanalog.vel)", "v(xanalog.vbe)"]
+    lines += decks.control(f"tran 10n {stop:.9g} 0 100n", saves, "sampled.dat")
+    run("\n".join(lines), workdir, "sampled")
+    columns = read_columns(f"{workdir}/sampled.dat", ["veh", "vel", "vbe"])
+    rises = convert + period * np.arange(1, cycles + 1) - 20e-9
+    falls = convert + period * np.arange(cycles) + period / 2 - 20e-9
+    veh = np.interp(rises, columns["x"], columns["veh"])
+    vel = np.interp(falls, columns["x"], columns["vel"])
+    vbe = np.interp(falls, columns["x"], columns["vbe"])
+    return {"dv": float(np.mean(veh) - np.mean(vel)), "vbe": float(np.mean(vbe))}
+
+
+def loaded_front(header, netlist, workdir, table, temps, sweep_temps, pool):
+    """The DC sweep with the sampled levels' difference from it, at every sub-range's own load.
+
+    Each sub-range's difference is taken at the given temperatures and interpolated between them.
+    """
+    sweep = frontend_sweep(header, netlist, workdir / "frontend", "dc", sweep_temps)
+    jobs = {(r.name, t): pool.submit(sampled_levels, header, netlist, workdir / f"sampled_{r.name}{t:g}", r, t)
+            for r in table.ranges for t in temps}
+    fronts = {}
+    for subrange in table.ranges:
+        dv_shift = [jobs[(subrange.name, t)].result()["dv"] - np.interp(t, sweep["temp"], sweep["dv"]) for t in temps]
+        vbe_shift = [jobs[(subrange.name, t)].result()["vbe"] - np.interp(t, sweep["temp"], sweep["vbe"])
+                     for t in temps]
+        fronts[subrange.name] = dict(sweep, dv=sweep["dv"] + np.interp(sweep["temp"], temps, dv_shift),
+                                     vbe=sweep["vbe"] + np.interp(sweep["temp"], temps, vbe_shift),
+                                     dv_shift=np.array(dv_shift), vbe_shift=np.array(vbe_shift))
+    return fronts
+
+
+def groups(units):
+    """Groups of the delta-VBE bank (DV5 to DV0) that make up a unit count, as the controller enables them."""
+    enabled = []
+    rest = units
+    for size in (16, 8, 8):
+        on = rest >= size
+        enabled.append(on)
+        rest -= size if on else 0
+    return enabled + [bool(rest & 4), bool(rest & 2), bool(rest & 1)]
 
 
 MIRROR_WIDTH = 1.5                # each front-end mirror unit is two stacked pfets of this size

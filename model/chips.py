@@ -4,7 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import kit, loop
-from .blocks import MIRROR_LENGTH, MIRROR_WIDTH
+from .blocks import MIRROR_LENGTH, MIRROR_WIDTH, groups
 from .decode import READING_STEPS, decode, reading_code
 
 BOLTZMANN = 1.380649e-23
@@ -15,18 +15,6 @@ CINT_UNITS = 8
 UNIT_CAP = 25e-15
 TRIM_STEP = 1 / 16                         # C, the unit of TRIM and READING
 TRIM_RANGE = 127
-
-
-def groups(units):
-    """Groups of the delta-VBE bank that make up a unit count, as the controller enables them."""
-    enabled = []
-    rest = units
-    for size in GROUP_UNITS[:3]:
-        on = rest >= size
-        enabled.append(on)
-        rest -= size if on else 0
-    enabled += [bool(rest & 4), bool(rest & 2), bool(rest & 1)]
-    return np.array(enabled)
 
 
 @dataclass
@@ -74,8 +62,8 @@ def counts(chips, front, subrange, temps, idle, threshold, noise_seed=None, cycl
     thermal = BOLTZMANN * kelvin / CHARGE
     dv = np.interp(temps, front["temp"], front["dv"])[None, :] + thermal[None, :] * chips.dv_gain[:, None]
     vbe = np.interp(temps, front["temp"], front["vbe"])[None, :] + thermal[None, :] * chips.vbe_shift[:, None]
-    cap_after_zero = chips.group_caps @ groups(subrange.a0) / chips.cint
-    cap_after_one = chips.group_caps @ groups(subrange.a1) / chips.cint
+    cap_after_zero = chips.group_caps @ np.array(groups(subrange.a0)) / chips.cint
+    cap_after_one = chips.group_caps @ np.array(groups(subrange.a1)) / chips.cint
     vbe_bits = np.array([bool(subrange.b & 2), bool(subrange.b & 1)])
     cap_vbe = chips.vbe_caps @ vbe_bits / chips.cint
     start = np.interp(temps, idle["temp"], idle["start"])[None, :]

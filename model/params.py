@@ -11,10 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import blocks, decode, subranges
+from . import corner, decode, subranges
 from .ngspice import ROOT, cells_netlist, corner_header
 
-SWEEP = np.arange(-25.0, 66.0, 1.0)
 
 
 def thresholds(table, fronts, step):
@@ -83,8 +82,9 @@ def main():
     header = corner_header(workdir / "header.spice")
     netlist = cells_netlist(workdir / "cells.spice")
     table = subranges.load(thresholds=None)
-    fronts = {r.name: blocks.frontend_sweep(header, netlist, workdir / r.name, r, SWEEP) for r in table.ranges}
-    step = blocks.idle_modulator(header, netlist, workdir / "idle", 27.0)["step"]
+    parameters = corner.simulate(header, netlist, workdir, table)
+    fronts = parameters.fronts
+    step = float(np.interp(27.0, parameters.idle["temp"], parameters.idle["step"]))
     result = thresholds(table, fronts, step)
     write_toml(subranges.THRESHOLDS, table, result)
     write_header(ROOT / "rtl/thermo_subranges.svh", table, result)
