@@ -18,10 +18,9 @@ from model import chips, controller, corner, decks, subranges   # noqa: E402
 from model.ngspice import read_columns, run          # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
-DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"] + [f"trim{k}" for k in range(7, -1, -1)]
+DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
-               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
-               + [f"reading{k}" for k in range(11, -1, -1)])
+               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"])
 STOP = 3.3e-3
 
 
@@ -42,10 +41,10 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
         "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",
         "Vstart start 0 pwl(0 0 12u 0 12.005u {vddd} 22u {vddd} 22.005u 0)",
-        "Vtrim trim 0 0",
-    ] + [f"Rtrim{k} trim trim{k} 1k" for k in range(8)] + [
+
         f"adigital [{' '.join(DIGITAL_IN)}] [{' '.join('d_' + n for n in DIGITAL_IN)}] to_digital",
-        f".model to_digital adc_bridge(in_low={half} in_high={half})",
+        # thresholds apart, so a node near mid-supply cannot make the controller's inputs chatter
+        f".model to_digital adc_bridge(in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g})",
         f"acontroller [{' '.join('d_' + n for n in DIGITAL_IN)}] "
         f"[{' '.join('d_' + n for n in DIGITAL_OUT)}] controller",
         f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]',

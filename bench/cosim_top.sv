@@ -2,15 +2,18 @@
 `timescale 1ns/1ps
 
 module cosim_top (
-  input  logic [12:0] IN,       // CLK, RST_N, ENABLE, START, COMP, TRIM[7:0]
-  output logic [34:0] OUT       // EN, INT_RST, DV[5:0], VB[1:0], COUNT[7:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE, READING[11:0]
+  input  logic [4:0]  IN,       // CLK, RST_N, ENABLE, START, COMP
+  output logic [22:0] OUT       // EN, INT_RST, DV[5:0], VB[1:0], COUNT[7:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE
 );
 
+  // READING and TRIM stay inside: with them on the vectors ngspice stalled at its first time step
+  logic signed [11:0] reading;
+
   thermo_ctrl controller (
-    .CLK(IN[12]), .RST_N(IN[11]), .ENABLE(IN[10]), .START(IN[9]), .COMP(IN[8]), .TRIM(IN[7:0]),
-    .EN(OUT[34]), .INT_RST(OUT[33]), .DV(OUT[32:27]), .VB(OUT[26:25]),
-    .COUNT(OUT[24:17]), .RANGE(OUT[16:15]), .VALID(OUT[14]), .BUSY(OUT[13]), .OUT_OF_RANGE(OUT[12]),
-    .READING(OUT[11:0])
+    .CLK(IN[4]), .RST_N(IN[3]), .ENABLE(IN[2]), .START(IN[1]), .COMP(IN[0]), .TRIM(8'sd0),
+    .EN(OUT[22]), .INT_RST(OUT[21]), .DV(OUT[20:15]), .VB(OUT[14:13]),
+    .COUNT(OUT[12:5]), .RANGE(OUT[4:3]), .VALID(OUT[2]), .BUSY(OUT[1]), .OUT_OF_RANGE(OUT[0]),
+    .READING(reading)
   );
 
 endmodule

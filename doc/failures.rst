@@ -75,12 +75,21 @@ Whole converter
   above M's core, and repeated in H. The model followed the circuit to one count, but the densities
   left their window.
 * **Model counts 2 to 4 below the transistors.** The model's front end carried the sampler as the
-  average resistors of its switched groups, as the plan asked. The counts on transistors were 2 at
+  average resistors of its switched groups. The counts on transistors were 2 at
   tt and 4 at ss_cold above the model, all of the same sign. Cause: each pnp emitter settles within
   about 100 ns of a group's switching, so the levels that the capacitors take at the end of a phase
   are the unloaded ones; the average load shifted delta-VBE by about 0.4 mV, worth about 3 counts,
   where the circuit has under 0.01 mV. Fix: the model takes delta-VBE and VBE at the sampling
   instants from a run of the whole analog part with each sub-range's groups switching, and the DC
   sweep only gives their shape in temperature.
+* **Conversion stalled at its first time step.** With TRIM and READING added to the controller's
+  vectors (13 inputs, 35 outputs), ngspice did not get past t = 0 at any corner, while the same
+  controller behind 5 inputs and 23 outputs ran. The cause inside d_cosim was not found. Fix:
+  TRIM and READING stay inside the co-simulation wrapper, and the controller's testbench checks
+  them.
+* **Comparator latch could power up half way.** The SR latch had no defined state with EN low, so an
+  operating point could leave Q near mid-supply. Fix: EN low forces Q low through a third input
+  on the latch's output gate, and the controller's input bridges have thresholds at 30 % and
+  70 % of the supply.
 * **Comparator threshold off the model's ramp.** Kickback gives a threshold of -3 mV at tt, beyond
   the model's first +/-3 mV ramp. Fix: a ramp of +/-20 mV over 400 strobes with ``reltol=1e-5``.

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, loop
+from . import kit
 from .blocks import MIRROR_LENGTH, MIRROR_WIDTH, groups
 from .decode import READING_STEPS, decode, reading_code
 

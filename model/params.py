@@ -6,7 +6,6 @@ bench/logic/frontend_fit.svh. Run from the project root as
 `python3 -m model.params`.
 """
 import argparse
-import tempfile
 from pathlib import Path
 
 import numpy as np

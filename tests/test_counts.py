@@ -19,7 +19,6 @@ def square(time, edges_high):
 
 def synthetic_run(decisions_by_conversion, ranges, table):
     """Waveforms of back-to-back conversions whose decisions and unit counts are known."""
-    cycles = len(decisions_by_conversion[0])
     total_cycles = sum(len(d) + 2 for d in decisions_by_conversion) + 2
     time = np.arange(0, total_cycles * PERIOD, STEP)
     rises = PERIOD / 2 + PERIOD * np.arange(total_cycles)

@@ -3,7 +3,6 @@ import math
 import numpy as np
 import pytest
 
-import loopgain
 from loopgain import LoopGainError, main, measure, read
 
 FREQUENCY = np.logspace(1, 9, 321)
