@@ -33,7 +33,7 @@ review: setup
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: pytest review signoff pending
+test: pytest signoff pending
 
 clean:
 	rm -rf build

@@ -43,8 +43,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         "Vstart start 0 pwl(0 0 12u 0 12.005u {vddd} 22u {vddd} 22.005u 0)",
 
         f"adigital [{' '.join(DIGITAL_IN)}] [{' '.join('d_' + n for n in DIGITAL_IN)}] to_digital",
-        # thresholds apart, so a node near mid-supply cannot make the controller's inputs chatter
-        f".model to_digital adc_bridge(in_low={0.3 * vddd:.4g} in_high={0.7 * vddd:.4g})",
+        # one threshold: between two thresholds the bridge gives X, and 0-X-1 is two rising edges
+        f".model to_digital adc_bridge(in_low={half} in_high={half})",
         f"acontroller [{' '.join('d_' + n for n in DIGITAL_IN)}] "
         f"[{' '.join('d_' + n for n in DIGITAL_OUT)}] controller",
         f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]',

@@ -89,7 +89,10 @@ Whole converter
   them.
 * **Comparator latch could power up half way.** The SR latch had no defined state with EN low, so an
   operating point could leave Q near mid-supply. Fix: EN low forces Q low through a third input
-  on the latch's output gate, and the controller's input bridges have thresholds at 30 % and
-  70 % of the supply.
+  on the latch's output gate.
+* **Controller ran at twice the clock rate.** Input bridges with two thresholds (30 % and 70 % of
+  the supply) give X between them, and Icarus takes both 0 to X and X to 1 as rising edges, so
+  every conversion lasted 64 cycles and failed the count read-back at every corner. Fix: one
+  threshold at half the supply.
 * **Comparator threshold off the model's ramp.** Kickback gives a threshold of -3 mV at tt, beyond
   the model's first +/-3 mV ramp. Fix: a ramp of +/-20 mV over 400 strobes with ``reltol=1e-5``.
