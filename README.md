@@ -54,33 +54,35 @@ sensor converts at the typical corner. The layout of the front-end core and the 
 
 ## Results
 
-Every figure comes from a run of `signoff sim signoff/thermo.toml BENCH --corner CORNER` on the
-schematic with estimated wire loads (no layout is drawn yet), except where the model is named.
+Every figure comes from `signoff run signoff/thermo.toml` (the rows) or `make review` (the other
+runs), on the schematic with estimated wire loads, since no layout is drawn yet. Figures of the
+model say so. A whole `make test` takes about 50 minutes on 8 cores, most of it the conversion
+bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
 | conversion: count against the model (counts) | at most 3 | 2 | CONV_SS | CONV_FF | `conversion` bench, schematic against the model |
 | conversion: decoded -20, 27, 60 C (C) | increasing | -19.2, 27.6, 60.5 | DEC_SS | DEC_FF | `conversion` bench, schematic, decoded by the model |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.75 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.69 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
 | front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.356 | | | `ratio` bench, schematic (core not drawn) |
 | OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | `loop` bench, schematic with wire loads |
 | wake-up to 0.1 % (us) | at most 20 | 5.1 | 10.2 | 8.4 | `wakeup` bench, schematic |
 | start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | `startup` bench, schematic |
-| converting power (uW) | at most 25 (stretch 12) | 10.3 | | | `power` bench, schematic |
-| power-down current (nA) | at most 100 | | | 0.48 | `powerdown` bench, schematic |
+| converting power (uW) | at most 25 (stretch 12) | 10.29 | | | `power` bench, schematic |
+| power-down current (nA) | at most 100 | | | 0.49 | `powerdown` bench, schematic |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
-| controller setup, hold slack (ns), violations | at least 0, 0 | 7996, 0.150, 0 | | | `flow` bench, routed at its slow and fast corners |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 5991, 0.081, 0 | | | `flow` bench, routed at its slow and fast corners |
 
 Runs that no row calls, printed by `make review`:
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| integrator charge per cycle with no input (fC), design review R1 | -0.156 | -0.049 | -0.250 |
-| integrator reset level against VCM (mV) | 2.09 | 1.05 | 3.42 |
+| integrator charge per cycle with no input (fC), design review R1 | -0.156 | -0.048 | -0.252 |
+| integrator reset level against VCM (mV) | 1.89 | 1.09 | 3.44 |
 | non-overlap gap (ns), design review R11 | 54.8 | 105.2 | 34.2 |
 | early phases ahead of P1 and P2 (ns) | 15.2 | 27.5 | 9.6 |
 | P2E opening after STROBE (ns), design review R11 | 116.5 | 214.3 | 75.9 |
-| comparator threshold, isolated (mV) | -3.3 | -0.5 | -5.5 |
+| comparator threshold, isolated (mV) | -3.26 | -0.50 | -5.50 |
 
 
 ## Use
@@ -96,7 +98,8 @@ make typical      # one conversion run at -20, 27 and 60 C, typical corner, agai
 make test         # pytest, signoff run on every configuration in signoff/, and signoff/pending
 ```
 
-`.ci/run` calls `make test`. Other targets: `make gmid` (gm/ID tables of the kit's devices),
+`.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator and
+comparator benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
 `make params` (controller thresholds and decode constants from the typical-corner model),
 `make rtl` (controller compile and synthesis check).
 
