@@ -56,8 +56,9 @@ column, and stand in ``signoff/pending``.
      - medium
      - Without overlap between sub-ranges the reading alternated at 34 C.
      - Cores overlap by 2 C, which gives each move 2 C of hysteresis.
-     - ``logic`` bench readings around each boundary. The model check that each guarded span stays
-       inside densities 0.1 to 0.9 at every corner does not exist yet.
+     - ``logic`` bench readings around each boundary. The ``model`` bench prints each guarded
+       span's density at every corner (``density_low`` and ``density_high``, 0.195 and 0.859 at
+       tt); no row gates them, because a goal can only bound the figures of rows.
    * - R7
      - medium
      - A reading at 50 C ended in H, and the next START ran in H although the first conversion
@@ -73,8 +74,8 @@ column, and stand in ``signoff/pending``.
      - medium
      - A straight-line decode per sub-range left 0.47 C after trim.
      - Second-order decode per sub-range.
-     - ``tests/test_model.py`` (decode inverts the model's mean count). The ``temp_error`` row
-       needs the model with mismatch, which does not exist yet.
+     - ``temp_error`` row (model with mismatch, 1000 chips, every corner); ``tests/test_model.py``
+       (decode inverts the model's mean count, fixed-point READING within half a step).
    * - R10
      - medium
      - About 90 static gates leak 25 to 35 nA at ff_hot, and an ungated start-up branch kicks in

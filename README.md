@@ -61,8 +61,8 @@ bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| conversion: count against the model (counts) | at most 3 | 2 | CONV_SS | CONV_FF | `conversion` bench, schematic against the model |
-| conversion: decoded -20, 27, 60 C (C) | increasing | -19.2, 27.6, 60.5 | DEC_SS | DEC_FF | `conversion` bench, schematic, decoded by the model |
+| conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | `conversion` bench, schematic against the model |
+| conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.44 | -20.31, 26.62, 60.00 | `conversion` bench, schematic, decoded as READING |
 | error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.69 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
 | front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.356 | | | `ratio` bench, schematic (core not drawn) |
 | OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | `loop` bench, schematic with wire loads |
