@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import chips, corner, subranges   # noqa: E402
-from model.ngspice import cells_netlist, corner_header   # noqa: E402
+from model.ngspice import typical   # noqa: E402
 
 IMAGES = ROOT / "doc/img"
 WORK = ROOT / "build/plots"
@@ -25,8 +25,7 @@ WORK = ROOT / "build/plots"
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
     IMAGES.mkdir(parents=True, exist_ok=True)
-    header = corner_header(WORK / "header.spice")
-    netlist = cells_netlist(WORK / "cells.spice")
+    header, netlist = typical(WORK)
     table = subranges.load()
     parameters = corner.simulate(header, netlist, WORK, table)
     fronts, levels, threshold = parameters.fronts, parameters.idle, parameters.threshold

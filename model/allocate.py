@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, loop, subranges
-from .ngspice import ROOT, cells_netlist, corner_header
+from .ngspice import ROOT, typical
 
 DV_UNITS = 39
 VBE_UNITS = 3
@@ -45,8 +45,7 @@ def main():
     args = parser.parse_args()
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    header = corner_header(workdir / "header.spice")
-    netlist = cells_netlist(workdir / "cells.spice")
+    header, netlist = typical(workdir)
     table = subranges.load(thresholds=None)
     front = blocks.frontend_sweep(header, netlist, workdir, "dc", np.arange(-25.0, 66.0, 1.0))
     for subrange in table.ranges:

@@ -1,5 +1,4 @@
 """First-order incremental charge-balance loop, cycle by cycle."""
-import numpy as np
 
 
 def density(dv, vbe, a0, a1, b):
@@ -24,17 +23,3 @@ def convert(dv, vbe, a0, a1, b, cu_over_cint, start=0.0, step=0.0, threshold=0.0
         ones += one
     return ones
 
-
-def convert_many(dv, vbe, a0, a1, b, cu_over_cint, start=0.0, step=0.0, threshold=0.0, cycles=128):
-    """convert() over arrays of dV, VBE and start levels, vectorised over the first axis."""
-    dv, vbe, start = np.broadcast_arrays(np.asarray(dv, float), np.asarray(vbe, float),
-                                         np.asarray(start, float))
-    u = start.copy()
-    one = np.zeros(u.shape, bool)
-    ones = np.zeros(u.shape, int)
-    for _ in range(cycles):
-        a = np.where(one, a1, a0)
-        u = u + (a * dv - b * vbe) * cu_over_cint + step
-        one = u > threshold
-        ones += one
-    return ones

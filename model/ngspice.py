@@ -93,3 +93,8 @@ def cells_netlist(path, names=("bias", "frontend", "ota", "sampler", "integrator
     """The leaf blocks of spice/ in one file."""
     Path(path).write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names))
     return Path(path)
+
+
+def typical(workdir):
+    """Corner header and cells' netlist of the typical corner, written into workdir."""
+    return corner_header(Path(workdir) / "header.spice"), cells_netlist(Path(workdir) / "cells.spice")

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corner, decode, subranges
-from .ngspice import ROOT, cells_netlist, corner_header
+from .ngspice import ROOT, typical
 
 
 
@@ -78,8 +78,7 @@ def main():
     args = parser.parse_args()
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    header = corner_header(workdir / "header.spice")
-    netlist = cells_netlist(workdir / "cells.spice")
+    header, netlist = typical(workdir)
     table = subranges.load(thresholds=None)
     parameters = corner.simulate(header, netlist, workdir, table)
     fronts = parameters.fronts

@@ -48,11 +48,15 @@ def test_drift_per_cycle_moves_the_count():
     assert drifting - plain == pytest.approx(0.1 * 128, abs=2)
 
 
-def test_vectorised_loop_matches_scalar():
-    vbes = np.array([balance(d) for d in (0.15, 0.45, 0.85)])
-    many = loop.convert_many(0.054, vbes, 35, 25, 2, 1 / 8, start=0.003)
-    single = [loop.convert(0.054, v, 35, 25, 2, 1 / 8, start=0.003) for v in vbes]
-    assert list(many) == single
+def test_chip_loop_matches_the_plain_loop():
+    from model import chips
+    plain = subranges.load(thresholds=None)
+    idle = {"temp": np.array([0.0, 1.0]), "start": np.full(2, 0.003), "step": np.zeros(2)}
+    for wanted in (0.15, 0.45, 0.85):
+        vbe = balance(wanted, 35, 25, 2)
+        front = {"temp": np.array([0.0, 1.0]), "dv": np.full(2, 0.054), "vbe": np.full(2, vbe)}
+        many = chips.counts(chips.nominal(), front, plain["L"], [0.5], idle, np.zeros(2))[0, 0]
+        assert many == loop.convert(0.054, vbe, 35, 25, 2, 1 / 8, start=0.003)
 
 
 def synthetic_front(temps):
