@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid rtl params typical test pytest signoff review pending clean
+.PHONY: setup gmid rtl params gds layout-png typical test pytest signoff review pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -18,13 +18,19 @@ rtl:
 params: setup
 	$(PYTHON) -m model.params
 
+gds:
+	$(PYTHON) layout/frontend.py
+
+layout-png: gds
+	$(PYTHON) doc/layout_png.py
+
 typical: setup rtl
 	signoff sim signoff/thermo.toml conversion --corner tt
 
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup rtl
+signoff: setup rtl gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 review: setup

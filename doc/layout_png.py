@@ -1,0 +1,54 @@
+#!/usr/bin/env python3
+"""Picture of the drawn front end: doc/img/frontend_layout.png from build/gds/frontend.gds.
+
+Run from the project root as `python3 doc/layout_png.py` (make layout-png builds the GDS first).
+"""
+from pathlib import Path
+
+import gdstk
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+from matplotlib.patches import Patch, Polygon   # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+# drawn bottom to top; contacts and implants are left out to keep the picture readable
+LAYERS = [((64, 20), "n-well", "#c8e6c9"), ((65, 20), "diffusion", "#a5d6a7"),
+          ((65, 44), "tap", "#ffcc80"), ((66, 20), "poly", "#e57373"),
+          ((67, 20), "li1", "#ce93d8"), ((68, 20), "met1", "#64b5f6"),
+          ((69, 20), "met2", "#ba68c8"), ((70, 20), "met3", "#4db6ac"),
+          ((71, 20), "met4", "#ffb74d")]
+
+
+def main():
+    top = gdstk.read_gds(str(ROOT / "build/gds/frontend.gds")).top_level()[0]
+    flat = top.copy("flat").flatten()
+    figure, axes = plt.subplots(figsize=(4.6, 8.0), dpi=90)
+    for (layer, datatype), _, colour in LAYERS:
+        for polygon in flat.polygons:
+            if (polygon.layer, polygon.datatype) == (layer, datatype):
+                axes.add_patch(Polygon(polygon.points, closed=True, facecolor=colour,
+                                       edgecolor="none", alpha=0.55))
+    for text in top.labels:
+        if text.texttype == 5:
+            axes.annotate(text.text, text.origin, fontsize=7, ha="center", va="center",
+                          bbox={"boxstyle": "round,pad=0.15", "fc": "white", "ec": "grey", "lw": 0.5})
+    (x0, y0), (x1, y1) = top.bounding_box()
+    axes.set_xlim(x0 - 1, x1 + 1)
+    axes.set_ylim(y0 - 1, y1 + 1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("x (um)")
+    axes.set_ylabel("y (um)")
+    axes.set_title(f"frontend, {x1 - x0:.1f} x {y1 - y0:.1f} um: mirror row (top),\n"
+                   "pnp array, 3x3 core in 16 dummies (bottom)", fontsize=9)
+    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, n, c in LAYERS],
+                fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
+    figure.tight_layout()
+    out = ROOT / "doc/img/frontend_layout.png"
+    figure.savefig(out)
+    print(f"wrote {out.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
