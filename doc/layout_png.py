@@ -1,8 +1,4 @@
 #!/usr/bin/env python3
-"""Picture of the drawn front end: doc/img/frontend_layout.png from build/gds/frontend.gds.
-
-Run from the project root as `python3 doc/layout_png.py` (make layout-png builds the GDS first).
-"""
 from pathlib import Path
 
 import gdstk
@@ -13,7 +9,7 @@ import matplotlib.pyplot as plt   # noqa: E402
 from matplotlib.patches import Patch, Polygon   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-# drawn bottom to top; contacts and implants are left out to keep the picture readable
+# bottom to top, without contacts and implants
 LAYERS = [((64, 20), "n-well", "#c8e6c9"), ((65, 20), "diffusion", "#a5d6a7"),
           ((65, 44), "tap", "#ffcc80"), ((66, 20), "poly", "#e57373"),
           ((67, 20), "li1", "#ce93d8"), ((68, 20), "met1", "#64b5f6"),
