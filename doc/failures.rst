@@ -22,6 +22,11 @@ Bias and front end
   Fix: a longer NG copy (L=8) lengthens the kick, now 5 to 10 us.
 * **Stacked mirror gates slowed wake-up.** W=2 stacks woke in 13.6 us at ss_cold. Fix: W=1.5
   with the longer kick.
+* **Ratio deck read half as much current again.** With VEH and VEL held by ammeter sources, which an
+  extracted core needs because its device names are gone, trapezoidal steps left each held drain's
+  current 50 % above its operating point 400 us after EN, while the device's own current was right.
+  Fix: ``.options method=gear`` in the ratio deck, which then gives the same 0.356 % sigma as the
+  device currents did.
 
 OTA and integrator
 ------------------
