@@ -28,6 +28,20 @@ Bias and front end
   Fix: ``.options method=gear`` in the ratio deck, which then gives the same 0.356 % sigma as the
   device currents did.
 
+Front-end layout
+----------------
+
+* **Contacts with no metal above.** The dummy strips' drain contacts got the same mcons as the
+  others, but the dummies are strapped to the ring on li alone, so KLayout (m1.4) and Magic
+  (met1.4) found mcons with no m1. Fix: mcons only where a drain drops to its bus.
+* **Centre strips too far from a tap.** Magic's LU.3 found the middle diffusions of the L and B
+  strips 16.5 um from the tap ring, which reaches the drains and sources but not the middle of a
+  40 um stack. Fix: a tap column down the middle of the row, with each gate band split in two and
+  the strip pitch raised from 2.3 to 2.45 um so that the gap holds the tap 0.27 um from both strips.
+* **Poly contacts near p-diffusion.** The dummies' gate contacts sat 0.19 um from their strips,
+  the plain poly-contact spacing, and Magic asks for 0.235 um next to p-diffusion (licon.9 with
+  psdm.5a). Fix: those contacts, and the clamp's gate contact drawn the same way, moved to 0.235 um.
+
 OTA and integrator
 ------------------
 
