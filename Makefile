@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid rtl params gds layout-png typical test pytest signoff review pending clean
+.PHONY: setup gmid rtl params gds extract layout-png typical test pytest signoff review pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,11 +15,14 @@ rtl:
 	iverilog -g2012 -Wall -I rtl -o build/rtl/cosim.vvp bench/cosim_top.sv rtl/thermo_ctrl.sv
 	yosys -q -p "read_slang -I rtl rtl/thermo_ctrl.sv; synth -top thermo_ctrl; stat" -l build/rtl/synth.log
 
-params: setup
+params: setup extract
 	$(PYTHON) -m model.params
 
 gds:
 	$(PYTHON) layout/frontend.py
+
+extract: gds
+	signoff extract signoff/frontend.toml frontend
 
 layout-png: gds
 	$(PYTHON) doc/layout_png.py

@@ -6,6 +6,8 @@ Ven endrive 0 pulse(0 {vdd} 1u 5n 5n 1 2)
 Ren endrive en 1k
 
 * BIAS AND FRONT END
+* The bias block is not drawn, so its schematic feeds IREF to the extracted core.
+.include $ROOT/spice/bias.spice
 xbias vdd 0 en iref ibias vcm bias
 xfe vdd 0 en iref veh vel vbe frontend
 

@@ -87,3 +87,18 @@ column, and stand in ``signoff/pending``.
      - The comparator evaluated at the clock fall, as P2E only started to open.
      - STROBE with the clock fall, and P2E at least 50 ns later.
      - ``phasegen`` bench: non-overlap gap, early opening and strobe lead, at every corner.
+   * - R12
+     - high
+     - One set of decode constants must serve every chip, yet ``temp_error`` could pass with
+       constants refitted at each corner. A chip with its bias resistor 14 % high and its pnp
+       saturation current 19 % high has VBE about 0.3 kT/q low, about 0.5 C after the trim at
+       -20 C. The kit's corners move IS only together with the resistors (IS scales as
+       197/sw_rdp), which nearly cancels in VBE, and its process Monte Carlo on sheet resistances
+       evaluates to zero in ngspice, so no corner run shows that chip.
+     - Thresholds and decode constants come once from the typical corner (``make params``, now on
+       the extracted front end) into ``model/thresholds.toml`` and ``rtl/thermo_subranges.svh``,
+       which the model and the controller both read. The model is to draw the pnp IS (through
+       sw_rdp) and the bias resistor's sheet resistance independently per chip.
+     - ``temp_error`` and the conversion rows at every corner already use the one set of typical
+       constants. The run with independent process spread does not exist yet, and stands in
+       ``signoff/pending`` as ``process-spread``.

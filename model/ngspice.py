@@ -89,12 +89,24 @@ def corner_header(path, process="tt", res="typical", cap="typical", vdd=1.8, tem
     return Path(path)
 
 
-def cells_netlist(path, names=("bias", "frontend", "ota", "sampler", "integrator", "comparator", "phasegen")):
-    """The leaf blocks of spice/ in one file."""
-    Path(path).write_text("\n".join((ROOT / "spice" / f"{name}.spice").read_text() for name in names))
+EXTRACTED_FRONTEND = ROOT / "build/extracted/frontend.spice"
+CELLS = ("bias", "frontend", "ota", "sampler", "integrator", "comparator", "phasegen")
+
+
+def cells_netlist(path, frontend=EXTRACTED_FRONTEND):
+    """The leaf blocks of spice/ in one file, with the front end as extracted from its layout."""
+    frontend = Path(frontend)
+    if not frontend.exists():
+        raise SimulationError(f"{frontend} is missing: run `make extract` first")
+    texts = [frontend.read_text() if name == "frontend" else (ROOT / "spice" / f"{name}.spice").read_text()
+             for name in CELLS]
+    if not re.search(r"^\.subckt frontend\b", texts[CELLS.index("frontend")], re.M | re.I):
+        raise SimulationError(f"{frontend} has no frontend subcircuit")
+    Path(path).write_text("\n".join(texts))
     return Path(path)
 
 
-def typical(workdir):
+def typical(workdir, frontend=EXTRACTED_FRONTEND):
     """Corner header and cells' netlist of the typical corner, written into workdir."""
-    return corner_header(Path(workdir) / "header.spice"), cells_netlist(Path(workdir) / "cells.spice")
+    return (corner_header(Path(workdir) / "header.spice"),
+            cells_netlist(Path(workdir) / "cells.spice", frontend))
