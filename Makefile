@@ -2,7 +2,16 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup gmid rtl params typical test pytest signoff review pending clean
+# CROSSINGS OF THE RANGES
+CROSSINGS := ff_hot_low_supply ss_hot ff_cold ss_cold_passives_low ff_hot_passives_high
+CROSSING_BENCHES := bias:startup bias:wakeup frontend:ratio ota:loop integrator:integrator \
+	comparator:comparator phasegen:phasegen analog:power analog:powerdown
+CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),\
+	build/crossings/$(lastword $(subst :, ,$(pair)))/$(corner).status))
+empty :=
+comma := ,
+
+.PHONY: setup gmid rtl params typical test pytest signoff review crossings crossing-runs pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -29,6 +38,22 @@ signoff: setup rtl
 
 review: setup
 	bash bench/review.sh
+
+# A missed row makes signoff sim exit non-zero, so each run keeps its status and the table
+# generator fails on a run that left no table.
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j 3 crossing-runs
+	$(PYTHON) bench/crossings.py --config bench/crossings.toml --runs build/crossings \
+		--corners $(subst $(empty) $(empty),$(comma),$(CROSSINGS)) \
+		$(addprefix --bench ,$(CROSSING_BENCHES)) --output doc/crossings.rst
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/%.status:
+	@mkdir -p $(@D)
+	signoff sim bench/crossings.toml $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) \
+		--samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

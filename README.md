@@ -101,7 +101,8 @@ make test         # pytest, signoff run on every configuration in signoff/, and 
 `.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator and
 comparator benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
 `make params` (controller thresholds and decode constants from the typical-corner model),
-`make rtl` (controller compile and synthesis check).
+`make rtl` (controller compile and synthesis check), `make crossings` (the block benches at the
+crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`).
 
 ## Layout of the repository
 
@@ -109,8 +110,8 @@ comparator benches at every corner), `make gmid` (gm/ID tables of the kit's devi
 |---|---|
 | spice/ | one block a file, and the analog top level |
 | rtl/ | the controller and its generated sub-range constants |
-| bench/ | ngspice decks, the conversion and model benches, the controller testbench |
+| bench/ | ngspice decks, the conversion and model benches, the controller testbench, the crossing runs' configuration |
 | model/ | the behavioural model (numpy, scipy) and its parameter generators |
 | signoff/ | sign-off configurations, the locked limits' copies and `pending` |
 | tests/ | pytest tests of the measurement code and the model, planted faults |
-| doc/ | design review, failure notes, datasheet |
+| doc/ | design review, failure notes, datasheet, table of the crossing runs |
