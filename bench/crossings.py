@@ -26,18 +26,20 @@ def read_config(path, root):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CrossingError(f"{path}: {error}") from error
-    rows, corners = {}, {}
+    rows, corners, drawn = {}, {}, set()
     for name in [data["include"]] if isinstance(data.get("include"), str) else data.get("include", []):
-        included_rows, included_corners = read_config(Path(root) / name, root)
+        included_rows, included_corners, included_drawn = read_config(Path(root) / name, root)
         rows.update(included_rows)
         corners.update(included_corners)
+        drawn |= included_drawn
     for row in data.get("spec", []):
         if "name" not in row or "figure" not in row:
             raise CrossingError(f"{path}: a [[spec]] row without a name or figure")
         rows[row["name"]] = row
     for corner in data.get("corner", []):
         corners[corner["name"]] = corner
-    return rows, corners
+    drawn |= {cell["name"] for cell in data.get("cell", []) if cell.get("layout")}
+    return rows, corners, drawn
 
 
 def expected_rows(rows, bench):
@@ -167,7 +169,7 @@ def check_exit_status(folder, lines):
 
 
 def collect(config, runs, corners, benches, root="."):
-    rows, known_corners = read_config(config, root)
+    rows, known_corners, drawn = read_config(config, root)
     for corner in corners:
         if corner not in known_corners:
             raise CrossingError(f"{config} defines no corner {corner}")
@@ -180,7 +182,7 @@ def collect(config, runs, corners, benches, root="."):
         for corner in corners:
             bench_lines += run_figures(Path(runs) / bench / corner, block, bench, corner, rows)
         lines += sorted(bench_lines, key=lambda line: order.index(line["row"]))
-    return lines, [known_corners[name] for name in corners]
+    return lines, [known_corners[name] for name in corners], sorted(drawn)
 
 
 # DOCUMENT
@@ -198,7 +200,7 @@ def list_table(headings, records, widths):
     return text
 
 
-def render(lines, corners, config):
+def render(lines, corners, config, drawn=()):
     netlists = sorted({line["netlist"] for line in lines if line["netlist"]})
     misses = [line for line in lines if line["Status"].startswith(("missed", "not measured"))]
     command = f"signoff sim {config} BENCH --corner CROSSING --samples 0 -j 1"
@@ -216,7 +218,8 @@ def render(lines, corners, config):
         "passives set against the transistors. These runs are not part of CI.",
         "",
         f"Every figure below comes from ``{command}``, on the {' and '.join(netlists) or 'no'} netlist"
-        + (" with the blocks' estimated wire loads." if netlists == ["schematic"] else "."),
+        + (" with the blocks' estimated wire loads" if netlists == ["schematic"] else "")
+        + (f", except the drawn {', '.join(drawn)}, whose extraction is simulated." if drawn else "."),
         "The ratio bench runs its nominal sample alone, since mismatch is covered by its own row.",
         "Limit and status are signoff's own. A limit stated at fewer corners is applied here for",
         "information, and a figure that no row bounds reads \"no limit\".",
@@ -263,11 +266,11 @@ def main(argv=None):
         benches.append((block, bench))
     corners = [name for name in arguments.corners.split(",") if name]
     try:
-        lines, corner_data = collect(arguments.config, arguments.runs, corners, benches, arguments.root)
+        lines, corner_data, drawn = collect(arguments.config, arguments.runs, corners, benches, arguments.root)
     except CrossingError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    Path(arguments.output).write_text(render(lines, corner_data, arguments.config))
+    Path(arguments.output).write_text(render(lines, corner_data, arguments.config, drawn))
     return 0
 
 

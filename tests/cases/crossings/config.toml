@@ -1,5 +1,14 @@
 include = "tests/cases/crossings/limits.toml"
 
+[[cell]]
+name = "frontend"
+schematic = "spice/frontend.spice"
+layout = "build/gds/frontend.gds"
+
+[[cell]]
+name = "bias"
+schematic = "spice/bias.spice"
+
 [[corner]]
 name = "ss_hot"
 process = "ss"
