@@ -118,3 +118,17 @@ Whole converter
 * **Density goals could not be read.** Goals on the model bench's ``density_low`` and
   ``density_high`` failed the sign-off run, because a goal only sees the figures of rows. Fix:
   the goals were dropped; the model bench prints both figures at every corner.
+
+Planted faults
+--------------
+
+* **Mirror fault no longer seen.** Once the front end was simulated from its extraction, a patch
+  to ``spice/frontend.spice`` (one Q_H mirror unit on VEL) changed nothing that the model bench
+  simulates: the ratio bench gave 0.002 % with the patch applied. Fix: the slip moved into the
+  drawn core as the layout fault, and the model's circuit fault moved to a schematic block.
+* **Bias resistor slip absorbed by the trim.** A 28.1 um bias resistor in place of 281 um raised
+  the PTAT unit several times over, yet ``temp_error`` read 1.6, 1.4 and 2.0 C at tt, ss_cold and
+  ff_hot, so the row still held. VBE moves by nearly the same count in every sub-range, and the
+  one-point trim takes most of it out. Fix: the model's fault is a 4.2 um nMOS in the unity-gain
+  switch, whose drift of 3.5 fC a cycle moves the counts of M, L and H by different amounts
+  (10.9 C after trim at tt).
