@@ -39,8 +39,9 @@ def main():
     print(f"drift per cycle {', '.join(f'{s * 1e3:.2f}' for s in idle['step'])} mV at "
           f"{', '.join(f'{t:g}' for t in idle['temp'])} C")
     for subrange in table.ranges:
-        shifts = ", ".join(f"{d * 1e3:+.3f}" for d in fronts[subrange.name]["dv_shift"])
-        print(f"{subrange.name}: sampled delta-VBE against DC {shifts} mV")
+        front = fronts[subrange.name]
+        print(f"{subrange.name}: sampled against DC at {front['shift_temp']:g} C, delta-VBE "
+              f"{front['dv_shift'] * 1e3:+.3f} mV, VBE {front['vbe_shift'] * 1e3:+.3f} mV")
     (workdir / "accuracy.json").write_text(json.dumps({
         "worst_per_chip": worst.tolist(), "per_range": per_range, "densities": densities,
         "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),

@@ -42,9 +42,10 @@ column, and stand in ``signoff/pending``.
      - VBE from its own centre device Q_B, Cu of 25 fF, and a model front end carrying the
        sampler's average load.
      - The model takes delta-VBE and VBE at the sampling instants from a run of the whole analog
-       part with each sub-range's groups switching (``model/blocks.py``, in the conversion and
-       model benches). The run shows that the emitters settle within each phase, so the sampled
-       levels lie within 0.01 mV of the unloaded ones; conversion rows.
+       part with each sub-range's groups switching, one run a sub-range at the middle of its core
+       (``model/blocks.py``, in the conversion and model benches). The emitters settle within each
+       phase, so the sampled levels lie within about 0.02 mV of the unloaded ones at tt, and moved
+       by under 0.03 mV over -20 to 60 C in a run at three temperatures; conversion rows.
    * - R5
      - high
      - About 13 mirror gates on one diode at one unit gave a 2.1 us time constant at ss_cold and a

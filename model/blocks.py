@@ -77,22 +77,26 @@ def sampled_levels(header, netlist, workdir, subrange, temp, cycles=8):
     return {"dv": float(np.mean(veh) - np.mean(vel)), "vbe": float(np.mean(vbe))}
 
 
-def loaded_front(header, netlist, workdir, table, temps, sweep_temps, pool):
+def loaded_front(header, netlist, workdir, table, sweep_temps, pool):
     """The DC sweep with the sampled levels' difference from it, at every sub-range's own load.
 
-    Each sub-range's difference is taken at the given temperatures and interpolated between them.
+    The difference is taken once a sub-range, at the middle of its core. Over -20 to 60 C it moved
+    by under 0.03 mV at tt, a few hundredths of a count, so one run a sub-range serves the span.
     """
     sweep = frontend_sweep(header, netlist, workdir / "frontend", "dc", sweep_temps)
-    jobs = {(r.name, t): pool.submit(sampled_levels, header, netlist, workdir / f"sampled_{r.name}{t:g}", r, t)
-            for r in table.ranges for t in temps}
+    jobs = {}
+    for subrange in table.ranges:
+        temp = sum(subrange.core) / 2
+        jobs[subrange.name] = (temp, pool.submit(sampled_levels, header, netlist,
+                                                 workdir / f"sampled_{subrange.name}", subrange, temp))
     fronts = {}
     for subrange in table.ranges:
-        dv_shift = [jobs[(subrange.name, t)].result()["dv"] - np.interp(t, sweep["temp"], sweep["dv"]) for t in temps]
-        vbe_shift = [jobs[(subrange.name, t)].result()["vbe"] - np.interp(t, sweep["temp"], sweep["vbe"])
-                     for t in temps]
-        fronts[subrange.name] = dict(sweep, dv=sweep["dv"] + np.interp(sweep["temp"], temps, dv_shift),
-                                     vbe=sweep["vbe"] + np.interp(sweep["temp"], temps, vbe_shift),
-                                     dv_shift=np.array(dv_shift), vbe_shift=np.array(vbe_shift))
+        temp, job = jobs[subrange.name]
+        levels = job.result()
+        dv_shift = levels["dv"] - np.interp(temp, sweep["temp"], sweep["dv"])
+        vbe_shift = levels["vbe"] - np.interp(temp, sweep["temp"], sweep["vbe"])
+        fronts[subrange.name] = dict(sweep, dv=sweep["dv"] + dv_shift, vbe=sweep["vbe"] + vbe_shift,
+                                     shift_temp=temp, dv_shift=dv_shift, vbe_shift=vbe_shift)
     return fronts
 
 

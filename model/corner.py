@@ -23,7 +23,7 @@ def simulate(header, netlist, workdir, table, temps=TEMPS, threads=3):
         idle = [pool.submit(blocks.idle_modulator, header, netlist, workdir / f"idle{t:g}", t) for t in temps]
         threshold = [pool.submit(blocks.comparator_threshold, header, netlist, workdir / f"comparator{t:g}", t)
                      for t in temps]
-        fronts = blocks.loaded_front(header, netlist, workdir, table, temps, SWEEP, pool)
+        fronts = blocks.loaded_front(header, netlist, workdir, table, SWEEP, pool)
         runs = [future.result() for future in idle]
         levels = {"temp": np.array(temps), "start": np.array([r["start"] for r in runs]),
                   "step": np.array([r["step"] for r in runs])}
