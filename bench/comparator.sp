@@ -1,6 +1,6 @@
 comparator offset, decision time and supply current
 
-.param vcm=0.55 diff=0 preset=-0.02 toggle=0 enable=1 strobe=1 width=1u period=5u
+.param vcm=0.55 diff=0 preset=-0.06 toggle=0 enable=1 strobe=1 width=1u period=5u
 
 * SUPPLIES
 vdd VDD 0 {vdd}
@@ -37,13 +37,15 @@ set num_threads=1
 save v(q) v(strobe) v(vdd) i(vcomp)
 
 * OFFSET BY BISECTION
-* Each trial starts from a fresh operating point, strobes once at -20 mV and then
+* Each trial starts from a fresh operating point, strobes once at -60 mV and then
 * once at the trial difference, so the previous decision is always the same.
 * The default reltol resolves only about 0.5 mV on these nodes, so it is tightened.
-set low = -0.02
-set high = 0.02
+* Mismatch spreads the threshold by about 9 mV sigma, so the window is +/-60 mV, and
+* a threshold at its edge prints no figure.
+set low = -0.06
+set high = 0.06
 let step = 0
-while step < 14
+while step < 15
   let middle = ($low + $high) / 2
   alterparam diff = $&middle
   reset
@@ -60,7 +62,11 @@ while step < 14
 end
 let offset = ($low + $high) / 2
 let offset_mv = 1000 * offset
-echo "offset_mv = $&offset_mv"
+if abs(offset) < 0.0599
+  echo "offset_mv = $&offset_mv"
+else
+  echo "threshold at the edge of the bisection window: $&offset_mv mV"
+end
 
 * DECISION WITH 1 MV OVERDRIVE
 let over = offset + 0.001
