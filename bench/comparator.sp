@@ -41,7 +41,7 @@ save v(q) v(strobe) v(vdd) i(vcomp)
 * once at the trial difference, so the previous decision is always the same.
 * The default reltol resolves only about 0.5 mV on these nodes, so it is tightened.
 * Mismatch spreads the threshold by about 9 mV sigma, so the window is +/-60 mV, and
-* a threshold at its edge prints no figure.
+* a threshold at its edge is an error.
 set low = -0.06
 set high = 0.06
 let step = 0
@@ -65,7 +65,7 @@ let offset_mv = 1000 * offset
 if abs(offset) < 0.0599
   echo "offset_mv = $&offset_mv"
 else
-  echo "threshold at the edge of the bisection window: $&offset_mv mV"
+  echo "Error: threshold at the edge of the bisection window, $&offset_mv mV"
 end
 
 * DECISION WITH 1 MV OVERDRIVE
