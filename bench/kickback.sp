@@ -52,8 +52,8 @@ Xbuffer_vb1 off 0 0 vddd vddd vb1 sky130_fd_sc_hd__buf_2
 Xbuffer_vb0 vb0_drive 0 0 vddd vddd vb0 sky130_fd_sc_hd__buf_2
 
 * As in the integrator bench, a tight truncation tolerance keeps the steps short on the phase edges.
-* The default reltol still leaves about 0.1 mV of error on a step across the P2E opening, as much as
-* the kick difference sought, so it is tightened. At 1e-5 the figures move by under 2 uV a step.
+* The default reltol still leaves about 0.1 mV of error on a step across the P2E opening, as large as
+* the figures sought, so it is tightened. At 1e-5 the figures move by under 2 uV a step.
 .options trtol=1 reltol=1e-4
 
 .control
@@ -63,7 +63,8 @@ save v(xintegrator.cr) v(vg) v(out) v(vcm) v(veh) v(vel) v(comp) v(vddd)
 * RUNS
 * The kick grows with the comparator's input difference, so each decision is forced at two levels
 * of OUT and its charge is taken on the line through them at OUT = VCM. Runs 0 and 1 decide 1 with
-* OUT about 6 and 3 units of dV / 8 above VCM, runs 2 and 3 decide 0 with 7 and 5 units less VBE / 8.
+* OUT at 6 and 3 units of dV / 8 above VCM. Runs 2 and 3 decide 0 with OUT at 7 and 5 units of
+* dV / 8 less one unit of VBE / 8.
 compose dv2_runs values 1 0 1 1
 compose dv1_runs values 1 1 1 0
 compose dv0_runs values 0 1 1 1

@@ -22,8 +22,11 @@ column, and stand in ``signoff/pending``.
      - Offset-compensated (correlated double sampling) integrator. The model takes the reset level
        and the drift per cycle from a simulation of the whole modulator with no input.
      - ``integrator`` bench (charge per cycle with no input, every corner); the conversion bench's
-       own idle-modulator run that feeds the model. The 30-sample mismatch run of the integrator
-       bench as a make target does not exist yet.
+       own idle-modulator run that feeds the model. Row ``integrator_mismatch`` runs the bench on
+       30 fixed-seed mismatch samples at tt in ``make test``. Its sigma may be 0.060 fC, which the
+       comment beside the row derives from the error budget. The schematic gave a sigma of
+       0.0244 fC with a mean of -0.159 fC (``signoff sim signoff/thermo.toml integrator --corner tt
+       --samples 30``).
    * - R2
      - high
      - Chopping set at the rising edge changed the nodes of cycle 64 between P1 and P2.
@@ -87,3 +90,19 @@ column, and stand in ``signoff/pending``.
      - The comparator evaluated at the clock fall, as P2E only started to open.
      - STROBE with the clock fall, and P2E at least 50 ns later.
      - ``phasegen`` bench: non-overlap gap, early opening and strobe lead, at every corner.
+   * - R13
+     - high
+     - Comparator kickback onto OUT while Cint is still connected is only partly absorbed by the
+       OTA before P2E opens, so each decision could leave charge on Cint worth several counts over
+       128 cycles.
+     - STROBE is a short pulse inside P2, and the comparator resets while the OTA still holds OUT,
+       so the reset kick undoes most of the evaluation kick. The rest hardly depends on the
+       decision, and the model takes it with the drift per cycle.
+     - ``kickback`` bench (schematic, every corner, in ``make review``). It compares the Cint
+       charge of cycles that decide with cycles whose latch is held in reset, forces each decision
+       at two levels of OUT and takes the charge at OUT = VCM. At tt, ss_cold and ff_hot a decision
+       forced to 1 leaves -0.148, -0.045 and -0.258 fC (-1.64, -0.59 and -2.57 counts over 128
+       cycles of M), and one forced to 0 leaves -0.145, -0.036 and -0.255 fC (-1.60, -0.47 and
+       -2.54 counts). The decision-dependent part is -0.04, -0.12 and -0.03 counts. Conversion
+       rows (``conversion`` bench, schematic against the model): count error 1, 0 and 1 at tt,
+       ss_cold and ff_hot.

@@ -56,6 +56,20 @@ Phase generator, comparator and sampler
   step on 100 pF.
 * **Gap of 23 ns at ff_hot.** Fix: a 0.42/8 pull-up into a 6x6 MIM in the gap stage (34 ns).
 * **Minimum-length pfets leak 21 nA/um at ff_hot.** Fix: L=0.5 or longer on every logic device.
+* **Comparator threshold near the edge of the bisection.** Mismatch spreads the threshold by
+  8.8 mV sigma, and one of 30 samples lay at -19.4 mV, inside the +/-20 mV bisection window and
+  0.6 mV from the -20 mV preset strobe that fixes the previous decision. Fix: a +/-60 mV window
+  in 15 steps with the preset at -60 mV, and an error when the threshold reaches the window's edge.
+  The 30 samples moved by under 1 uV.
+* **Kickback lost in the solver's error.** At the default reltol the step across the P2E opening
+  left up to about 0.1 mV of error on Cint in a cycle, and the first cycle held in reset showed a
+  false 0.12 mV memory of the last decision. Fix: ``reltol=1e-4`` in the kickback bench. At 1e-5
+  a cycle moves by under 2 uV.
+* **Kickback read as decision-dependent.** With a decision forced to 1 at OUT 41 mV above VCM and
+  to 0 at 39 mV below, the charges differed by 0.46 counts at tt. Cause: the kick grows with the
+  comparator's input difference, by about 0.0024 of OUT - VCM each cycle, and at tt and ff_hot
+  both decisions lie on one line within 4 uV. Fix: each decision is forced at two levels of OUT
+  and taken at OUT = VCM, which leaves 0.04 counts at tt.
 
 Whole converter
 ---------------

@@ -57,7 +57,9 @@ sensor converts at the typical corner. The layout of the front-end core and the 
 Every figure comes from `signoff run signoff/thermo.toml` (the rows) or `make review` (the other
 runs), on the schematic with estimated wire loads, since no layout is drawn yet. Figures of the
 model say so. A whole `make test` takes about 50 minutes on 8 cores, most of it the conversion
-bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each.
+bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each. The two mismatch
+rows of the integrator and the comparator add 30 runs of about 48 s and 30 of about 30 s, and have
+not been timed in a whole run yet.
 
 | row | limit | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
@@ -65,6 +67,8 @@ bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each.
 | conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.44 | -20.31, 26.62, 60.00 | `conversion` bench, schematic, decoded as READING |
 | error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.69 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
 | front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.356 | | | `ratio` bench, schematic (core not drawn) |
+| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0244 | | | `integrator` bench, schematic, run alone with `signoff sim` |
+| comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | `comparator` bench, schematic, run alone with `signoff sim` |
 | OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | `loop` bench, schematic with wire loads |
 | wake-up to 0.1 % (us) | at most 20 | 5.1 | 10.2 | 8.4 | `wakeup` bench, schematic |
 | start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | `startup` bench, schematic |
@@ -73,7 +77,8 @@ bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each.
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
 | controller setup, hold slack (ns), violations | at least 0, 0 | 5991, 0.081, 0 | | | `flow` bench, routed at its slow and fast corners |
 
-Runs that no row calls, printed by `make review`:
+Nominal runs at every corner, printed by `make review`. The kickback figures come from the same
+bench run alone with `signoff sim` at the three corners.
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -83,6 +88,7 @@ Runs that no row calls, printed by `make review`:
 | early phases ahead of P1 and P2 (ns) | 15.2 | 27.5 | 9.6 |
 | P2E opening after STROBE (ns), design review R11 | 116.5 | 214.3 | 75.9 |
 | comparator threshold, isolated (mV) | -3.26 | -0.50 | -5.50 |
+| comparator kickback per decision at OUT = VCM, forced 1 and 0 (counts over 128 cycles of M), design review R13 | -1.64, -1.60 | -0.59, -0.47 | -2.57, -2.54 |
 
 
 ## Use
@@ -98,8 +104,8 @@ make typical      # one conversion run at -20, 27 and 60 C, typical corner, agai
 make test         # pytest, signoff run on every configuration in signoff/, and signoff/pending
 ```
 
-`.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator and
-comparator benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
+`.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator,
+comparator and kickback benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
 `make params` (controller thresholds and decode constants from the typical-corner model),
 `make rtl` (controller compile and synthesis check).
 
