@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png typical test pytest signoff review crossings crossing-runs pending clean
+.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review crossings crossing-runs pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -35,6 +35,9 @@ extract: gds
 
 layout-png: gds
 	$(PYTHON) doc/layout_png.py
+
+plots: setup extract
+	$(PYTHON) doc/plots.py
 
 typical: setup rtl
 	signoff sim signoff/thermo.toml conversion --corner tt

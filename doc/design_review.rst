@@ -26,7 +26,8 @@ column, and stand in ``signoff/pending``.
        30 fixed-seed mismatch samples at tt in ``make test``. Its sigma may be 0.060 fC, which the
        comment beside the row derives from the error budget. The schematic gave a sigma of
        0.0244 fC with a mean of -0.159 fC (``signoff sim signoff/thermo.toml integrator --corner tt
-       --samples 30``).
+       --samples 30``), and the sign-off run of commit 61d4459, with the extracted front end,
+       0.0243 fC.
    * - R2
      - high
      - Chopping set at the rising edge changed the nodes of cycle 64 between P1 and P2.
@@ -114,11 +115,12 @@ column, and stand in ``signoff/pending``.
      - STROBE is a short pulse inside P2, and the comparator resets while the OTA still holds OUT,
        so the reset kick undoes most of the evaluation kick. The rest hardly depends on the
        decision, and the model takes it with the drift per cycle.
-     - ``kickback`` bench (schematic, every corner, in ``make review``). It compares the Cint
-       charge of cycles that decide with cycles whose latch is held in reset, forces each decision
-       at two levels of OUT and takes the charge at OUT = VCM. At tt, ss_cold and ff_hot a decision
-       forced to 1 leaves -0.148, -0.045 and -0.258 fC (-1.64, -0.59 and -2.57 counts over 128
-       cycles of M), and one forced to 0 leaves -0.145, -0.036 and -0.255 fC (-1.60, -0.47 and
-       -2.54 counts). The decision-dependent part is -0.04, -0.12 and -0.03 counts. Conversion
-       rows (``conversion`` bench, schematic against the model): count error 1, 0 and 1 at tt,
-       ss_cold and ff_hot.
+     - ``kickback`` bench (every corner, in ``make review``, with the extracted front end). It
+       compares the Cint charge of cycles that decide with cycles whose latch is held in reset,
+       forces each decision at two levels of OUT and takes the charge at OUT = VCM. At tt, ss_cold
+       and ff_hot a decision forced to 1 leaves -0.148, -0.046 and -0.258 fC (-1.64, -0.60 and
+       -2.57 counts over 128 cycles of M), and one forced to 0 leaves -0.145, -0.036 and
+       -0.255 fC (-1.60, -0.47 and -2.53 counts). The decision-dependent part is -0.04, -0.13 and
+       -0.04 counts, under the half count at which the phase scheme would have to change. Conversion
+       rows (``conversion`` bench, extracted front end against the model, in the sign-off run of
+       commit 61d4459): count error 1, 0 and 1 at tt, ss_cold and ff_hot.

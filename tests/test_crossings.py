@@ -76,6 +76,24 @@ def fails(runs, tmp_path, capsys):
     return message
 
 
+GARBLED = [
+    ("startup/ss_hot/spec/table.md", "| 0.25183 | uA |", "| uA |", "cells"),
+    ("startup/ss_hot/spec/table.md", "met on the schematic", "fine", "unknown status"),
+    ("integrator/ss_hot/spec/values.csv", "-0.123781", "-0.12x", "no number"),
+    ("integrator/ss_hot/spec/values.csv", ",ss_hot,", ",ff_cold,", "not ss_hot"),
+    ("power/ss_hot/spec/table.md", "| Worst |", "| Value |", "columns"),
+    ("startup/ss_hot/spec/table.md", "| uA |", "| fC |", "not 'uA'"),
+]
+
+
+@pytest.mark.parametrize("name, old, new, message", GARBLED)
+def test_garbled_input_fails(runs, tmp_path, capsys, name, old, new, message):
+    path = runs / name
+    assert old in path.read_text()
+    path.write_text(path.read_text().replace(old, new))
+    assert message in fails(runs, tmp_path, capsys)
+
+
 def test_missing_table_fails(runs, tmp_path, capsys):
     (runs / "power/ff_cold/spec/table.md").unlink()
     assert "no table" in fails(runs, tmp_path, capsys)
@@ -86,34 +104,10 @@ def test_missing_run_fails(runs, tmp_path, capsys):
     assert "no table" in fails(runs, tmp_path, capsys)
 
 
-def test_short_table_line_fails(runs, tmp_path, capsys):
-    path = runs / "startup/ss_hot/spec/table.md"
-    path.write_text(path.read_text().replace("| 0.25183 | uA |", "| uA |"))
-    assert "cells" in fails(runs, tmp_path, capsys)
-
-
 def test_row_left_out_of_table_fails(runs, tmp_path, capsys):
     path = runs / "power/ff_cold/spec/table.md"
     path.write_text("\n".join(path.read_text().splitlines()[:3]) + "\n")
     assert "lacks" in fails(runs, tmp_path, capsys)
-
-
-def test_unknown_status_fails(runs, tmp_path, capsys):
-    path = runs / "startup/ss_hot/spec/table.md"
-    path.write_text(path.read_text().replace("met on the schematic", "fine"))
-    assert "unknown status" in fails(runs, tmp_path, capsys)
-
-
-def test_value_that_is_no_number_fails(runs, tmp_path, capsys):
-    path = runs / "integrator/ss_hot/spec/values.csv"
-    path.write_text(path.read_text().replace("-0.123781", "-0.12x"))
-    assert "no number" in fails(runs, tmp_path, capsys)
-
-
-def test_value_of_another_corner_fails(runs, tmp_path, capsys):
-    path = runs / "integrator/ss_hot/spec/values.csv"
-    path.write_text(path.read_text().replace(",ss_hot,", ",ff_cold,"))
-    assert "not ss_hot" in fails(runs, tmp_path, capsys)
 
 
 def test_measured_row_without_value_fails(runs, tmp_path, capsys):
@@ -130,18 +124,6 @@ def test_exit_status_against_table_fails(runs, tmp_path, capsys):
 def test_missing_exit_status_fails(runs, tmp_path, capsys):
     (runs / "startup/ss_hot.status").unlink()
     assert "no exit status" in fails(runs, tmp_path, capsys)
-
-
-def test_renamed_column_fails(runs, tmp_path, capsys):
-    path = runs / "power/ss_hot/spec/table.md"
-    path.write_text(path.read_text().replace("| Worst |", "| Value |"))
-    assert "columns" in fails(runs, tmp_path, capsys)
-
-
-def test_unit_of_another_row_fails(runs, tmp_path, capsys):
-    path = runs / "startup/ss_hot/spec/table.md"
-    path.write_text(path.read_text().replace("| uA |", "| fC |"))
-    assert "not 'uA'" in fails(runs, tmp_path, capsys)
 
 
 def test_missing_config_fails(runs, tmp_path, capsys):

@@ -7,9 +7,10 @@ takes the ratio of delta-VBE to VBE in 128 clock cycles at 100 kHz. Three capaci
 next conversion. A SystemVerilog controller sequences wake-up, conversion, sub-range choice and
 power-down, and the analog part is powered down between readings.
 
-This is the first cut: every analog block is a hand-written transistor circuit and the whole
-sensor converts at the typical corner. The layout of the front-end core and the items listed in
-`signoff/pending` are still open.
+Every analog block is a hand-written transistor circuit, and the front-end core (the pnp array
+and its mirror row) is drawn by `layout/frontend.py`. Every bench that holds the front end
+simulates the extraction of that drawing, and the other blocks stand as schematics with estimated
+wire loads. What is still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -26,7 +27,7 @@ sensor converts at the typical corner. The layout of the front-end core and the 
 | block | file | contents |
 |---|---|---|
 | bias | `spice/bias.spice` | nMOS beta multiplier in weak inversion (K = 8, 280 kOhm res_high_po), EN-gated start-up, IREF (2 units), IBIAS (1 unit), VCM |
-| frontend | `spice/frontend.spice` | 3x3 pnp_05v5 array (Q_L corners, Q_H edges, Q_B centre) with 16 dummies, 12-unit stacked pfet mirror |
+| frontend | `spice/frontend.spice`, drawn by `layout/frontend.py` | 3x3 pnp_05v5 array (Q_L corners, Q_H edges, Q_B centre) with 16 dummies, 12-unit stacked pfet mirror with 2 dummies, enable clamp; 37.9 x 86.5 um |
 | ota | `spice/ota.spice` | pMOS-input folded cascode, self-biased cascodes |
 | sampler | `spice/sampler.spice` | 42 cap_mim_m3_1 units in groups 1, 2, 4, 8, 8, 16 (delta-VBE) and 1, 2 (VBE), transmission-gate bottom-plate switches |
 | integrator | `spice/integrator.spice` | offset-compensated integrator switches and Cint = 8 Cu |
@@ -54,41 +55,75 @@ sensor converts at the typical corner. The layout of the front-end core and the 
 
 ## Results
 
-Every figure comes from `signoff run signoff/thermo.toml` (the rows) or `make review` (the other
-runs), on the schematic with estimated wire loads, since no layout is drawn yet. Figures of the
-model say so. A whole `make test` takes about 50 minutes on 8 cores, most of it the conversion
-bench, whose two-conversion runs at -20 and 60 C take 20 to 30 minutes each. The two mismatch
-rows of the integrator and the comparator add 30 runs of about 48 s and 30 of about 30 s, and have
-not been timed in a whole run yet.
+The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 61d4459
+(`signoff run signoff/thermo.toml` and `signoff run signoff/frontend.toml`), which ended with
+SIGNOFF PASS on both. "Extracted front end" means that the front end was simulated from the
+extraction of its drawn core and every other block from its schematic with wire loads. Figures of
+the model say so.
 
-| row | limit | tt | ss_cold | ff_hot | from |
-|---|---|---|---|---|---|
-| conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | `conversion` bench, schematic against the model |
-| conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.44 | -20.31, 26.62, 60.00 | `conversion` bench, schematic, decoded as READING |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.69 | 0.81 | 0.75 | `model` bench, model from schematic block runs |
-| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.356 | | | `ratio` bench, schematic (core not drawn) |
-| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0244 | | | `integrator` bench, schematic, run alone with `signoff sim` |
-| comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | `comparator` bench, schematic, run alone with `signoff sim` |
-| OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | `loop` bench, schematic with wire loads |
-| wake-up to 0.1 % (us) | at most 20 | 5.1 | 10.2 | 8.4 | `wakeup` bench, schematic |
-| start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | `startup` bench, schematic |
-| converting power (uW) | at most 25 (stretch 12) | 10.29 | | | `power` bench, schematic |
-| power-down current (nA) | at most 100 | | | 0.49 | `powerdown` bench, schematic |
-| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` bench, RTL in Icarus |
-| controller setup, hold slack (ns), violations | at least 0, 0 | 5991, 0.081, 0 | | | `flow` bench, routed at its slow and fast corners |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | extracted front end, against the model | `conversion` |
+| conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.38 | -20.31, 26.62, 60.00 | extracted front end, decoded as READING | `conversion` |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.75 | 0.81 | 0.75 | model from block runs with the extracted front end | `model` |
+| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.393 | | | extracted core, bias schematic | `ratio` (both configurations) |
+| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0243 | | | extracted front end | `integrator` |
+| comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | schematic | `comparator` |
+| OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | schematic with wire loads | `loop` |
+| wake-up to 0.1 % (us) | at most 20 | 7.2 | 9.9 | 9.0 | extracted front end | `wakeup` |
+| start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | extracted front end | `startup` |
+| converting power (uW) | at most 25 (stretch 12) | 10.29 | | | extracted front end | `power` |
+| power-down current (nA) | at most 100 | | | 0.49 | extracted front end | `powerdown` |
+| controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | `logic` |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 5991, 0.045, 0 | | | routed at its slow and fast corners | `flow` |
 
-Nominal runs at every corner, printed by `make review`. The kickback figures come from the same
-bench run alone with `signoff sim` at the three corners.
+The front-end core passes KLayout's and Magic's DRC with no error, matches its schematic in LVS
+(54 devices, 7 ports), and has 315 fF of extracted wiring on 3277 um2. The integrator and
+comparator rows bound the sigma of 30 fixed-seed mismatch samples at tt, and the comment beside
+each row in `signoff/thermo.toml` derives its bound from the error budget.
+
+The three planted faults of `signoff/thermo.toml` and the one of `signoff/frontend.toml` were each
+caught in that run:
+
+| fault | slip | caught by |
+|---|---|---|
+| `startup_open` | the start-up kick device's drain on a net of its own | `startup` row |
+| `unity_switch_wide` | the unity-gain switch's nMOS 4.2 um wide in place of 0.42 um | `temp_error` (the model's figure) |
+| `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row |
+| `vel_bars_on_veh` | via2 drawn for via3 in the VEL route, shorting it to VEH | LVS of the drawn core |
+
+The whole `.ci/run` took 37.9 minutes of wall time and 271 CPU-minutes on 8 cores. The conversion
+bench sets the wall time: its runs at -20 and 60 C hold two conversions each, and its nine
+transistor runs share the cores with every other bench for most of the 34 minutes of the rows.
+This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
+block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
+about 36 CPU-minutes over the conversion, model and fault runs.
+
+Runs that no row calls come from `make review` (schematic blocks with the extracted front end) and
+`make crossings`:
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| integrator charge per cycle with no input (fC), design review R1 | -0.156 | -0.048 | -0.252 |
-| integrator reset level against VCM (mV) | 1.89 | 1.09 | 3.44 |
-| non-overlap gap (ns), design review R11 | 54.8 | 105.2 | 34.2 |
-| early phases ahead of P1 and P2 (ns) | 15.2 | 27.5 | 9.6 |
-| P2E opening after STROBE (ns), design review R11 | 116.5 | 214.3 | 75.9 |
+| integrator charge per cycle with no input (fC), design review R1 | -0.154 | -0.048 | -0.248 |
+| integrator reset level against VCM (mV) | 2.11 | 1.00 | 3.45 |
+| non-overlap gap (ns), design review R11 | 54.8 | 105.1 | 34.3 |
+| early phases ahead of P1 and P2 (ns) | 15.2 | 27.9 | 9.6 |
+| P2E opening after STROBE (ns), design review R11 | 116.7 | 214.9 | 75.3 |
 | comparator threshold, isolated (mV) | -3.26 | -0.50 | -5.50 |
-| comparator kickback per decision at OUT = VCM, forced 1 and 0 (counts over 128 cycles of M), design review R13 | -1.64, -1.60 | -0.59, -0.47 | -2.57, -2.54 |
+| charge left on Cint by one decision forced to 1, to 0 (counts over 128 cycles of M), design review R13 | -1.64, -1.60 | -0.60, -0.47 | -2.57, -2.53 |
+| decision-dependent part of that charge (counts) | -0.04 | -0.13 | -0.04 |
+
+The kickback bench forces each decision at two levels of OUT and takes the charge at OUT = VCM.
+Most of that charge does not depend on the decision and is part of the drift per cycle that the
+model takes from the idle modulator. The phase and comparator benches hold no front end.
+
+`make crossings` runs the block benches at six crossings of process, supply, temperature and
+passives (`doc/crossings.rst`). Every figure with a limit met it at every crossing, with the
+front end extracted: start-up bias at least 0.248 uA, wake-up at most 11.6 us, phase margin at
+least 84.4 deg, gap, early phases and strobe lead at least 31.1, 9.0 and 65.6 ns, converting
+power 8.8 to 11.7 uW and power-down current at most 0.49 nA. An earlier run of the five crossings
+other than ff at 1.62 V and -20 C, on the schematic front end with its wire loads, met every limit
+as well.
 
 
 ## Use
@@ -106,7 +141,9 @@ make test         # pytest, signoff run on every configuration in signoff/, and 
 
 `.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator,
 comparator and kickback benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
-`make params` (controller thresholds and decode constants from the typical-corner model),
+`make params` (controller thresholds and decode constants from the typical-corner model with the
+extracted front end), `make gds` and `make extract` (the front-end core and its extraction),
+`make layout-png` (the picture of the core in `doc/img`),
 `make rtl` (controller compile and synthesis check), `make crossings` (the block benches at the
 crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`).
 
@@ -116,6 +153,7 @@ crossings of the supply and temperature ranges, outside CI, written to `doc/cros
 |---|---|
 | spice/ | one block a file, and the analog top level |
 | rtl/ | the controller and its generated sub-range constants |
+| layout/ | the gdstk script of the drawn front-end core |
 | bench/ | ngspice decks, the conversion and model benches, the controller testbench, the crossing runs' configuration |
 | model/ | the behavioural model (numpy, scipy) and its parameter generators |
 | signoff/ | sign-off configurations, the locked limits' copies and `pending` |
