@@ -92,9 +92,11 @@ caught in that run:
 | `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row |
 | `vel_bars_on_veh` | via2 drawn for via3 in the VEL route, shorting it to VEH | LVS of the drawn core |
 
-The whole `.ci/run` took 37.9 minutes of wall time and 271 CPU-minutes on 8 cores. The conversion
-bench sets the wall time: its runs at -20 and 60 C hold two conversions each, and its nine
-transistor runs share the cores with every other bench for most of the 34 minutes of the rows.
+The whole `.ci/run` took 37.9 minutes of wall time and 271 CPU-minutes on 8 cores on that clone,
+and 40.1 minutes and 293 CPU-minutes in a second run on a clean clone of commit 813c825, which
+gave the same figures. The conversion bench sets the wall time: its runs at -20 and 60 C hold two
+conversions each, and its nine transistor runs share the cores with every other bench for most of
+the 34 to 36 minutes of the rows.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
 about 36 CPU-minutes over the conversion, model and fault runs.
