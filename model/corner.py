@@ -18,7 +18,7 @@ class Parameters:
 
 
 def simulate(header, netlist, workdir, table, temps=TEMPS, threads=3):
-    """Front end (DC sweep and sampled levels), idle modulator and comparator at the given temperatures."""
+    """Front end (DC sweep, sampled levels once a sub-range), idle modulator and comparator at the given temperatures."""
     with ThreadPoolExecutor(max_workers=threads) as pool:
         idle = [pool.submit(blocks.idle_modulator, header, netlist, workdir / f"idle{t:g}", t) for t in temps]
         threshold = [pool.submit(blocks.comparator_threshold, header, netlist, workdir / f"comparator{t:g}", t)

@@ -93,9 +93,9 @@ EXTRACTED_FRONTEND = ROOT / "build/extracted/frontend.spice"
 CELLS = ("bias", "frontend", "ota", "sampler", "integrator", "comparator", "phasegen")
 
 
-def cells_netlist(path, frontend=EXTRACTED_FRONTEND):
+def cells_netlist(path):
     """The leaf blocks of spice/ in one file, with the front end as extracted from its layout."""
-    frontend = Path(frontend)
+    frontend = EXTRACTED_FRONTEND
     if not frontend.exists():
         raise SimulationError(f"{frontend} is missing: run `make extract` first")
     texts = [frontend.read_text() if name == "frontend" else (ROOT / "spice" / f"{name}.spice").read_text()
@@ -106,7 +106,6 @@ def cells_netlist(path, frontend=EXTRACTED_FRONTEND):
     return Path(path)
 
 
-def typical(workdir, frontend=EXTRACTED_FRONTEND):
+def typical(workdir):
     """Corner header and cells' netlist of the typical corner, written into workdir."""
-    return (corner_header(Path(workdir) / "header.spice"),
-            cells_netlist(Path(workdir) / "cells.spice", frontend))
+    return corner_header(Path(workdir) / "header.spice"), cells_netlist(Path(workdir) / "cells.spice")
