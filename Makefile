@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review crossings crossing-runs pending clean
+.PHONY: setup gmid rtl params gds extract layout-png plots timing agreement typical test pytest signoff review crossings crossing-runs pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,6 +38,15 @@ layout-png: gds
 
 plots: setup extract
 	$(PYTHON) doc/plots.py
+
+timing: setup
+	$(PYTHON) doc/timing.py
+
+# RUN is the folder of a finished `signoff run signoff/thermo.toml`, NAME its name for the title
+RUN ?= build/signoff/thermo
+agreement: setup
+	@test -n "$(NAME)" || { echo "NAME must name the sign-off run"; exit 1; }
+	$(PYTHON) doc/agreement.py --run $(RUN) --name "$(NAME)"
 
 typical: setup rtl
 	signoff sim signoff/thermo.toml conversion --corner tt

@@ -22,6 +22,7 @@ DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
                + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"])
 STOP = 3.3e-3
+CURVE_TEMPS = np.arange(-25.0, 65.01, 0.5)
 
 
 def compile_controller(workdir):
@@ -93,7 +94,7 @@ def main():
 
     errors = []
     decoded = {}
-    report = {}
+    readings = []
     for temp in TEMPERATURES:
         rows = []
         for conversion in measured[temp]:
@@ -110,9 +111,16 @@ def main():
             print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
         final = rows[-1]
         decoded[temp] = float(chips.readings(final["count"], final["range"], table))
-        report[temp] = {"conversions": rows, "decoded_c": decoded[temp]}
+        readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp]})
         print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
 
+    # the model's count of a nominal chip in every sub-range, for the datasheet's figure
+    curves = {}
+    for subrange in table.ranges:
+        counts = chips.counts(chips.nominal(), parameters.fronts[subrange.name], subrange, CURVE_TEMPS,
+                              parameters.idle, parameters.threshold)[0]
+        curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "count": counts.tolist()}
+    report = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "readings": readings, "model": curves}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
     if not errors:
         sys.exit("no conversion had a model count inside the window")

@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Counts of the transistor-level conversions against the model, from one sign-off run.
+
+Run from the project root as
+`python3 doc/agreement.py --run build/signoff/thermo --name "sign-off run of commit abc1234"`;
+reads spec/conversion/CORNER/conversion.json of the run and writes doc/img/agreement.png.
+"""
+import argparse
+import json
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt   # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = {"L": "tab:blue", "M": "tab:green", "H": "tab:red"}
+
+
+class RunError(ValueError):
+    pass
+
+
+def load(run, corners=CORNERS):
+    """Each corner's conversion report, checked for the fields that the figure uses."""
+    reports = {}
+    for corner in corners:
+        path = Path(run) / "spec" / "conversion" / corner / "conversion.json"
+        if not path.exists():
+            raise RunError(f"{path} is missing")
+        try:
+            report = json.loads(path.read_text())
+            points = [(float(reading["temp"]), conversion["range"], int(conversion["count"]),
+                       int(conversion["model"]), bool(conversion["compared"]))
+                      for reading in report["readings"] for conversion in reading["conversions"]]
+            curves = {name: (list(map(float, curve["temp"])), list(map(int, curve["count"])))
+                      for name, curve in report["model"].items()}
+        except (ValueError, KeyError, TypeError) as error:
+            raise RunError(f"{path} is garbled: {error!r}") from error
+        if not points:
+            raise RunError(f"{path} holds no conversion")
+        for _, name, _, _, _ in points:
+            if name not in curves:
+                raise RunError(f"{path} has a conversion in {name} but no model curve for it")
+        for name, (temps, counts) in curves.items():
+            if len(temps) != len(counts) or len(temps) < 2:
+                raise RunError(f"{path}: model curve {name} is garbled")
+        reports[corner] = {"points": points, "curves": curves}
+    return reports
+
+
+def worst_difference(reports):
+    """Largest |transistors - model| over the compared conversions of every corner."""
+    return max(abs(count - model) for report in reports.values()
+               for _, _, count, model, compared in report["points"] if compared)
+
+
+def draw(reports, name, output):
+    figure, axes = plt.subplots(1, len(reports), figsize=(10.0, 3.8), dpi=100, sharey=True)
+    axes = [axes] if len(reports) == 1 else axes
+    for axis, (corner, report) in zip(axes, reports.items()):
+        for range_name, (temps, counts) in report["curves"].items():
+            axis.step(temps, counts, where="mid", color=COLOURS.get(range_name, "grey"), linewidth=1,
+                      label=f"model, {range_name}")
+        for temp, range_name, count, model, compared in report["points"]:
+            axis.plot(temp, count, "o" if compared else "x", color=COLOURS.get(range_name, "grey"),
+                      markerfacecolor="none", markersize=8)
+            if compared:
+                axis.annotate(f"{count - model:+d}", (temp, count), textcoords="offset points",
+                              xytext=(5, 4), fontsize=7)
+        axis.set_title(corner, fontsize=10)
+        axis.set_xlabel("temperature (C)")
+        axis.set_xlim(-25, 65)
+        axis.set_ylim(0, 128)
+    axes[0].set_ylabel("count of 128")
+    axes[0].plot([], [], "ko", markerfacecolor="none", label="transistors (o), outside window (x)")
+    axes[0].legend(fontsize=7, loc="upper left")
+    figure.suptitle(f"Conversions on transistors (extracted front end) against the model, {name}", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(output)
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--run", required=True, help="a sign-off run's folder, e.g. build/signoff/thermo")
+    parser.add_argument("--name", required=True, help="the run's name for the title")
+    parser.add_argument("--output", default=str(ROOT / "doc/img/agreement.png"))
+    args = parser.parse_args()
+    reports = load(args.run)
+    draw(reports, args.name, args.output)
+    print(f"largest count difference {worst_difference(reports)}; wrote {args.output}")
+
+
+if __name__ == "__main__":
+    main()
