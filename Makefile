@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png plots timing agreement typical test pytest signoff review crossings crossing-runs pending clean
+.PHONY: setup gmid rtl params gds extract layout-png plots timing agreement typical test pytest signoff release review crossings crossing-runs pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -56,6 +56,10 @@ pytest: setup
 
 signoff: setup rtl gds
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+# the release bars on top of the whole run: nothing may stand open
+release: setup rtl gds
+	@status=0; for config in $(CONFIGS); do signoff run $$config --release || status=1; done; exit $$status
 
 review: setup
 	bash bench/review.sh
