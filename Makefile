@@ -25,7 +25,7 @@ rtl:
 	yosys -q -p "read_slang -I rtl rtl/thermo_ctrl.sv; synth -top thermo_ctrl; stat" -l build/rtl/synth.log
 
 params: setup extract
-	$(PYTHON) -m model.params
+	PYTHONPATH=bench $(PYTHON) -m runners.params
 
 gds:
 	$(PYTHON) layout/frontend.py

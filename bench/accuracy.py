@@ -10,7 +10,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import chips, corner, subranges   # noqa: E402
+from model import chips, subranges   # noqa: E402
+from runners import corner          # noqa: E402
 
 CHIPS = 1000
 SEED = 20261221

@@ -14,8 +14,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from counts import conversions                       # noqa: E402
-from model import chips, controller, corner, decks, subranges   # noqa: E402
-from model.ngspice import read_columns, run          # noqa: E402
+from model import chips, controller, subranges       # noqa: E402
+from runners import corner, decks                    # noqa: E402
+from runners.ngspice import read_columns, run        # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
 DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]

@@ -47,7 +47,7 @@ column, and stand in ``signoff/pending``.
        sampler's average load.
      - The model takes delta-VBE and VBE at the sampling instants from a run of the whole analog
        part with each sub-range's groups switching, one run a sub-range at the middle of its core
-       (``model/blocks.py``, in the conversion and model benches). The emitters settle within each
+       (``bench/runners/blocks.py``, in the conversion and model benches). The emitters settle within each
        phase, so the sampled levels lie within about 0.02 mV of the unloaded ones at tt, and moved
        by under 0.03 mV over -20 to 60 C in a run at three temperatures; conversion rows.
    * - R5

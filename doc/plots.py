@@ -14,9 +14,11 @@ import matplotlib.pyplot as plt   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
 
-from model import chips, corner, subranges   # noqa: E402
-from model.ngspice import typical   # noqa: E402
+from model import chips, subranges   # noqa: E402
+from runners import corner           # noqa: E402
+from runners.ngspice import typical  # noqa: E402
 
 IMAGES = ROOT / "doc/img"
 WORK = ROOT / "build/plots"

@@ -4,7 +4,6 @@ from dataclasses import dataclass
 import numpy as np
 
 from . import kit
-from .blocks import MIRROR_LENGTH, MIRROR_WIDTH, groups
 from .decode import READING_STEPS, decode, reading_code
 
 BOLTZMANN = 1.380649e-23
@@ -15,6 +14,19 @@ CINT_UNITS = 8
 UNIT_CAP = 25e-15
 TRIM_STEP = 1 / 16                         # C, the unit of TRIM and READING
 TRIM_RANGE = 127
+MIRROR_WIDTH = 1.5                         # each front-end mirror unit is two stacked pfets of this size
+MIRROR_LENGTH = 20.0
+
+
+def groups(units):
+    """Groups of the delta-VBE bank (DV5 to DV0) that make up a unit count, as the controller enables them."""
+    enabled = []
+    rest = units
+    for size in (16, 8, 8):
+        on = rest >= size
+        enabled.append(on)
+        rest -= size if on else 0
+    return enabled + [bool(rest & 4), bool(rest & 2), bool(rest & 1)]
 
 
 @dataclass

@@ -48,3 +48,20 @@ def reading_code(count, constants, trim=0):
     count = np.asarray(count, dtype=np.int64)
     wide = k0 + k1 * count + k2 * count * count
     return ((wide + 2 ** (FRACTION_BITS - 1)) >> FRACTION_BITS) + trim
+
+
+def thresholds(table, fronts, step):
+    """Core limits in counts, guarded span and decode constants of every sub-range."""
+    result = {}
+    for subrange in table.ranges:
+        front = fronts[subrange.name]
+        counts = mean_count(front, subrange, step)
+        core = np.interp(subrange.core, front["temp"], counts)
+        guarded = np.interp(subrange.guarded, front["temp"], counts)
+        result[subrange.name] = {
+            "core_low": int(round(core[0])), "core_high": int(round(core[1])),
+            "guarded_counts": [round(float(g), 2) for g in guarded],
+            "decode": [float(c) for c in fit(front, subrange, step)],
+        }
+        result[subrange.name]["decode_fixed"] = list(fixed_point(result[subrange.name]["decode"]))
+    return result

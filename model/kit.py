@@ -1,8 +1,9 @@
 """Mismatch coefficients read from the kit's model files."""
+import os
 import re
 from pathlib import Path
 
-from .ngspice import KIT
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
 
 GLOBAL = KIT / "libs.tech/combined/continuous/models_global.spice"
 BIPOLAR = KIT / "libs.tech/combined/continuous/models_bjt.spice"

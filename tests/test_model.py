@@ -1,4 +1,6 @@
+import ast
 import dataclasses
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -113,3 +115,14 @@ def test_fixed_point_reading_matches_the_polynomial():
     # rounding of negative readings goes to the nearest step, not toward zero
     assert reading_code(0, constants) == round(16 * coefficients[0])
     assert reading_code(10, constants, trim=-40) == reading_code(10, constants) - 40
+
+
+def test_model_runs_no_simulator():
+    for path in sorted((Path(__file__).resolve().parent.parent / "model").glob("*.py")):
+        imported = set()
+        for node in ast.walk(ast.parse(path.read_text())):
+            if isinstance(node, ast.Import):
+                imported |= {alias.name.split(".")[0] for alias in node.names}
+            elif isinstance(node, ast.ImportFrom) and node.module:
+                imported.add(node.module.split(".")[0])
+        assert not imported & {"subprocess", "runners", "concurrent"}, path.name

@@ -1,9 +1,10 @@
 """Block simulations that give the model its parameters at a corner."""
 import numpy as np
 
+from model.chips import MIRROR_LENGTH, MIRROR_WIDTH, groups
+
 from . import decks
 from .ngspice import SimulationError, read_columns, run
-
 
 
 def frontend_sweep(header, netlist, workdir, name, temps):
@@ -98,21 +99,6 @@ def loaded_front(header, netlist, workdir, table, sweep_temps, pool):
         fronts[subrange.name] = dict(sweep, dv=sweep["dv"] + dv_shift, vbe=sweep["vbe"] + vbe_shift,
                                      shift_temp=temp, dv_shift=dv_shift, vbe_shift=vbe_shift)
     return fronts
-
-
-def groups(units):
-    """Groups of the delta-VBE bank (DV5 to DV0) that make up a unit count, as the controller enables them."""
-    enabled = []
-    rest = units
-    for size in (16, 8, 8):
-        on = rest >= size
-        enabled.append(on)
-        rest -= size if on else 0
-    return enabled + [bool(rest & 4), bool(rest & 2), bool(rest & 1)]
-
-
-MIRROR_WIDTH = 1.5                # each front-end mirror unit is two stacked pfets of this size
-MIRROR_LENGTH = 20.0
 
 
 def mirror_unit(name, gate, drain):

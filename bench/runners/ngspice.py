@@ -1,14 +1,14 @@
 """Running ngspice on decks made from a corner header and the cells' netlist."""
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A")
+from model.kit import KIT
+
 CELL_LIBRARY = KIT / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 
 
 class SimulationError(RuntimeError):

@@ -156,8 +156,8 @@ crossings of the supply and temperature ranges, outside CI, written to `doc/cros
 | spice/ | one block a file, and the analog top level |
 | rtl/ | the controller and its generated sub-range constants |
 | layout/ | the gdstk script of the drawn front-end core |
-| bench/ | ngspice decks, the conversion and model benches, the controller testbench, the crossing runs' configuration |
-| model/ | the behavioural model (numpy, scipy) and its parameter generators |
+| bench/ | ngspice decks, the conversion and model benches, the block runs that give the model its parameters (`bench/runners/`), the controller testbench, the crossing runs' configuration |
+| model/ | the behavioural model's equations and parameters (numpy, scipy), with no simulator run |
 | signoff/ | sign-off configurations, the locked limits' copies and `pending` |
 | tests/ | pytest tests of the measurement code and the model, planted faults |
 | doc/ | design review, failure notes, datasheet, table of the crossing runs |
