@@ -20,7 +20,10 @@ from model.ngspice import read_columns, run          # noqa: E402
 TEMPERATURES = (-20.0, 27.0, 60.0)
 DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
-               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"])
+               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
+               + [f"reading{k}" for k in range(11, -1, -1)])
+READING_BITS = DIGITAL_OUT[-12:]
+READING_STEP = 1 / 16                    # C
 STOP = 3.3e-3
 
 
@@ -29,6 +32,26 @@ def compile_controller(workdir):
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(vvp),
                     str(ROOT / "bench/cosim_top.sv"), str(ROOT / "rtl/thermo_ctrl.sv")], check=True)
     return vvp
+
+
+def reading_at_valid(waves, vdd):
+    """READING as a signed count of 1/16 C, from its bits at the first sample with VALID high."""
+    needed = ["time", "valid"] + READING_BITS
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise ValueError(f"missing waveforms: {', '.join(missing)}")
+    time = np.asarray(waves["time"], float)
+    for name in needed[1:]:
+        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
+            raise ValueError(f"waveform {name} is garbled")
+    high = np.flatnonzero(np.asarray(waves["valid"]) > vdd / 2)
+    if len(high) == 0:
+        raise ValueError("VALID never rises")
+    levels = [float(waves[name][high[0]]) for name in READING_BITS]
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+        raise ValueError(f"READING bits between the rails at {time[high[0]]:.6g} s")
+    code = int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+    return code - 4096 if code >= 2048 else code
 
 
 def transistor_deck(header, netlist, temp, vvp, vddd):
@@ -53,7 +76,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         f"aoutputs [{' '.join('d_' + n for n in DIGITAL_OUT[10:])}] [{' '.join(DIGITAL_OUT[10:])}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
-    saves = ["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
+    saves = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
+             + [f"v({n})" for n in READING_BITS])
     lines += decks.control(f"tran 10n {STOP} 0 50n", saves, "conversion.dat", stop_when=f"v(valid) > {half}")
     return "\n".join(lines), saves
 
@@ -66,7 +90,7 @@ def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
     columns["time"] = columns.pop("x")
     if np.max(columns["valid"]) < vddd / 2:
         raise RuntimeError(f"no reading finished at {temp} C")
-    return conversions(columns, vddd, table)
+    return conversions(columns, vddd, table), reading_at_valid(columns, vddd)
 
 
 def model_count(parameters, subrange, temp):
@@ -88,7 +112,9 @@ def main():
                       for t in TEMPERATURES}
         # block simulations for the model, one at a time on a fourth thread
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
-        measured = {t: future.result() for t, future in transistor.items()}
+        measured, reading = {}, {}
+        for t, future in transistor.items():
+            measured[t], reading[t] = future.result()
         parameters = model.result()
 
     errors = []
@@ -112,6 +138,9 @@ def main():
         decoded[temp] = float(chips.readings(final["count"], final["range"], table))
         report[temp] = {"conversions": rows, "decoded_c": decoded[temp]}
         print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
+        print(f"{temp:>4} C  READING {reading[temp]} = {reading[temp] * READING_STEP:.4f} C from the controller, "
+              f"model decode {decoded[temp]:.4f} C")
+        report[temp]["reading_c"] = reading[temp] * READING_STEP
 
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
     if not errors:
@@ -119,6 +148,9 @@ def main():
     in_order = [decoded[t] for t in TEMPERATURES]
     print(f"count_error = {max(errors)}")
     print(f"increasing = {int(all(b > a for a, b in zip(in_order, in_order[1:])))}")
+    differing = [t for t in TEMPERATURES if reading[t] * READING_STEP != decoded[t]]
+    if differing:
+        sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
 
 
 if __name__ == "__main__":

@@ -1,19 +1,19 @@
-// Controller as ngspice's d_cosim sees it: one input vector and one output vector.
+// Controller as ngspice's d_cosim sees it: one input vector, and READING behind the other outputs.
 `timescale 1ns/1ps
 
 module cosim_top (
   input  logic [4:0]  IN,       // CLK, RST_N, ENABLE, START, COMP
-  output logic [22:0] OUT       // EN, INT_RST, DV[5:0], VB[1:0], COUNT[7:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE
+  output logic [22:0] OUT,      // EN, INT_RST, DV[5:0], VB[1:0], COUNT[7:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE
+  output logic [11:0] READING   // d_cosim outputs 23 to 34
 );
 
-  // READING and TRIM stay inside: with them on the vectors ngspice stalled at its first time step
-  logic signed [11:0] reading;
-
+  // The Icarus shim holds each port in one 32-bit word, and a wider port hangs ngspice at the
+  // first output change, so READING gets a port of its own. TRIM is tied to 0.
   thermo_ctrl controller (
     .CLK(IN[4]), .RST_N(IN[3]), .ENABLE(IN[2]), .START(IN[1]), .COMP(IN[0]), .TRIM(8'sd0),
     .EN(OUT[22]), .INT_RST(OUT[21]), .DV(OUT[20:15]), .VB(OUT[14:13]),
     .COUNT(OUT[12:5]), .RANGE(OUT[4:3]), .VALID(OUT[2]), .BUSY(OUT[1]), .OUT_OF_RANGE(OUT[0]),
-    .READING(reading)
+    .READING(READING)
   );
 
 endmodule

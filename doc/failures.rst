@@ -117,9 +117,12 @@ Whole converter
   sweep only gives their shape in temperature.
 * **Conversion stalled at its first time step.** With TRIM and READING added to the controller's
   vectors (13 inputs, 35 outputs), ngspice did not get past t = 0 at any corner, while the same
-  controller behind 5 inputs and 23 outputs ran. The cause inside d_cosim was not found. Fix:
-  TRIM and READING stay inside the co-simulation wrapper, and the controller's testbench checks
-  them.
+  controller behind 5 inputs and 23 outputs ran. Cause: ngspice's Icarus shim holds each Verilog
+  port in one 32-bit word, and at the first output change of a wider port its bit loop never
+  ends. In decks that hold the controller alone, a 33-bit or 35-bit output port hangs while a
+  32-bit one runs, as does TRIM on a 13-bit input port, and gdb found ngspice spinning in the
+  shim's ``step()``. Fix: READING leaves the wrapper on a 12-bit output port of its own behind the
+  23-bit one, so d_cosim still drives 35 outputs, and TRIM is tied to 0 inside the wrapper.
 * **Comparator latch could power up half way.** The SR latch had no defined state with EN low, so an
   operating point could leave Q near mid-supply. Fix: EN low forces Q low through a third input
   on the latch's output gate.
@@ -132,6 +135,24 @@ Whole converter
 * **Density goals could not be read.** Goals on the model bench's ``density_low`` and
   ``density_high`` failed the sign-off run, because a goal only sees the figures of rows. Fix:
   the goals were dropped; the model bench prints both figures at every corner.
+
+Controller
+----------
+
+* **READING wrapped at its 12-bit limits.** The decode and TRIM were added in 12 bits, so a decode
+  of 1921 with TRIM 127 read -2048. The counts of a 128-cycle conversion keep the decode between
+  -526 and 1117 (1/16 C), so no reading reached the limits, and the ``trim_ends`` case forces the
+  decoded value to reach them. Fix: the rounded decode is kept in 13 bits, and READING saturates
+  at -2048 and 2047.
+* **Testbench cases that could not fail.** Of 15 copies of the controller with one rule broken,
+  the old bench passed six: ENABLE or RST_N leaving the first-reading flag clear, RST_N setting
+  the sub-range to H, no repeat of a first conversion in a guard band, a START in the decode
+  restarting the reading, and READING wrapping. Every first reading after wake-up left M's window,
+  so the guard-band repeat never ran. The ENABLE case read 50 C, where the window repeat runs M
+  then H whatever ENABLE did, and the RST_N case never read again. Fix: first readings at 5 and
+  36 C, and the ENABLE and RST_N cases cut short a reading that follows one ended in H, then read
+  36 C, where only a restored sub-range and flag give M then H. The new bench fails on all 15
+  copies, and each of its cases on at least one.
 
 Planted faults
 --------------

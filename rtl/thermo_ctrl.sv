@@ -110,7 +110,7 @@ module thermo_ctrl (
   // One shift-and-add a cycle: eight cycles for k1 + N k2, eight more for k0 + N (k1 + N k2).
   logic signed [31:0] product, multiplicand, sum;
   logic        [3:0]  step;
-  logic signed [11:0] reading_core;
+  logic signed [12:0] reading_core;   // one bit above READING, so that a rounded 2048 is kept
 
   assign sum = product + (COUNT[step[2:0]] ? multiplicand <<< step[2:0] : 32'sd0);
 
@@ -154,7 +154,7 @@ module thermo_ctrl (
       product      <= 32'sd0;
       multiplicand <= 32'sd0;
       step         <= 4'd0;
-      reading_core <= 12'sd0;
+      reading_core <= 13'sd0;
     end else if (!ENABLE) begin
       state        <= OFF;
       cycle        <= 7'd0;
@@ -228,7 +228,7 @@ module thermo_ctrl (
           end
           if (step == 4'd15) begin
             state        <= READY;
-            reading_core <= 12'((sum + 32'sd524288) >>> 20);
+            reading_core <= 13'((33'(sum) + 33'sd524288) >>> 20);
           end
         end
 
@@ -252,6 +252,14 @@ module thermo_ctrl (
   assign DV = state == CONVERT ? groups(units_after(range_now, decision)) : 6'b0;
   assign VB = state == CONVERT ? vbe_units(range_now) : 2'b0;
 
-  assign READING = reading_core + 12'(TRIM);
+  // READING
+  // The sum saturates at the 12-bit limits, because a wrapped value would read as the far end
+  // of the scale.
+  logic signed [13:0] trimmed;
+
+  assign trimmed = reading_core + TRIM;
+  assign READING = trimmed > 14'sd2047  ? 12'sd2047
+                 : trimmed < -14'sd2048 ? -12'sd2048
+                 : trimmed[11:0];
 
 endmodule

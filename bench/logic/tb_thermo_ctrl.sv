@@ -7,7 +7,7 @@ module tb_thermo_ctrl;
 
   // CLOCK AND PINS
   logic       CLK = 1'b0;
-  logic       RST_N = 1'b0;
+  logic       RST_N = 1'b1;
   logic       ENABLE = 1'b0;
   logic       START = 1'b0;
   logic       COMP = 1'b0;
@@ -22,15 +22,31 @@ module tb_thermo_ctrl;
 
   thermo_ctrl dut (.CLK, .RST_N, .ENABLE, .START, .COMP, .EN, .INT_RST, .DV, .VB, .COUNT, .RANGE, .VALID, .BUSY, .OUT_OF_RANGE, .TRIM, .READING);
 
-  logic [22:0] outputs;
-  assign outputs = {EN, INT_RST, DV, VB, COUNT, RANGE, VALID, BUSY, OUT_OF_RANGE};
+  logic [34:0] outputs;
+  assign outputs = {EN, INT_RST, DV, VB, COUNT, RANGE, VALID, BUSY, OUT_OF_RANGE, READING};
 
   int failures = 0;
   int unknown_outputs = 0;
 
+  // CASES
+  string case_name = "";
+  int    case_failures = 0;
+  string missed = "";
+
   task automatic fail(input string what);
     failures++;
-    $display("FAIL at %0t ns: %s", $time, what);
+    case_failures++;
+    $display("FAIL [%s] at %0d ns: %s", case_name, $time, what);
+  endtask
+
+  task automatic open_case(input string name);
+    case_name = name;
+    case_failures = 0;
+  endtask
+
+  task automatic close_case();
+    $display("case %s: %0d failures", case_name, case_failures);
+    if (case_failures != 0) missed = {missed, " ", case_name};
   endtask
 
   // MODULATOR MODEL
@@ -68,6 +84,15 @@ module tb_thermo_ctrl;
     return 128.0 * (a0 * delta_vbe(celsius) - b * vbe(celsius) + 8.0 * `FIT_STEP) / ((a0 - a1) * delta_vbe(celsius));
   endfunction
 
+  // REFERENCE RULES AND DECODE
+  function automatic int core_low(input int range);
+    return range == 0 ? `SUBRANGE_L_CORE_LOW : range == 2 ? `SUBRANGE_H_CORE_LOW : `SUBRANGE_M_CORE_LOW;
+  endfunction
+
+  function automatic int core_high(input int range);
+    return range == 0 ? `SUBRANGE_L_CORE_HIGH : range == 2 ? `SUBRANGE_H_CORE_HIGH : `SUBRANGE_M_CORE_HIGH;
+  endfunction
+
   function automatic real decoded(input int range, input int count);
     case (range)
       0: return `SUBRANGE_L_C0 + `SUBRANGE_L_C1 * count + `SUBRANGE_L_C2 * count * count;
@@ -76,10 +101,24 @@ module tb_thermo_ctrl;
     endcase
   endfunction
 
+  // READING in 1/16 C: round((k0 + k1 N + k2 N^2) / 2^20) plus TRIM, held to 12 bits
+  function automatic int expected_reading(input int range, input int count, input int trim);
+    longint k0, k1, k2, value;
+    case (range)
+      0: begin k0 = `SUBRANGE_L_K0; k1 = `SUBRANGE_L_K1; k2 = `SUBRANGE_L_K2; end
+      2: begin k0 = `SUBRANGE_H_K0; k1 = `SUBRANGE_H_K1; k2 = `SUBRANGE_H_K2; end
+      default: begin k0 = `SUBRANGE_M_K0; k1 = `SUBRANGE_M_K1; k2 = `SUBRANGE_M_K2; end
+    endcase
+    value = ((k0 + k1 * count + k2 * count * count + 64'sd524288) >>> 20) + trim;
+    return value > 2047 ? 2047 : value < -2048 ? -2048 : int'(value);
+  endfunction
+
   // MONITORS
   // Conversions are told apart by INT_RST, and each one's sub-range by its VBE units and a0.
   int ranges_run[$];
+  int counts_run[$];
   int convert_cycles = 0;
+  int ones = 0;
   logic converting = 1'b0;
 
   always @(posedge CLK) begin
@@ -87,46 +126,65 @@ module tb_thermo_ctrl;
     if (INT_RST || !ENABLE || !RST_N) begin
       // a conversion cut short by ENABLE or RST_N is not judged here
       converting = 1'b0;
-    end else if (EN && (DV != 0 || VB != 0)) begin
-      if (!converting) begin
-        converting = 1'b1;
-        convert_cycles = 0;
-        if (units(DV) == `SUBRANGE_L_A0 && VB == `SUBRANGE_L_B) ranges_run.push_back(0);
-        else if (units(DV) == `SUBRANGE_M_A0 && VB == `SUBRANGE_M_B) ranges_run.push_back(1);
-        else if (units(DV) == `SUBRANGE_H_A0 && VB == `SUBRANGE_H_B) ranges_run.push_back(2);
-        else begin
-          ranges_run.push_back(3);
-          fail($sformatf("conversion opened with %0d and %0d units", units(DV), VB));
+    end else begin
+      // COMP moves only at the falling edge, so it still holds the decision taken at this edge
+      if (converting) ones += COMP;
+      if (EN && (DV != 0 || VB != 0)) begin
+        if (!converting) begin
+          converting = 1'b1;
+          convert_cycles = 0;
+          ones = 0;
+          if (units(DV) == `SUBRANGE_L_A0 && VB == `SUBRANGE_L_B) ranges_run.push_back(0);
+          else if (units(DV) == `SUBRANGE_M_A0 && VB == `SUBRANGE_M_B) ranges_run.push_back(1);
+          else if (units(DV) == `SUBRANGE_H_A0 && VB == `SUBRANGE_H_B) ranges_run.push_back(2);
+          else begin
+            ranges_run.push_back(3);
+            fail($sformatf("conversion opened with %0d and %0d units", units(DV), VB));
+          end
         end
+        convert_cycles++;
+      end else if (converting) begin
+        converting = 1'b0;
+        counts_run.push_back(ones);
+        if (convert_cycles != 128) fail($sformatf("conversion of %0d cycles", convert_cycles));
       end
-      convert_cycles++;
-    end else if (converting) begin
-      converting = 1'b0;
-      if (convert_cycles != 128) fail($sformatf("conversion of %0d cycles", convert_cycles));
     end
   end
 
   // DV and VB may move only with the rising clock edge (design review R2)
   always @(DV or VB) begin
-    if (RST_N && $time % 10000 != 5000) fail($sformatf("DV or VB changed at %0t away from a rising edge", $time));
+    if (RST_N && $time > 0 && $time % 10000 != 5000)
+      fail($sformatf("DV or VB changed at %0d ns, away from a rising edge", $time));
   end
 
-  // the analog stays off while the controller waits
+  // the analog stays off while the controller waits, and no output is ever unknown
   always @(posedge CLK) begin
     #2;
     if (RST_N && !BUSY && (EN || INT_RST || DV != 0 || VB != 0)) fail("analog controls active while idle");
+    if ($isunknown(outputs)) fail($sformatf("unknown output %b", outputs));
   end
 
   // SEQUENCES
+  // The bench keeps its own copy of the sub-range rules: where the next reading starts, and
+  // whether it is the first after wake-up.
+  int  next_range = 1;
+  bit  waking = 1'b1;
+  int  guard_moves_up[3] = '{0, 0, 0};
+  int  guard_moves_down[3] = '{0, 0, 0};
+
   function automatic int range_of(input byte letter);
     return letter == "L" ? 0 : letter == "M" ? 1 : letter == "H" ? 2 : 3;
   endfunction
 
-  // expected: the sub-ranges the reading should run, as letters ("MH")
-  task automatic read_at(input real celsius, input string expected, input logic out_of_range_expected);
-    int cycles_waited;
+  task automatic wake_up();
+    next_range = 1;
+    waking = 1'b1;
+  endtask
+
+  task automatic start_reading(input real celsius);
     temperature = celsius;
     ranges_run.delete();
+    counts_run.delete();
     @(posedge CLK);
     START <= 1'b1;
     @(posedge CLK);
@@ -134,35 +192,128 @@ module tb_thermo_ctrl;
     @(posedge CLK);
     if (!BUSY) fail("BUSY not set after START");
     if (VALID) fail("VALID still set after START");
-    cycles_waited = 0;
+  endtask
+
+  task automatic wait_valid(output bit done);
+    int cycles_waited = 0;
     while (!VALID && cycles_waited < 1000) begin
       @(posedge CLK);
       cycles_waited++;
     end
     #100;
-    if (!VALID) begin
+    done = VALID;
+  endtask
+
+  // Each conversion's sub-range is checked against the rules applied to the counts that the
+  // conversions before it gave.
+  task automatic check_rules(input real celsius);
+    int  range = next_range;
+    int  repeats = 0;
+    bit  first_spent = 1'b0;
+    int  count;
+    bit  below_window, above_window, outside, off_scale, below_core, above_core, again;
+    int  toward;
+    if (ranges_run.size() != counts_run.size()) begin
+      fail($sformatf("%0.1f C: %0d conversions opened, %0d closed", celsius, ranges_run.size(), counts_run.size()));
+      return;
+    end
+    for (int k = 0; k < ranges_run.size(); k++) begin
+      count = counts_run[k];
+      if (ranges_run[k] != range) begin
+        fail($sformatf("%0.1f C conversion %0d ran in range %0d, the rules give %0d", celsius, k, ranges_run[k], range));
+        return;
+      end
+      below_window = count < `WINDOW_LOW;
+      above_window = count > `WINDOW_HIGH;
+      outside      = below_window || above_window;
+      off_scale    = (below_window && range == 0) || (above_window && range == 2);
+      below_core   = count < core_low(range);
+      above_core   = count > core_high(range);
+      toward       = (below_window || below_core) ? range - 1 : range + 1;
+      again = (outside && !off_scale && repeats < 2)
+              || (!outside && waking && !first_spent && range == 1 && (below_core || above_core));
+      if (again && k == ranges_run.size() - 1) begin
+        fail($sformatf("%0.1f C count %0d in range %0d ended the reading, the rules repeat it", celsius, count, range));
+        return;
+      end
+      if (!again && k != ranges_run.size() - 1) begin
+        fail($sformatf("%0.1f C count %0d in range %0d was repeated, the rules end the reading", celsius, count, range));
+        return;
+      end
+      if (again) begin
+        if (!outside) first_spent = 1'b1;
+        repeats++;
+        range = toward;
+      end
+    end
+
+    if (RANGE != range) fail($sformatf("%0.1f C reported range %0d, the rules give %0d", celsius, RANGE, range));
+    if (COUNT != count)
+      fail($sformatf("%0.1f C reported count %0d, the last conversion counted %0d", celsius, COUNT, count));
+    if (OUT_OF_RANGE !== outside) fail($sformatf("%0.1f C OUT_OF_RANGE %b for count %0d", celsius, OUT_OF_RANGE, count));
+    if (READING != expected_reading(range, count, TRIM))
+      fail($sformatf("%0.1f C READING %0d, expected %0d for count %0d in range %0d and TRIM %0d", celsius, READING,
+                     expected_reading(range, count, TRIM), count, range, TRIM));
+    // the fixed-point constants against the decode polynomial
+    if (READING < 16.0 * decoded(range, count) + TRIM - 0.51 || READING > 16.0 * decoded(range, count) + TRIM + 0.51)
+      fail($sformatf("%0.1f C READING %0d for a decode of %0.3f C and TRIM %0d", celsius, READING,
+                     decoded(range, count), TRIM));
+
+    // a count inside a guard band moves the next reading
+    if (!outside && below_core && range > 0) begin
+      guard_moves_down[range]++;
+      next_range = range - 1;
+    end else if (!outside && above_core && range < 2) begin
+      guard_moves_up[range]++;
+      next_range = range + 1;
+    end else begin
+      next_range = range;
+    end
+    waking = 1'b0;
+  endtask
+
+  // expected: the sub-ranges the reading should run, as letters ("MH"), or "" to follow the rules only
+  task automatic finish_reading(input real celsius, input string expected, input logic out_of_range_expected);
+    bit done;
+    wait_valid(done);
+    if (!done) begin
       fail($sformatf("no reading at %0.1f C", celsius));
       return;
     end
     if (BUSY || EN) fail("BUSY or EN still set with VALID");
-    if (ranges_run.size() != expected.len()) begin
-      fail($sformatf("%0.1f C ran %0d conversions, expected %0d", celsius, ranges_run.size(), expected.len()));
-    end else begin
-      for (int k = 0; k < expected.len(); k++)
-        if (ranges_run[k] != range_of(expected[k]))
-          fail($sformatf("%0.1f C conversion %0d ran in range %0d, expected %s", celsius, k, ranges_run[k], expected));
+    if (expected.len() != 0) begin
+      if (ranges_run.size() != expected.len()) begin
+        fail($sformatf("%0.1f C ran %0d conversions, expected %0d", celsius, ranges_run.size(), expected.len()));
+      end else begin
+        for (int k = 0; k < expected.len(); k++)
+          if (ranges_run[k] != range_of(expected[k]))
+            fail($sformatf("%0.1f C conversion %0d ran in range %0d, expected %s", celsius, k, ranges_run[k], expected));
+      end
+      if (OUT_OF_RANGE !== out_of_range_expected) fail($sformatf("%0.1f C OUT_OF_RANGE %b", celsius, OUT_OF_RANGE));
     end
-    if (RANGE != range_of(expected[expected.len() - 1]))
-      fail($sformatf("%0.1f C reported range %0d, expected the last of %s", celsius, RANGE, expected));
-    if (OUT_OF_RANGE !== out_of_range_expected) fail($sformatf("%0.1f C OUT_OF_RANGE %b", celsius, OUT_OF_RANGE));
-    if (!out_of_range_expected && (COUNT < mean_count(RANGE, celsius) - 1.5 || COUNT > mean_count(RANGE, celsius) + 1.5))
-      fail($sformatf("%0.1f C count %0d, model %0.2f", celsius, COUNT, mean_count(RANGE, celsius)));
-    // READING is the decode in 1/16 C, rounded, plus TRIM
-    if (READING < 16.0 * decoded(RANGE, COUNT) + TRIM - 0.51 || READING > 16.0 * decoded(RANGE, COUNT) + TRIM + 0.51)
-      fail($sformatf("%0.1f C READING %0d for a decode of %0.3f C and TRIM %0d", celsius, READING,
-                     decoded(RANGE, COUNT), TRIM));
+    for (int k = 0; k < counts_run.size() && k < ranges_run.size(); k++)
+      if (counts_run[k] >= `WINDOW_LOW && counts_run[k] <= `WINDOW_HIGH
+          && (counts_run[k] < mean_count(ranges_run[k], celsius) - 1.5
+              || counts_run[k] > mean_count(ranges_run[k], celsius) + 1.5))
+        fail($sformatf("%0.1f C count %0d in range %0d, model %0.2f", celsius, counts_run[k], ranges_run[k],
+                       mean_count(ranges_run[k], celsius)));
+    check_rules(celsius);
     $display("%6.1f C: range %0d count %0d (model %0.2f), %0d conversions, READING %0d", celsius, RANGE, COUNT,
              mean_count(RANGE, celsius), ranges_run.size(), READING);
+  endtask
+
+  task automatic wait_conversion_end();
+    int cycles_waited = 0;
+    while (EN && cycles_waited < 1000) begin
+      @(posedge CLK);
+      cycles_waited++;
+    end
+    if (EN) fail("conversion never ended");
+  endtask
+
+  task automatic read_at(input real celsius, input string expected, input logic out_of_range_expected);
+    start_reading(celsius);
+    finish_reading(celsius, expected, out_of_range_expected);
   endtask
 
   task automatic enable_again();
@@ -170,31 +321,76 @@ module tb_thermo_ctrl;
     ENABLE <= 1'b0;
     repeat (2) @(posedge CLK);
     ENABLE <= 1'b1;
+    wake_up();
     repeat (2) @(posedge CLK);
   endtask
 
-  initial begin
-    // reset test: every output known while and after RST_N is low
-    repeat (2) @(posedge CLK);
-    #10;
+  task automatic count_unknown();
     for (int k = 0; k < $bits(outputs); k++)
       if (outputs[k] === 1'bx || outputs[k] === 1'bz) unknown_outputs++;
+  endtask
+
+  // every output at its reset value, and none unknown
+  task automatic check_cleared(input string when);
+    if ({EN, INT_RST, DV, VB} !== 10'b0) fail({"analog controls active or unknown ", when});
+    if ({BUSY, VALID, OUT_OF_RANGE} !== 3'b0)
+      fail($sformatf("BUSY %b VALID %b OUT_OF_RANGE %b %s", BUSY, VALID, OUT_OF_RANGE, when));
+    if (COUNT !== 8'd0 || RANGE !== 2'd1) fail($sformatf("COUNT %0d RANGE %0d %s", COUNT, RANGE, when));
+    if (READING !== 12'(TRIM)) fail($sformatf("READING %0d with TRIM %0d %s", READING, TRIM, when));
+  endtask
+
+  // The decode never comes near the 12-bit limits with 128-cycle counts, so the saturation
+  // steps force the decoded value inside the controller.
+  logic signed [12:0] forced_core;
+
+  task automatic saturation_step(input int core, input int trim, input int expected);
+    forced_core = 13'(core);
+    TRIM = 8'(trim);
+    #10;
+    if (READING != expected)
+      fail($sformatf("decode %0d with TRIM %0d gave READING %0d, expected %0d", core, trim, READING, expected));
+  endtask
+
+  // STIMULUS
+  int first_reading;
+
+  initial begin
+    // RST_N falls before the first clock edge, so only the asynchronous reset can clear the outputs
+    open_case("reset");
+    #1000 RST_N = 1'b0;
+    #10;
+    count_unknown();
+    check_cleared("before the first clock edge");
+    repeat (2) @(posedge CLK);
+    #10;
+    count_unknown();
+    check_cleared("while RST_N is low");
     RST_N <= 1'b1;
     @(posedge CLK);
+    #10;
+    count_unknown();
+    check_cleared("after RST_N");
     ENABLE <= 1'b1;
     repeat (2) @(posedge CLK);
+    close_case();
 
     // first reading after ENABLE starts in M (design review R7)
+    open_case("wake_up_in_m");
     read_at(27.0, "M", 1'b0);
     read_at(20.0, "M", 1'b0);
     enable_again();
     read_at(-20.0, "ML", 1'b0);
     enable_again();
     read_at(60.0, "MH", 1'b0);
-    // a later reading starts where the last one ended
     read_at(50.0, "H", 1'b0);
+    enable_again();
+    read_at(36.0, "MH", 1'b0);
+    enable_again();
+    read_at(5.0, "ML", 1'b0);
+    close_case();
 
     // hysteresis around the M and H cores (design review R6)
+    open_case("guard_bands");
     enable_again();
     read_at(30.0, "M", 1'b0);
     read_at(34.0, "M", 1'b0);
@@ -204,68 +400,173 @@ module tb_thermo_ctrl;
     read_at(34.0, "H", 1'b0);
     read_at(32.0, "H", 1'b0);
     read_at(32.0, "M", 1'b0);
-
-    // TRIM moves READING both ways
-    TRIM = 8'sd37;
-    read_at(30.0, "M", 1'b0);
-    TRIM = -8'sd50;
-    read_at(30.0, "M", 1'b0);
-    TRIM = 8'sd0;
-
-    // around the L and M cores
     read_at(7.0, "M", 1'b0);
     read_at(5.0, "M", 1'b0);
     read_at(5.0, "L", 1'b0);
     read_at(7.0, "L", 1'b0);
     read_at(9.0, "L", 1'b0);
     read_at(9.0, "M", 1'b0);
+    close_case();
 
     // a jump across a whole sub-range repeats twice
+    open_case("window_repeats");
     enable_again();
     read_at(27.0, "M", 1'b0);
     read_at(-10.0, "ML", 1'b0);
     read_at(55.0, "LMH", 1'b0);
+    read_at(-15.0, "HML", 1'b0);
+    close_case();
 
-    // beyond the ends
+    open_case("beyond_the_ends");
+    enable_again();
+    read_at(60.0, "MH", 1'b0);
     read_at(72.0, "H", 1'b1);
     enable_again();
     read_at(-20.0, "ML", 1'b0);
     read_at(-32.0, "L", 1'b1);
+    close_case();
 
-    // START while busy is ignored
+    // READING moves by exactly TRIM, and holds at its 12-bit limits
+    open_case("trim_ends");
     enable_again();
-    temperature = 27.0;
-    ranges_run.delete();
-    @(posedge CLK) START <= 1'b1;
+    TRIM = 8'sd0;
+    read_at(30.0, "M", 1'b0);
+    first_reading = READING;
+    TRIM = 8'sd127;
+    read_at(30.0, "M", 1'b0);
+    if (READING != first_reading + 127) fail($sformatf("TRIM 127 moved READING from %0d to %0d", first_reading, READING));
+    TRIM = -8'sd128;
+    read_at(30.0, "M", 1'b0);
+    if (READING != first_reading - 128) fail($sformatf("TRIM -128 moved READING from %0d to %0d", first_reading, READING));
+    read_at(-32.0, "ML", 1'b1);
+    TRIM = 8'sd127;
+    read_at(72.0, "LMH", 1'b1);
+    force dut.reading_core = forced_core;
+    saturation_step(1920, 127, 2047);
+    saturation_step(1921, 127, 2047);
+    saturation_step(2040, 127, 2047);
+    saturation_step(2048, -1, 2047);
+    saturation_step(2048, -128, 1920);
+    saturation_step(-1920, -128, -2048);
+    saturation_step(-1921, -128, -2048);
+    saturation_step(-2040, -128, -2048);
+    saturation_step(-2048, 127, -1921);
+    saturation_step(100, 127, 227);
+    saturation_step(-100, -128, -228);
+    release dut.reading_core;
+    TRIM = 8'sd0;
+    read_at(60.0, "H", 1'b0);
+    close_case();
+
+    // START while BUSY is ignored, in wake-up, conversion and decode
+    open_case("start_while_busy");
+    enable_again();
+    read_at(27.0, "M", 1'b0);
+    start_reading(27.0);
+    START <= 1'b1;
     @(posedge CLK) START <= 1'b0;
     repeat (60) @(posedge CLK);
     START <= 1'b1;
     @(posedge CLK) START <= 1'b0;
-    wait (VALID);
+    wait_conversion_end();
     repeat (3) @(posedge CLK);
-    if (ranges_run.size() != 1 || BUSY) fail("START while busy restarted the reading");
-
-    // ENABLE low in a conversion powers the analog down at once
-    @(posedge CLK) START <= 1'b1;
+    START <= 1'b1;
     @(posedge CLK) START <= 1'b0;
+    finish_reading(27.0, "M", 1'b0);
+    repeat (20) begin
+      @(posedge CLK);
+      #10;
+      if (BUSY || !VALID || ranges_run.size() != 1) begin
+        fail("a START while BUSY started another reading");
+        break;
+      end
+    end
+    read_at(27.0, "M", 1'b0);
+    close_case();
+
+    // ENABLE low in a conversion powers the analog down at the next edge, publishes nothing, and
+    // the next reading starts in M as after wake-up
+    open_case("enable_dropped");
+    enable_again();
+    read_at(60.0, "MH", 1'b0);
+    read_at(50.0, "H", 1'b0);
+    first_reading = READING;
+    start_reading(36.0);
     repeat (40) @(posedge CLK);
+    if (!EN || VB != `SUBRANGE_H_B) fail("no conversion in H running when ENABLE falls");
     ENABLE <= 1'b0;
     @(posedge CLK);
     #10;
-    if (EN || BUSY || DV != 0 || VB != 0) fail("ENABLE low left the analog running");
-    ENABLE <= 1'b1;
-    repeat (2) @(posedge CLK);
-    read_at(50.0, "MH", 1'b0);
-
-    // RST_N in the middle of a reading clears everything
-    @(posedge CLK) START <= 1'b1;
+    if (EN || BUSY || INT_RST || DV != 0 || VB != 0) fail("ENABLE low left the analog running");
+    if (VALID) fail("VALID set by a conversion cut short");
+    if (RANGE != 2 || READING != first_reading) fail("a conversion cut short changed RANGE or READING");
+    START <= 1'b1;
     @(posedge CLK) START <= 1'b0;
-    repeat (20) @(posedge CLK);
-    RST_N <= 1'b0;
+    repeat (4) @(posedge CLK);
     #10;
-    if (EN || BUSY || VALID || COUNT != 0) fail("RST_N did not clear the controller");
-    RST_N <= 1'b1;
+    if (EN || BUSY) fail("START with ENABLE low started a reading");
+    ENABLE <= 1'b1;
+    wake_up();
+    repeat (2) @(posedge CLK);
+    read_at(36.0, "MH", 1'b0);
+    // and once more in the decode, after the conversion
+    read_at(50.0, "H", 1'b0);
+    start_reading(50.0);
+    wait_conversion_end();
+    repeat (4) @(posedge CLK);
+    ENABLE <= 1'b0;
+    repeat (3) @(posedge CLK);
+    #10;
+    if (VALID || BUSY) fail("ENABLE low in the decode still gave VALID or BUSY");
+    ENABLE <= 1'b1;
+    wake_up();
+    repeat (2) @(posedge CLK);
+    read_at(36.0, "MH", 1'b0);
+    close_case();
 
+    // RST_N in the middle of a conversion clears everything at once, between clock edges
+    open_case("reset_mid_conversion");
+    enable_again();
+    read_at(60.0, "MH", 1'b0);
+    read_at(50.0, "H", 1'b0);
+    start_reading(36.0);
+    repeat (20) @(posedge CLK);
+    #3210;
+    RST_N = 1'b0;
+    #10;
+    count_unknown();
+    check_cleared("after RST_N in a conversion");
+    repeat (2) @(posedge CLK);
+    #10;
+    check_cleared("while RST_N is held low");
+    #3000;
+    RST_N = 1'b1;
+    wake_up();
+    repeat (2) @(posedge CLK);
+    #10;
+    count_unknown();
+    check_cleared("after RST_N rises");
+    read_at(36.0, "MH", 1'b0);
+    close_case();
+
+    // Readings 1 C apart from -20 to 62 C and back. Every guard band must move the next reading
+    // once each way, and the rules are checked on every conversion.
+    open_case("temperature_ramp");
+    enable_again();
+    guard_moves_up = '{0, 0, 0};
+    for (int celsius = -20; celsius <= 62; celsius++) read_at(real'(celsius), "", 1'b0);
+    if (guard_moves_up[0] != 1 || guard_moves_up[1] != 1 || RANGE != 2)
+      fail($sformatf("rising ramp moved L to M %0d and M to H %0d times, ended in %0d", guard_moves_up[0],
+                     guard_moves_up[1], RANGE));
+    guard_moves_down = '{0, 0, 0};
+    for (int celsius = 62; celsius >= -20; celsius--) read_at(real'(celsius), "", 1'b0);
+    if (guard_moves_down[2] != 1 || guard_moves_down[1] != 1 || RANGE != 0)
+      fail($sformatf("falling ramp moved H to M %0d and M to L %0d times, ended in %0d", guard_moves_down[2],
+                     guard_moves_down[1], RANGE));
+    close_case();
+
+    if (missed.len() == 0) missed = " none";
+    $display("missed cases:%s", missed);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
     $finish;

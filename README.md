@@ -51,7 +51,7 @@ wire loads. What is still open is listed in `signoff/pending`.
 | BUSY | out | a reading is running |
 | OUT_OF_RANGE | out | the count lay outside the window 13 to 115 in L below or in H above |
 | TRIM[7:0] | in | signed trim in 1/16 C, added to READING |
-| READING[11:0] | out | signed temperature in 1/16 C: a second-order decode of COUNT for RANGE, plus TRIM |
+| READING[11:0] | out | signed temperature in 1/16 C: a second-order decode of COUNT for RANGE, plus TRIM, saturating at -2048 and 2047 |
 
 ## Results
 
