@@ -138,11 +138,11 @@ def main():
             print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
         final = rows[-1]
         decoded[temp] = float(chips.readings(final["count"], final["range"], table))
-        readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp]})
+        readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp],
+                         "reading_c": reading[temp] * READING_STEP})
         print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
         print(f"{temp:>4} C  READING {reading[temp]} = {reading[temp] * READING_STEP:.4f} C from the controller, "
               f"model decode {decoded[temp]:.4f} C")
-        report[temp]["reading_c"] = reading[temp] * READING_STEP
 
     # the model's count of a nominal chip in every sub-range, for the datasheet's figure
     curves = {}
