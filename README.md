@@ -141,13 +141,20 @@ make typical      # one conversion run at -20, 27 and 60 C, typical corner, agai
 make test         # pytest, signoff run on every configuration in signoff/, and signoff/pending
 ```
 
-`.ci/run` calls `make test`. Other targets: `make review` (the integrator, phase generator,
-comparator and kickback benches at every corner), `make gmid` (gm/ID tables of the kit's devices),
-`make params` (controller thresholds and decode constants from the typical-corner model with the
-extracted front end), `make gds` and `make extract` (the front-end core and its extraction),
-`make layout-png` (the picture of the core in `doc/img`),
-`make rtl` (controller compile and synthesis check), `make crossings` (the block benches at the
-crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`).
+`.ci/run` calls `make test`. Other targets:
+
+| target | what it does |
+|---|---|
+| `make release` | `signoff run --release` on every configuration: the whole run with the release bars |
+| `make review` | the integrator, phase generator, comparator and kickback benches at every corner |
+| `make crossings` | the block benches at the crossings of the supply and temperature ranges, written to `doc/crossings.rst` |
+| `make supply` | the reading's shift between 1.62 and 1.98 V at tt and 27 C |
+| `make params` | controller thresholds and decode constants from the typical-corner model with the extracted front end |
+| `make gds`, `make extract` | the front-end core and its extraction |
+| `make plots`, `make timing`, `make layout-png` | the datasheet's count and error plots (model at tt), timing diagram (controller RTL) and layout picture |
+| `make agreement RUN=... NAME=...` | the datasheet's figure of the conversions against the model, from a finished sign-off run |
+| `make gmid` | gm/ID tables of the kit's devices |
+| `make rtl` | controller compile and synthesis check |
 
 ## Layout of the repository
 
@@ -160,4 +167,4 @@ crossings of the supply and temperature ranges, outside CI, written to `doc/cros
 | model/ | the behavioural model's equations and parameters (numpy, scipy), with no simulator run |
 | signoff/ | sign-off configurations, the locked limits' copies and `pending` |
 | tests/ | pytest tests of the measurement code and the model, planted faults |
-| doc/ | design review, failure notes, datasheet, table of the crossing runs |
+| doc/ | datasheet, design review, failure notes, table of the crossing runs, and the generators of the figures in `doc/img` |
