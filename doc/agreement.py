@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt   # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
+WINDOW = (13, 115)                 # counts outside it are repeated, not compared
 COLOURS = {"L": "tab:blue", "M": "tab:green", "H": "tab:red"}
 
 
@@ -73,7 +74,9 @@ def draw(reports, name, output):
         axis.set_title(corner, fontsize=10)
         axis.set_xlabel("temperature (C)")
         axis.set_xlim(-25, 65)
-        axis.set_ylim(0, 128)
+        axis.set_ylim(-4, 132)
+        for edge in WINDOW:
+            axis.axhline(edge, color="grey", linestyle=":", linewidth=0.8)
     axes[0].set_ylabel("count of 128")
     axes[0].plot([], [], "ko", markerfacecolor="none", label="transistors (o), outside window (x)")
     axes[0].legend(fontsize=7, loc="upper left")
