@@ -102,11 +102,20 @@ column, and stand in ``signoff/pending``.
        evaluates to zero in ngspice, so no corner run shows that chip.
      - Thresholds and decode constants come once from the typical corner (``make params``, now on
        the extracted front end) into ``model/thresholds.toml`` and ``rtl/thermo_subranges.svh``,
-       which the model and the controller both read. The model is to draw the pnp IS (through
-       sw_rdp) and the bias resistor's sheet resistance independently per chip.
-     - ``temp_error`` and the conversion rows at every corner already use the one set of typical
-       constants. The run with independent process spread does not exist yet, and stands in
-       ``signoff/pending`` as ``process-spread``.
+       which the model and the controller both read. The model bench draws sw_rdp and the
+       res_high_po sheet resistance independently per chip, taking the kit's corner values as
+       3 sigma (sw_rdp normal about 197 with sigma 31/3, res_high_po a split normal about 325 with
+       sigma 45/3 above and 48/3 below). Each chip takes the front end interpolated on a 3 x 3 grid
+       of DC sweeps of the bias and front end at low, nominal and high values of both, with the
+       sampled-load shift, drift and threshold of the corner's own runs. The values are written
+       into an inlined copy of the kit's ``parameters_res_*.spice``, because a ``.param`` after
+       ``models_global.spice`` left VBE unchanged.
+     - ``temp_error`` (model bench, model with block runs on the extracted front end) judges the
+       error with process spread. In ``signoff sim signoff/thermo.toml model --corner tt`` the
+       grid moved VBE by 0.997 to 1.005 times VT ln(sw_rdp/197), and the worst of 1000 chips was
+       0.81 C with process spread and 0.75 C without, so the spread adds 8 % of the worst.
+       ``tests/test_process.py`` covers the interpolation, the split-normal draw, the IS check and
+       the share.
    * - R13
      - high
      - Comparator kickback onto OUT while Cint is still connected is only partly absorbed by the

@@ -133,6 +133,16 @@ Whole converter
   ``density_high`` failed the sign-off run, because a goal only sees the figures of rows. Fix:
   the goals were dropped; the model bench prints both figures at every corner.
 
+Model
+-----
+
+* **Sheet resistance set after the model files did nothing.** A ``.param sw_rdp=228`` added at
+  the end of the corner header left VBE unchanged to the last printed digit at -20, 27 and 60 C,
+  because ``models_global.spice`` derives sw_func_rdp, and with it the pnp's IS, from sw_rdp as
+  it is read. Fix: the model bench writes both sheet resistances into an inlined copy of the
+  kit's ``parameters_res_*.spice`` where the header includes it, and stops unless VBE then moves
+  by VT ln(sw_rdp/197) within 5 % (0.997 to 1.005 times at tt).
+
 Planted faults
 --------------
 

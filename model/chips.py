@@ -63,17 +63,28 @@ def nominal(count=1):
                  np.tile(np.array(VBE_GROUP_UNITS, float), (count, 1)), np.full(count, float(CINT_UNITS)))
 
 
+def along(front, name, temps, count):
+    """A front-end level at the given temperatures, one row for all chips or one row a chip."""
+    values = np.asarray(front[name], float)
+    if values.ndim == 1:
+        return np.interp(temps, front["temp"], values)[None, :]
+    if values.shape[0] != count:
+        raise ValueError(f"front end {name} has {values.shape[0]} rows for {count} chips")
+    return np.array([np.interp(temps, front["temp"], row) for row in values])
+
+
 def counts(chips, front, subrange, temps, idle, threshold, noise_seed=None, cycles=128):
     """Counts of every chip at every temperature in one sub-range: an array chips x temperatures.
 
-    The loop runs cycle by cycle with each chip's own capacitor sums. idle maps a temperature to the
-    reset level and the drift per cycle of the integrator output.
+    The loop runs cycle by cycle with each chip's own capacitor sums. The front end's dv and vbe are
+    either shared or one row a chip. idle maps a temperature to the reset level and the drift per
+    cycle of the integrator output.
     """
     temps = np.asarray(temps, float)
     kelvin = temps + 273.15
     thermal = BOLTZMANN * kelvin / CHARGE
-    dv = np.interp(temps, front["temp"], front["dv"])[None, :] + thermal[None, :] * chips.dv_gain[:, None]
-    vbe = np.interp(temps, front["temp"], front["vbe"])[None, :] + thermal[None, :] * chips.vbe_shift[:, None]
+    dv = along(front, "dv", temps, len(chips.cint)) + thermal[None, :] * chips.dv_gain[:, None]
+    vbe = along(front, "vbe", temps, len(chips.cint)) + thermal[None, :] * chips.vbe_shift[:, None]
     cap_after_zero = chips.group_caps @ np.array(groups(subrange.a0)) / chips.cint
     cap_after_one = chips.group_caps @ np.array(groups(subrange.a1)) / chips.cint
     vbe_bits = np.array([bool(subrange.b & 2), bool(subrange.b & 1)])

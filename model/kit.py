@@ -33,3 +33,19 @@ def pnp_is_sigma():
     block = text[text.index(".subckt  sky130_fd_pr__pnp_05v5_W3p40L3p40"):]
     scale = float(re.search(r"mm_is = \{([0-9.]+)\*", block).group(1))
     return scale * parameter("sw_mm_sky130_fd_pr__pnp_05v5_W0p68L0p68_is")
+
+
+RESISTOR_CORNERS = KIT / "libs.tech/combined/continuous"
+
+
+def sheet_span(name, folder=RESISTOR_CORNERS):
+    """Nominal, high-corner and low-corner value of a sheet-resistance parameter of the kit."""
+    values = {}
+    for corner in ("nom", "high", "low"):
+        path = Path(folder) / f"parameters_res_{corner}.spice"
+        match = re.search(rf"^\.param\s+{re.escape(name)}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}",
+                          Path(path).read_text(), re.M)
+        if not match:
+            raise KeyError(f"{name} not found in {path}")
+        values[corner] = float(match.group(1)) + float(match.group(2))
+    return values["nom"], values["high"], values["low"]

@@ -7,7 +7,7 @@ from . import decks
 from .ngspice import SimulationError, read_columns, run
 
 
-def frontend_sweep(header, netlist, workdir, name, temps):
+def frontend_sweep(header, netlist, workdir, name, temps, group=None):
     """VEH, VEL and VBE of the front end against temperature, at DC with no sampler."""
     lines = decks.preamble("front end at DC", header, netlist, 27) + [
         "Vdda vdda 0 {vdd}",
@@ -26,7 +26,7 @@ def frontend_sweep(header, netlist, workdir, name, temps):
     data = f"frontend_{name}.dat"
     saves = ["v(veh)", "v(vel)", "v(vbe)", "i(vcopy)", "i(vstepped_copy)"]
     lines += decks.control(analysis, saves, data)
-    run("\n".join(lines), workdir, f"frontend_{name}")
+    run("\n".join(lines), workdir, f"frontend_{name}", group)
     columns = read_columns(f"{workdir}/{data}", ["veh", "vel", "vbe", "copy", "stepped"])
     if len(columns["x"]) != len(temps) or np.max(np.abs(columns["x"] - temps)) > 1e-6:
         raise SimulationError("front-end sweep did not cover the temperatures asked for")

@@ -1,6 +1,9 @@
 """Running ngspice on decks made from a corner header and the cells' netlist."""
+import os
 import re
 import subprocess
+import threading
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
@@ -32,16 +35,30 @@ def kit_cell(name):
     return match.group(0) + "\n"
 
 
-def run(deck_text, workdir, name, timeout_s=None):
-    """Write the deck, run ngspice in batch mode and return its log. Any error raises."""
+CPU_SECONDS = Counter()           # ngspice CPU time by group of runs
+_cpu_lock = threading.Lock()
+
+
+def run(deck_text, workdir, name, group=None, init=()):
+    """Write the deck, run ngspice in batch mode and return its log. Any error raises.
+
+    init holds lines for a .spiceinit in the run folder. The run's CPU time is added to
+    CPU_SECONDS under `group` (default: the run's name).
+    """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    if init:
+        (workdir / ".spiceinit").write_text("\n".join(init) + "\n")
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout_s)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    with _cpu_lock:
+        CPU_SECONDS[group or name] += usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
     failed = [line for line in text.splitlines()
               if re.search(r"\berror\b|simulation interrupted|timestep too small|unable to open",
@@ -49,8 +66,8 @@ def run(deck_text, workdir, name, timeout_s=None):
     if "condition met: stop" in text:
         # a `stop when` ends the analysis on purpose
         failed = [line for line in failed if "simulation interrupted" not in line]
-    if result.returncode != 0 or failed:
-        raise SimulationError(f"{deck}: ngspice failed ({result.returncode}): " + " | ".join(failed[:5]))
+    if process.returncode != 0 or failed:
+        raise SimulationError(f"{deck}: ngspice failed ({process.returncode}): " + " | ".join(failed[:5]))
     return text
 
 
