@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review crossings crossing-runs pending clean
+.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review corner-mismatch crossings crossing-runs pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -50,6 +50,14 @@ signoff: setup rtl gds
 
 review: setup
 	bash bench/review.sh
+
+# The integrator and comparator rows run their 30 samples at tt only, and the model bench takes
+# their bounds as its sigmas at every corner. This checks the sigmas at the other two corners.
+corner-mismatch: setup gds
+	@status=0; for corner in ss_cold ff_hot; do \
+		signoff sim signoff/thermo.toml integrator comparator --corner $$corner --samples 30 -j 3 \
+			--out build/mismatch_$$corner || status=1; \
+	done; exit $$status
 
 # A missed row makes signoff sim exit non-zero, so each run keeps its status and the table
 # generator fails on a run that left no table.

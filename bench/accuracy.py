@@ -4,7 +4,9 @@ import json
 import os
 import resource
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,49 +14,113 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import chips, process, subranges   # noqa: E402
-from runners import corner, sheets            # noqa: E402
-from runners.ngspice import CPU_SECONDS       # noqa: E402
+from model import chips, mismatch, process, subranges   # noqa: E402
+from runners import corner, samples, sheets            # noqa: E402
+from runners.ngspice import CPU_SECONDS                # noqa: E402
 
 CHIPS = 1000
 SEED = 20261221
 SHEET_SEED = 20261222
 READ_TEMPS = np.arange(-20.0, 60.01, 0.5)
+SAMPLE_TEMPS = np.arange(-25.0, 66.0, 5.0)
 IS_TOLERANCE = 0.05      # VBE shift against VT ln(sw_rdp / 197)
+CONFIG = ROOT / "signoff/thermo.toml"
+SCALES = {"fC": 1e-15, "mV": 1e-3}
+
+
+@dataclass
+class Runs:
+    parameters: corner.Parameters
+    grid: process.Grid
+    errors: dict           # front-end errors of each mismatch sample
+    temp: float            # the corner's temperature
+
+
+def row_bound(config, name, unit):
+    """The upper limit of a row of the sign-off configuration, in base units."""
+    try:
+        rows = tomllib.loads(Path(config).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{config}: {error}") from error
+    found = [row for row in rows if row.get("name") == name]
+    if len(found) != 1:
+        raise ValueError(f"{config}: {len(found)} rows named {name}")
+    row = found[0]
+    if row.get("unit") != unit or unit not in SCALES:
+        raise ValueError(f"{config}: row {name} is in {row.get('unit')!r}, expected {unit!r}")
+    if not isinstance(row.get("max"), (int, float)) or row["max"] <= 0:
+        raise ValueError(f"{config}: row {name} has no positive max")
+    return float(row["max"]) * SCALES[unit]
+
+
+def simulate(header, netlist, workdir, table, temp):
+    """Block runs of the corner, the sheet grid and the front end's mismatch samples."""
+    parameters = corner.simulate(header, netlist, workdir, table)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        grid = sheets.grid(header, netlist, workdir, corner.SWEEP, pool)
+        nominal, found = samples.ratio_samples(header, netlist, workdir / "samples", pool, SAMPLE_TEMPS)
+    errors = mismatch.front_errors(SAMPLE_TEMPS, [f["error_pct"] for f in found], [f["dv"] for f in found],
+                                   [f["vbe"] for f in found],
+                                   {"ratio_pct": nominal["error_pct"], "dv": nominal["dv"], "vbe": nominal["vbe"]},
+                                   temp)
+    return Runs(parameters, grid, errors, temp)
+
+
+def population(runs, config=CONFIG):
+    """The chips with mismatch, and each sub-range's front end per chip with process spread."""
+    drift_sigma = row_bound(config, "integrator_mismatch", "fC") / mismatch.INTEGRATOR_CINT
+    threshold_sigma = row_bound(config, "comparator_mismatch", "mV")
+    drawn = chips.draw(CHIPS, SEED, mismatch.covariance(runs.errors), drift_sigma, threshold_sigma)
+    rdp, high_po = process.draw_sheets(CHIPS, SHEET_SEED, *sheets.spans())
+    spread = {name: process.chip_front(runs.grid, rdp, high_po, front["dv_shift"], front["vbe_shift"])
+              for name, front in runs.parameters.fronts.items()}
+    return drawn, spread, rdp, high_po
 
 
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
     table = subranges.load()
-    parameters = corner.simulate(header, netlist, workdir, table)
-    fronts, idle, threshold = parameters.fronts, parameters.idle, parameters.threshold
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        grid = sheets.grid(header, netlist, workdir, corner.SWEEP, pool)
+    runs = simulate(header, netlist, workdir, table, temp)
+    fronts, idle, threshold = runs.parameters.fronts, runs.parameters.idle, runs.parameters.threshold
 
     # SHEET RESISTANCES TAKE EFFECT
-    rdp_span, high_po_span = sheets.spans()
-    ratios = process.is_scaling(grid, rdp_span[0])
-    at_27 = int(np.argmin(np.abs(grid.temp - 27.0)))
-    print(f"VBE at 27 C (mV) on the sheet grid, sw_rdp {', '.join(f'{v:g}' for v in grid.rdp)} by "
-          f"res_high_po {', '.join(f'{v:g}' for v in grid.high_po)}:")
-    for row in grid.vbe[:, :, at_27]:
+    rdp_span, _ = sheets.spans()
+    ratios = process.is_scaling(runs.grid, rdp_span[0])
+    at_27 = int(np.argmin(np.abs(runs.grid.temp - 27.0)))
+    print(f"VBE at 27 C (mV) on the sheet grid, sw_rdp {', '.join(f'{v:g}' for v in runs.grid.rdp)} by "
+          f"res_high_po {', '.join(f'{v:g}' for v in runs.grid.high_po)}:")
+    for row in runs.grid.vbe[:, :, at_27]:
         print("  " + "  ".join(f"{v * 1e3:8.3f}" for v in row))
     print(f"VBE shift over VT ln(sw_rdp/{rdp_span[0]:g}): {ratios.min():.4f} to {ratios.max():.4f}")
     if np.any(np.abs(ratios - 1) > IS_TOLERANCE):
         sys.exit("sw_rdp did not move VBE as IS = 197/sw_rdp predicts: the sheet override had no effect")
 
-    # CHIPS
-    gm_over_id = float(np.interp(27.0, fronts["M"]["temp"], fronts["M"]["mirror_gm_over_id"]))
-    population = chips.draw(CHIPS, SEED, gm_over_id)
-    rdp, high_po = process.draw_sheets(CHIPS, SHEET_SEED, rdp_span, high_po_span)
-    spread = {name: process.chip_front(grid, rdp, high_po, front["dv_shift"], front["vbe_shift"])
-              for name, front in fronts.items()}
+    # MISMATCH, SIMULATED AGAINST PELGROM
+    gm_over_id = float(np.interp(temp, fronts["M"]["temp"], fronts["M"]["mirror_gm_over_id"]))
+    pelgrom = mismatch.pelgrom(gm_over_id)
+    simulated = {name: mismatch.sigma(runs.errors[name]) for name in mismatch.NAMES}
+    print(f"front-end mismatch at {temp:g} C, sigma of {len(samples.SEEDS)} samples against Pelgrom "
+          f"(gm/ID {gm_over_id:.2f} /V), in % of VT:")
+    labels = {"mirror": "mirror ratio (ratio bench)", "pnp": "pnp IS, four against four",
+              "dv_gain": "delta-VBE ln ratio", "vbe_shift": "VBE"}
+    for name in mismatch.NAMES:
+        print(f"  {labels[name]:<28} simulated {100 * simulated[name]:7.3f}   Pelgrom {100 * pelgrom[name]:7.3f}")
+    lines = {name: mismatch.sigma(runs.errors[name]) for name in mismatch.LINES}
+    print(f"  lines about 27 C: delta-VBE {lines['dv_offset'] * 1e6:.1f} uV and {lines['dv_slope'] * 1e6:.3f} uV/K, "
+          f"VBE {lines['vbe_offset'] * 1e6:.1f} uV and {lines['vbe_slope'] * 1e6:.3f} uV/K")
+    drift_bound = row_bound(CONFIG, "integrator_mismatch", "fC")
+    threshold_bound = row_bound(CONFIG, "comparator_mismatch", "mV")
+    print(f"drift per cycle sigma {drift_bound * 1e15:.3f} fC ({drift_bound / mismatch.INTEGRATOR_CINT * 1e3:.3f} mV) "
+          f"and threshold sigma {threshold_bound * 1e3:.1f} mV, the bounds of rows integrator_mismatch "
+          f"and comparator_mismatch")
 
     # ERROR AFTER TRIM
-    plain, plain_ranges = chips.error_after_trim(population, fronts, table, idle, threshold, READ_TEMPS)
-    worst, per_range = chips.error_after_trim(population, spread, table, idle, threshold, READ_TEMPS)
+    population_chips, spread, rdp, high_po = population(runs)
+    plain, plain_ranges = chips.error_after_trim(population_chips, fronts, table, idle, threshold, READ_TEMPS)
+    worst, per_range = chips.error_after_trim(population_chips, spread, table, idle, threshold, READ_TEMPS)
     share = process.spread_share(worst, plain)
 
     # density at the guarded ends of each sub-range, nominal chip, no noise
@@ -85,6 +151,7 @@ def main():
         "worst_per_chip": worst.tolist(), "worst_per_chip_no_spread": plain.tolist(),
         "per_range": per_range, "per_range_no_spread": plain_ranges, "densities": densities,
         "sw_rdp": rdp.tolist(), "res_high_po": high_po.tolist(), "is_scaling": ratios.tolist(),
+        "mismatch_simulated": simulated, "mismatch_pelgrom": pelgrom, "mismatch_lines": lines,
         "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),
         "threshold": threshold.tolist(), "mirror_gm_over_id": gm_over_id, "cpu_minutes": minutes}, indent=1))
     flat = [d for pair in densities.values() for d in pair]
@@ -92,6 +159,10 @@ def main():
     print(f"temp_error_no_spread_c = {plain.max():.4f}")
     print(f"spread_share = {share:.4f}")
     print(f"temp_error_3sigma_c = {np.mean(worst) + 3 * np.std(worst):.4f}")
+    print(f"dv_sigma_pct = {100 * simulated['dv_gain']:.4f}")
+    print(f"dv_sigma_pelgrom_pct = {100 * pelgrom['dv_gain']:.4f}")
+    print(f"vbe_sigma_pct = {100 * simulated['vbe_shift']:.4f}")
+    print(f"vbe_sigma_pelgrom_pct = {100 * pelgrom['vbe_shift']:.4f}")
     print(f"density_low = {min(flat):.4f}")
     print(f"density_high = {max(flat):.4f}")
     print(f"cpu_min = {sum(minutes.values()):.2f}")

@@ -27,7 +27,9 @@ column, and stand in ``signoff/pending``.
        comment beside the row derives from the error budget. The schematic gave a sigma of
        0.0244 fC with a mean of -0.159 fC (``signoff sim signoff/thermo.toml integrator --corner tt
        --samples 30``), and the sign-off run of commit 61d4459, with the extracted front end,
-       0.0243 fC.
+       0.0243 fC. The model bench draws each chip's drift per cycle with the row's bound as its
+       sigma at every corner, and ``make corner-mismatch`` gave 0.0193 fC at ss_cold and
+       0.0380 fC at ff_hot.
    * - R2
      - high
      - Chopping set at the rising edge changed the nodes of cycle 64 between P1 and P2.
@@ -47,9 +49,10 @@ column, and stand in ``signoff/pending``.
        sampler's average load.
      - The model takes delta-VBE and VBE at the sampling instants from a run of the whole analog
        part with each sub-range's groups switching, one run a sub-range at the middle of its core
-       (``bench/runners/blocks.py``, in the conversion and model benches). The emitters settle within each
-       phase, so the sampled levels lie within about 0.02 mV of the unloaded ones at tt, and moved
-       by under 0.03 mV over -20 to 60 C in a run at three temperatures; conversion rows.
+       (``bench/runners/blocks.py``, in the conversion and model benches). The emitters settle
+       within each phase, so the sampled levels lie within about 0.02 mV of the unloaded ones at
+       tt, and moved by under 0.03 mV over -20 to 60 C in a run at three temperatures; conversion
+       rows.
    * - R5
      - high
      - About 13 mirror gates on one diode at one unit gave a 2.1 us time constant at ss_cold and a
@@ -111,9 +114,12 @@ column, and stand in ``signoff/pending``.
        into an inlined copy of the kit's ``parameters_res_*.spice``, because a ``.param`` after
        ``models_global.spice`` left VBE unchanged.
      - ``temp_error`` (model bench, model with block runs on the extracted front end) judges the
-       error with process spread. In ``signoff sim signoff/thermo.toml model --corner tt`` the
-       grid moved VBE by 0.997 to 1.005 times VT ln(sw_rdp/197), and the worst of 1000 chips was
-       0.81 C with process spread and 0.75 C without, so the spread adds 8 % of the worst.
+       error with process spread. In ``signoff sim signoff/thermo.toml model --corner tt``, and
+       the same at ss_cold and ff_hot, the grid moved VBE by 0.997 to 1.005 times
+       VT ln(sw_rdp/197). The worst of 1000 chips was 0.94, 1.06 and 1.06 C with process spread
+       and 0.81, 1.00 and 0.81 C without, so the spread adds 13, 6 and 24 % of the worst at tt,
+       ss_cold and ff_hot. The worst chip with spread at ss_cold and ff_hot has sw_rdp 217 and
+       res_high_po 289 (IS 9 % low and the bias resistor 11 % low, both raising VBE).
        ``tests/test_process.py`` covers the interpolation, the split-normal draw, the IS check and
        the share.
    * - R13

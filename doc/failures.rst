@@ -89,6 +89,12 @@ Phase generator, comparator and sampler
   comparator's input difference, by about 0.0024 of OUT - VCM each cycle, and at tt and ff_hot
   both decisions lie on one line within 4 uV. Fix: each decision is forced at two levels of OUT
   and taken at OUT = VCM, which leaves 0.04 counts at tt.
+* **Decision time not measured beyond a 20 mV threshold.** In 30 mismatch samples at ss_cold
+  (sample 27, threshold 21.8 mV) and ff_hot (samples 14 and 30, -21.3 mV) the comparator deck's
+  1 mV-overdrive measure found no edge, so ``comparator_mismatch`` read "not measured" there. The
+  deck presets the previous decision at -20 and +20 mV, which lie on the wrong side of a
+  threshold beyond 20 mV. Not fixed: every sample's threshold was read, and the row runs at tt,
+  where no sample reaches 20 mV. Presetting at the threshold plus and minus 20 mV would remove it.
 
 Whole converter
 ---------------
@@ -142,6 +148,21 @@ Model
   it is read. Fix: the model bench writes both sheet resistances into an inlined copy of the
   kit's ``parameters_res_*.spice`` where the header includes it, and stops unless VBE then moves
   by VT ln(sw_rdp/197) within 5 % (0.997 to 1.005 times at tt).
+* **Mismatch samples drew other values than the sign-off samples.** The ratio deck run by the
+  model bench at seed 1 gave a ratio error of 0.658 %, where the sign-off command's sample 1
+  gave 0.437 %. Cause: the sign-off command's deck runs use ngspice's HSPICE compatibility mode,
+  which draws other values from a seed. Fix: the model's sample runs set ``ngbehavior=hsa`` in
+  their own ``.spiceinit``, and seed 1 then gave 0.437272 %, the sign-off sample's value.
+* **Pelgrom estimate of VBE mismatch 17 times low.** The model drew VBE's error from the mirror
+  unit of Q_B and its pnp alone, 0.39 % of VT at tt, while 30 samples of the bias schematic and
+  the extracted front end gave 6.4 % (1.65 mV). The mirror unit's current in the same samples
+  has a sigma of 6.4 %, so the bias block's own mismatch, which the Pelgrom draw left out, sets
+  nearly all of it. Fix: the model takes the front end's mismatch from the samples.
+* **Front-end errors taken as PTAT.** The model added VT times a fixed ln-ratio error to
+  delta-VBE and VBE. In the 30 samples both errors are nearly constant in volts instead (the
+  sigma of the delta-VBE error is 117 uV at -25 C and 123 uV at 60 C, where a PTAT error would
+  grow by 34 %). Fix: each sample's errors are fitted by a line in temperature about 27 C, and
+  the chips draw the four line coefficients with the samples' covariance.
 
 Planted faults
 --------------

@@ -32,35 +32,46 @@ def groups(units):
 @dataclass
 class Chips:
     """Per-chip draws, each an array over chips."""
-    dv_gain: np.ndarray        # ln of the Q_H to Q_L current ratio error, added as VT times this
-    vbe_shift: np.ndarray      # ln of Q_B's current error, added to VBE as VT times this
+    dv_offset: np.ndarray      # delta-VBE error at 27 C (V)
+    dv_slope: np.ndarray       # its change per K (V/K)
+    vbe_offset: np.ndarray     # VBE error at 27 C (V)
+    vbe_slope: np.ndarray      # its change per K (V/K)
     group_caps: np.ndarray     # chips x 6, delta-VBE groups in units of Cu
     vbe_caps: np.ndarray       # chips x 2, VBE groups in units of Cu
     cint: np.ndarray           # in units of Cu
+    drift: np.ndarray          # added to the integrator's drift per cycle (V)
+    threshold: np.ndarray      # added to the comparator threshold (V)
 
 
-def draw(count, seed, mirror_gm_over_id):
-    """Mirror, pnp and capacitor mismatch from the kit's coefficients and the devices' areas."""
+def draw(count, seed, front_covariance, drift_sigma=0.0, threshold_sigma=0.0):
+    """Front-end, capacitor, drift and threshold mismatch of each chip.
+
+    front_covariance is the 4 x 4 covariance of the front-end errors' lines in temperature
+    (delta-VBE offset and slope, VBE offset and slope). The capacitors take the kit's Pelgrom
+    coefficient for the MIM units.
+    """
+    covariance = np.asarray(front_covariance, float)
+    if covariance.shape != (4, 4) or not np.all(np.isfinite(covariance)) or not np.allclose(covariance, covariance.T):
+        raise ValueError("front-end covariance must be a finite, symmetric 4 x 4 matrix")
+    eigenvalues = np.linalg.eigvalsh(covariance)
+    if np.any(eigenvalues < -1e-9 * max(eigenvalues.max(), 0.0)):
+        raise ValueError("front-end covariance has a negative variance")
+    if not (drift_sigma >= 0 and threshold_sigma >= 0):
+        raise ValueError("a sigma cannot be negative")
     rng = np.random.default_rng(seed)
-    # a stacked pair of mirror devices acts as one device of twice the length
-    unit_sigma = mirror_gm_over_id * kit.pfet_vth_sigma(MIRROR_WIDTH, 2 * MIRROR_LENGTH)
-    units = rng.normal(0.0, unit_sigma, (count, 10))          # Q_L, eight Q_H, Q_B
-    pnp_sigma = kit.pnp_is_sigma()
-    saturation = rng.normal(0.0, pnp_sigma, (count, 9))       # four Q_L, four Q_H, Q_B
-    high = np.log1p(units[:, 1:9]).mean(axis=1) - np.log1p(saturation[:, 4:8]).mean(axis=1)
-    low = np.log1p(units[:, 0]) - np.log1p(saturation[:, 0:4]).mean(axis=1)
+    front = rng.multivariate_normal(np.zeros(4), covariance, count, method="eigh")
     cap_sigma = kit.mim_sigma(3.5, 3.5)
     caps = 1.0 + rng.normal(0.0, cap_sigma, (count, 42 + CINT_UNITS))
     edges = np.cumsum((0,) + GROUP_UNITS + VBE_GROUP_UNITS + (CINT_UNITS,))
     sums = np.array([caps[:, a:b].sum(axis=1) for a, b in zip(edges[:-1], edges[1:])]).T
-    return Chips(dv_gain=high - low,
-                 vbe_shift=np.log1p(units[:, 9]) - np.log1p(saturation[:, 8]),
-                 group_caps=sums[:, :6], vbe_caps=sums[:, 6:8], cint=sums[:, 8])
+    return Chips(*front.T, group_caps=sums[:, :6], vbe_caps=sums[:, 6:8], cint=sums[:, 8],
+                 drift=rng.normal(0.0, drift_sigma, count), threshold=rng.normal(0.0, threshold_sigma, count))
 
 
 def nominal(count=1):
-    return Chips(np.zeros(count), np.zeros(count), np.tile(np.array(GROUP_UNITS, float), (count, 1)),
-                 np.tile(np.array(VBE_GROUP_UNITS, float), (count, 1)), np.full(count, float(CINT_UNITS)))
+    return Chips(*np.zeros((4, count)), np.tile(np.array(GROUP_UNITS, float), (count, 1)),
+                 np.tile(np.array(VBE_GROUP_UNITS, float), (count, 1)), np.full(count, float(CINT_UNITS)),
+                 *np.zeros((2, count)))
 
 
 def along(front, name, temps, count):
@@ -82,16 +93,16 @@ def counts(chips, front, subrange, temps, idle, threshold, noise_seed=None, cycl
     """
     temps = np.asarray(temps, float)
     kelvin = temps + 273.15
-    thermal = BOLTZMANN * kelvin / CHARGE
-    dv = along(front, "dv", temps, len(chips.cint)) + thermal[None, :] * chips.dv_gain[:, None]
-    vbe = along(front, "vbe", temps, len(chips.cint)) + thermal[None, :] * chips.vbe_shift[:, None]
+    offset = (temps - 27.0)[None, :]
+    dv = along(front, "dv", temps, len(chips.cint)) + chips.dv_offset[:, None] + chips.dv_slope[:, None] * offset
+    vbe = along(front, "vbe", temps, len(chips.cint)) + chips.vbe_offset[:, None] + chips.vbe_slope[:, None] * offset
     cap_after_zero = chips.group_caps @ np.array(groups(subrange.a0)) / chips.cint
     cap_after_one = chips.group_caps @ np.array(groups(subrange.a1)) / chips.cint
     vbe_bits = np.array([bool(subrange.b & 2), bool(subrange.b & 1)])
     cap_vbe = chips.vbe_caps @ vbe_bits / chips.cint
     start = np.interp(temps, idle["temp"], idle["start"])[None, :]
-    step = np.interp(temps, idle["temp"], idle["step"])[None, :]
-    limit = np.interp(temps, idle["temp"], threshold)[None, :]
+    step = np.interp(temps, idle["temp"], idle["step"])[None, :] + chips.drift[:, None]
+    limit = np.interp(temps, idle["temp"], threshold)[None, :] + chips.threshold[:, None]
     # kT/C noise of the charge on the integrator's input node, sampled twice a cycle
     top = (42 + CINT_UNITS) * UNIT_CAP
     noise_sigma = np.sqrt(2 * BOLTZMANN * kelvin * top)[None, :] / (CINT_UNITS * UNIT_CAP)

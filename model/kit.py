@@ -1,4 +1,4 @@
-"""Mismatch coefficients read from the kit's model files."""
+"""Coefficients read from the kit's model files: mismatch and the corner span of sheet resistances."""
 import os
 import re
 from pathlib import Path

@@ -49,12 +49,52 @@ def test_nominal_error_is_quantization_only(setup):
     assert set(per_range) == {"L", "M", "H"}
 
 
-def test_mismatch_spread_follows_the_kit(setup):
-    population = chips.draw(4000, 5, mirror_gm_over_id=5.0)
-    unit = 5.0 * kit.pfet_vth_sigma(1.5, 40.0)
-    expected = np.sqrt(unit ** 2 * (1 + 1 / 8) + kit.pnp_is_sigma() ** 2 / 2)
-    assert np.std(population.dv_gain) == pytest.approx(expected, rel=0.1)
-    assert np.std(population.cint) == pytest.approx(kit.mim_sigma(3.5, 3.5) * np.sqrt(8), rel=0.1)
+COVARIANCE = np.diag([100e-6, 0.5e-6, 1.6e-3, 1e-6]) ** 2
+
+
+def test_draws_follow_the_covariance_and_sigmas():
+    covariance = COVARIANCE.copy()
+    covariance[0, 2] = covariance[2, 0] = -0.5 * 100e-6 * 1.6e-3
+    population = chips.draw(20000, 5, covariance, drift_sigma=0.3e-3, threshold_sigma=12e-3)
+    assert np.std(population.dv_offset) == pytest.approx(100e-6, rel=0.03)
+    assert np.std(population.vbe_offset) == pytest.approx(1.6e-3, rel=0.03)
+    assert np.std(population.vbe_slope) == pytest.approx(1e-6, rel=0.03)
+    assert np.corrcoef(population.dv_offset, population.vbe_offset)[0, 1] == pytest.approx(-0.5, abs=0.03)
+    assert np.std(population.drift) == pytest.approx(0.3e-3, rel=0.03)
+    assert np.std(population.threshold) == pytest.approx(12e-3, rel=0.03)
+    assert np.std(population.cint) == pytest.approx(kit.mim_sigma(3.5, 3.5) * np.sqrt(8), rel=0.05)
+
+
+@pytest.mark.parametrize("covariance, drift", [(np.eye(3), 0.0), (np.diag([1.0, 1.0, -1.0, 1.0]), 0.0),
+                                               (np.full((4, 4), np.nan), 0.0), (COVARIANCE, -1e-3)])
+def test_garbled_spread_fails(covariance, drift):
+    with pytest.raises(ValueError):
+        chips.draw(10, 1, covariance, drift_sigma=drift)
+
+
+def test_chip_offsets_move_the_counts_the_right_way(setup):
+    table, fronts, idle, threshold = setup
+    subrange = table["M"]
+    plain = chips.counts(chips.nominal(), fronts["M"], subrange, [20.0], idle, threshold)[0, 0]
+    # VBE one unit step higher takes b/(a0 - a1) of a count per cycle away
+    vbe_step = (subrange.a0 - subrange.a1) * 0.054 / subrange.b / 128 * 10
+    higher = dataclasses.replace(chips.nominal(), vbe_offset=np.array([vbe_step]))
+    lower = dataclasses.replace(chips.nominal(), vbe_offset=np.array([-vbe_step]))
+    moved = [chips.counts(chip, fronts["M"], subrange, [20.0], idle, threshold)[0, 0] for chip in (higher, lower)]
+    assert moved[0] - plain == pytest.approx(-10, abs=1.5)
+    assert moved[1] - plain == pytest.approx(10, abs=1.5)
+    # a drift of a tenth of the full-scale step a cycle adds about 12.8 counts
+    drift = dataclasses.replace(chips.nominal(), drift=np.array([0.1 * (subrange.a0 - subrange.a1) * 0.054 / 8]))
+    assert chips.counts(drift, fronts["M"], subrange, [20.0], idle, threshold)[0, 0] - plain == pytest.approx(12.8, abs=1.5)
+
+
+def test_front_rows_must_match_the_chips(setup):
+    table, fronts, idle, threshold = setup
+    front = dict(fronts["M"], dv=np.tile(fronts["M"]["dv"], (3, 1)), vbe=np.tile(fronts["M"]["vbe"], (3, 1)))
+    with pytest.raises(ValueError):
+        chips.counts(chips.nominal(2), front, table["M"], [20.0], idle, threshold)
+    found = chips.counts(chips.nominal(3), front, table["M"], [20.0], idle, threshold)
+    assert np.all(found == chips.counts(chips.nominal(), fronts["M"], table["M"], [20.0], idle, threshold)[0, 0])
 
 
 def test_worst_chip_is_found_in_either_order(setup):

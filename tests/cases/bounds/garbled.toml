@@ -1,0 +1,2 @@
+[[spec]
+name = "comparator_mismatch"

@@ -1,0 +1,4 @@
+[[spec]]
+name = "comparator_mismatch"
+min = 12
+unit = "mV"

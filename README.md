@@ -59,13 +59,15 @@ The rows come from the sign-off run that `.ci/run` made on a clean clone of comm
 (`signoff run signoff/thermo.toml` and `signoff run signoff/frontend.toml`), which ended with
 SIGNOFF PASS on both. "Extracted front end" means that the front end was simulated from the
 extraction of its drawn core and every other block from its schematic with wire loads. Figures of
-the model say so.
+the model say so. The error after trim comes instead from `signoff sim signoff/thermo.toml model`
+at each corner, run after the model took its front-end mismatch from 30 samples and drew process
+spread per chip (`doc/datasheet.rst`, Error model).
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
 | conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | extracted front end, against the model | `conversion` |
 | conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.38 | -20.31, 26.62, 60.00 | extracted front end, decoded as READING | `conversion` |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.75 | 0.81 | 0.75 | model from block runs with the extracted front end | `model` |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 1.06 | 1.06 | model with mismatch samples and process spread, from block runs with the extracted front end (`signoff sim`) | `model` |
 | front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.393 | | | extracted core, bias schematic | `ratio` (both configurations) |
 | integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0243 | | | extracted front end | `integrator` |
 | comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | schematic | `comparator` |
@@ -99,10 +101,11 @@ conversions each, and its nine transistor runs share the cores with every other 
 the 34 to 36 minutes of the rows.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
-about 36 CPU-minutes over the conversion, model and fault runs.
+about 36 CPU-minutes over the conversion, model and fault runs. The model bench's sheet-resistance
+grid and mismatch samples add 1.8 to 2.0 CPU-min a corner, and the whole bench takes 12 to 15.
 
-Runs that no row calls come from `make review` (schematic blocks with the extracted front end) and
-`make crossings`:
+Runs that no row calls come from `make review` (schematic blocks with the extracted front end),
+`make corner-mismatch` and `make crossings`:
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -114,6 +117,8 @@ Runs that no row calls come from `make review` (schematic blocks with the extrac
 | comparator threshold, isolated (mV) | -3.26 | -0.50 | -5.50 |
 | charge left on Cint by one decision forced to 1, to 0 (counts over 128 cycles of M), design review R13 | -1.64, -1.60 | -0.60, -0.47 | -2.57, -2.53 |
 | decision-dependent part of that charge (counts) | -0.04 | -0.13 | -0.04 |
+| integrator charge per cycle, sigma of 30 samples (fC), `make corner-mismatch` | | 0.0193 | 0.0380 |
+| comparator threshold, sigma of 30 samples (mV), `make corner-mismatch` | | 8.99 | 8.98 |
 
 The kickback bench forces each decision at two levels of OUT and takes the charge at OUT = VCM.
 Most of that charge does not depend on the decision and is part of the drift per cycle that the
@@ -146,8 +151,10 @@ comparator and kickback benches at every corner), `make gmid` (gm/ID tables of t
 `make params` (controller thresholds and decode constants from the typical-corner model with the
 extracted front end), `make gds` and `make extract` (the front-end core and its extraction),
 `make layout-png` (the picture of the core in `doc/img`),
-`make rtl` (controller compile and synthesis check), `make crossings` (the block benches at the
-crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`).
+`make rtl` (controller compile and synthesis check), `make corner-mismatch` (30 mismatch samples
+of the integrator and comparator at ss_cold and ff_hot, outside CI), `make crossings` (the block
+benches at the crossings of the supply and temperature ranges, outside CI, written to
+`doc/crossings.rst`).
 
 ## Layout of the repository
 
