@@ -11,7 +11,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review crossings crossing-runs pending clean
+.PHONY: setup gmid rtl params gds extract layout-png plots typical test pytest signoff review crossings crossing-runs supply pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -66,6 +66,10 @@ build/crossings/%.status:
 	@mkdir -p $(@D)
 	signoff sim bench/crossings.toml $(firstword $(subst /, ,$*)) --corner $(lastword $(subst /, ,$*)) \
 		--samples 0 -j 1 --out build/crossings/$* > build/crossings/$*.log 2>&1; echo $$? > $@
+
+# Outside CI: three 128-cycle conversions and the model's block runs at 1.62, 1.8 and 1.98 V.
+supply: setup extract
+	$(PYTHON) bench/supply.py --workdir build/supply
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -119,6 +119,12 @@ The kickback bench forces each decision at two levels of OUT and takes the charg
 Most of that charge does not depend on the decision and is part of the drift per cycle that the
 model takes from the idle modulator. The phase and comparator benches hold no front end.
 
+`make supply` (`bench/supply.py`) moves VDDA and VDDD together to 1.62, 1.8 and 1.98 V at tt and
+27 C and keeps the decode constants. The model's reading without quantization, from block runs with
+the extracted front end at each supply, was 27.34, 27.05 and 26.90 C, a shift of -0.45 C from 1.62
+to 1.98 V. One 128-cycle conversion on transistors at each supply (extracted front end) read M 85,
+84 and 84, a shift of one count (-0.44 C).
+
 `make crossings` runs the block benches at six crossings of process, supply, temperature and
 passives (`doc/crossings.rst`). Every figure with a limit met it at every crossing, with the
 front end extracted: start-up bias at least 0.248 uA, wake-up at most 11.6 us, phase margin at
@@ -147,7 +153,8 @@ comparator and kickback benches at every corner), `make gmid` (gm/ID tables of t
 extracted front end), `make gds` and `make extract` (the front-end core and its extraction),
 `make layout-png` (the picture of the core in `doc/img`),
 `make rtl` (controller compile and synthesis check), `make crossings` (the block benches at the
-crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`).
+crossings of the supply and temperature ranges, outside CI, written to `doc/crossings.rst`) and
+`make supply` (the reading's shift between the supply limits, outside CI).
 
 ## Layout of the repository
 
