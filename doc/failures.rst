@@ -89,6 +89,14 @@ Phase generator, comparator and sampler
   comparator's input difference, by about 0.0024 of OUT - VCM each cycle, and at tt and ff_hot
   both decisions lie on one line within 4 uV. Fix: each decision is forced at two levels of OUT
   and taken at OUT = VCM, which leaves 0.04 counts at tt.
+* **Latch reverses some decisions before its reset.** In the tt 27 C conversion with OUT saved
+  (extracted front end), COMP 30 ns after the clock fall differed from the value that the controller
+  registered in 12 of the 128 cycles, six each way, and each of them followed a one. A rerun of the
+  first 22 cycles with the latch's nodes saved shows the first case: OUTN won within 10 ns of STROBE
+  rising (OUT - VCM = -12.8 mV), then OUTP and OUTN changed places 64 to 74 ns after the clock fall
+  while STROBE was still high, and COMP held a one. The loop makes up a wrong decision in the
+  following cycles, so only the residue at the end of the conversion changes. The cause was not
+  found. Not fixed.
 
 Whole converter
 ---------------
@@ -146,3 +154,58 @@ Planted faults
   one-point trim takes most of it out. Fix: the model's fault is a 4.2 um nMOS in the unity-gain
   switch, whose drift of 3.5 fC a cycle moves the counts of M, L and H by different amounts
   (10.9 C after trim at tt).
+
+CI time
+-------
+
+Every try below is one 128-cycle conversion at tt and 27 C with the conversion bench's deck
+(``bench/conversion.py``, extracted front end), one ngspice thread, run at the same time as the
+unchanged deck on the same machine. CPU time is that of the ngspice process, which also runs the
+controller. The unchanged deck took 759 to 851 s of CPU time in five runs
+and read M 84 in each, with 83924 accepted and 24543 rejected time points and 417887 Newton
+iterations. Runs marked 250 us stop after the first 19 conversion cycles.
+
+Because one count can hide a shift of most of a count, the tries with OUT saved were also read
+for their charge balance: the decisions applied plus the change of OUT - VCM over the conversion,
+in units of the step that one decision makes, with OUT - VCM read 20 ns ahead of each clock fall.
+The unchanged deck gives 83.61 counts and steps of +35.48 mV after a zero and -18.87 mV after a
+one.
+
+Where the unchanged deck spends its time:
+
+* 73 % of the analysis time is device load, 13 % matrix factoring and 5 % solving (ngspice's
+  ``rusage``). The co-simulated controller, Icarus and the bridges take under 0.3 % of the CPU
+  time (perf).
+* A clock period holds about 595 accepted steps. About 200 sit at the 50 ns maximum step in the
+  quiet part of each phase. About 390 fall within 250 ns of the clock edges, in clusters of 20 to
+  50 steps of 30 to 100 ps at each phase-generator edge, which ``trtol=1`` resolves.
+* 23 % of the attempted steps are rejected, every one by truncation error: ``itl4=30`` left every
+  step and iteration as it was, so no step failed to converge.
+* The 18 cycles of decoding after the last decision, with the analog part off, hold 5 % of the
+  accepted steps.
+
+Tries:
+
+* **Maximum step of 200 ns (earlier).** Saved 12 % and was not taken.
+* **Other truncation tolerance and KLU (earlier).** No gain, and no figures were kept. Note that
+  the default ``trtol`` moves the integrator's charge per cycle by about 1 fC (idle run).
+* **Maximum step of 200 ns.** 759 s against 837 s and 791 s against 851 s (9 and 7 %), M 84,
+  charge balance 83.62. Not taken, under 15 %.
+* **Maximum step of 1 us.** 795 s against 851 s (7 %), M 84, charge balance 83.64, 12 % fewer
+  Newton iterations. Not taken, under 15 %.
+* **Device bypass** (``.options bypass=1``). 691 s against 837 s and 600 s against 794 s (17 and
+  24 %), M 84. Not taken: the step after a one moved to -19.09 mV and the step after a zero to
+  +35.15 mV, which lowers the charge balance to 83.01. The residue at the end of the conversion
+  took up the difference, so the count stayed at 84. In the model's runs the sampled delta-VBE of
+  M (20.5 C) moved by 0.017 mV and the idle drift at 27 C by 0.008 fC.
+* **Bypass with a maximum step of 200 ns.** 561 s against 759 s (26 %), M 83. Not taken.
+* **Bypass with a maximum step of 1 us.** 537 s against 759 s and 491 s against 794 s (29 and
+  38 %), M 84, charge balance 83.03. Not taken, for the same shift as bypass alone.
+* **Gear integration** (250 us). 224 s against 177 s, with 26 % more iterations. Not taken.
+* **KLU** (250 us). 148 s against 146 s. No gain.
+* **Kit buffers replaced by the bridges** (250 us). 105 s against 124 s (15 %), with 1970
+  equations in place of 2290 and 3 % more iterations. Not taken, because the buffers are part of
+  the macro and the model's runs hold them as well. No whole conversion was run.
+* **Bridge edges of 5 ns in place of 1 ns** (250 us). 124 s against 124 s, 0.5 % fewer
+  iterations. No gain.
+* **``itl4=30``** (250 us). The same steps and iterations as the unchanged deck. No gain.

@@ -99,7 +99,11 @@ conversions each, and its nine transistor runs share the cores with every other 
 the 34 to 36 minutes of the rows.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
-about 36 CPU-minutes over the conversion, model and fault runs.
+about 36 CPU-minutes over the conversion, model and fault runs. Where a conversion spends its time,
+and the deck changes tried against it, are listed in `doc/failures.rst` (CI time). Two saved 15 %
+or more of a conversion's CPU time: device bypass, which moved the conversion's charge balance by
+0.6 counts, and bridges in place of the kit buffers, which leaves part of the macro out of the
+bench. Neither was taken, so the conversion deck is unchanged.
 
 Runs that no row calls come from `make review` (schematic blocks with the extracted front end) and
 `make crossings`:
