@@ -102,7 +102,11 @@ the 34 to 36 minutes of the rows.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
 about 36 CPU-minutes over the conversion, model and fault runs. The model bench's sheet-resistance
-grid and mismatch samples add 1.8 to 2.0 CPU-min a corner, and the whole bench takes 12 to 15.
+grid and mismatch samples add 1.8 to 2.0 CPU-min a corner, and the whole bench takes 12 to 15. Where a conversion spends its time,
+and the deck changes tried against it, are listed in `doc/failures.rst` (CI time). Two saved 15 %
+or more of a conversion's CPU time: device bypass, which moved the conversion's charge balance by
+0.6 counts, and bridges in place of the kit buffers, which leaves part of the macro out of the
+bench. Neither was taken, so the conversion deck is unchanged.
 
 Runs that no row calls come from `make review` (schematic blocks with the extracted front end),
 `make corner-mismatch` and `make crossings`:
@@ -123,6 +127,12 @@ Runs that no row calls come from `make review` (schematic blocks with the extrac
 The kickback bench forces each decision at two levels of OUT and takes the charge at OUT = VCM.
 Most of that charge does not depend on the decision and is part of the drift per cycle that the
 model takes from the idle modulator. The phase and comparator benches hold no front end.
+
+`make supply` (`bench/supply.py`) moves VDDA and VDDD together to 1.62, 1.8 and 1.98 V at tt and
+27 C and keeps the decode constants. The model's reading without quantization, from block runs with
+the extracted front end at each supply, was 27.34, 27.05 and 26.90 C, a shift of -0.45 C from 1.62
+to 1.98 V. One 128-cycle conversion on transistors at each supply (extracted front end) read M 85,
+84 and 84, a shift of one count (-0.44 C).
 
 `make crossings` runs the block benches at six crossings of process, supply, temperature and
 passives (`doc/crossings.rst`). Every figure with a limit met it at every crossing, with the
