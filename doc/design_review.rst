@@ -139,3 +139,13 @@ column, and stand in ``signoff/pending``.
        -0.04 counts, under the half count at which the phase scheme would have to change. Conversion
        rows (``conversion`` bench, extracted front end against the model, in the sign-off run of
        commit 61d4459): count error 1, 0 and 1 at tt, ss_cold and ff_hot.
+   * - R14
+     - medium
+     - Found in a conversion run, not in the plan's review. In the 128-cycle conversion at tt and
+       27 C the comparator's latch swapped 12 of its decisions 64 to 74 ns after the clock fall,
+       while STROBE was still high, so the controller registered the other value. Each followed
+       a one.
+     - Not mended. The cause is not found, and the phase timing and the latch are unchanged.
+     - The loop carries a wrong decision as a larger residue, so the counts still agree with the
+       model within one count at every corner (conversion rows). The finding stands in
+       ``signoff/pending`` as ``comparator-decision-swap`` and in ``doc/failures.rst``.
