@@ -262,3 +262,9 @@ Tries:
 * **Bridge edges of 5 ns in place of 1 ns** (250 us). 124 s against 124 s, 0.5 % fewer
   iterations. No gain.
 * **``itl4=30``** (250 us). The same steps and iterations as the unchanged deck. No gain.
+* **Model and flow benches timed out in CI.** The sign-off run of a clean clone of commit 7822372
+  shared the machine with a second whole run (load near 37 on 8 cores) and took 86.7 min. The
+  model bench, now about 16 CPU-min a corner with its sheet grid and mismatch samples, and the
+  OpenROAD flow both passed their 20-minute time-outs, so ``temp_error`` and the flow rows gave no
+  value and the model fault was judged unable to catch anything. Fix: both time-outs are 60
+  minutes. No whole run has been made since.

@@ -55,19 +55,22 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 ## Results
 
-The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 61d4459
-(`signoff run signoff/thermo.toml` and `signoff run signoff/frontend.toml`), which ended with
-SIGNOFF PASS on both. "Extracted front end" means that the front end was simulated from the
-extraction of its drawn core and every other block from its schematic with wire loads. Figures of
-the model say so. The error after trim comes instead from `signoff sim signoff/thermo.toml model`
-at each corner, run after the model took its front-end mismatch from 30 samples and drew process
-spread per chip (`doc/datasheet.rst`, Error model).
+The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 7822372
+(`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`). That run ended SIGNOFF PASS
+on the front end and SIGNOFF FAIL on thermo: the model and flow benches ran past their 20-minute
+time-outs while a second whole run shared the machine, so `temp_error` and the flow rows gave no
+value and the model fault could not be judged. Every other row gave the figures below. The error
+after trim comes from `signoff sim signoff/thermo.toml model` at each corner, and the flow figures
+from `signoff sim signoff/thermo.toml flow`, both on the same circuits. The time-outs are now 60
+minutes, and no whole run has been made since. "Extracted front
+end" means that the front end was simulated from the extraction of its drawn core and every other
+block from its schematic with wire loads. Figures of the model say so.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
 | conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | extracted front end, against the model | `conversion` |
 | conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.38 | -20.31, 26.62, 60.00 | extracted front end, decoded as READING | `conversion` |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 1.06 | 1.06 | model with mismatch samples and process spread, from block runs with the extracted front end (`signoff sim`) | `model` |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 1.06 | 1.06 | model with mismatch samples and process spread, from block runs with the extracted front end | `model` |
 | front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.393 | | | extracted core, bias schematic | `ratio` (both configurations) |
 | integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0243 | | | extracted front end | `integrator` |
 | comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | schematic | `comparator` |
@@ -77,7 +80,7 @@ spread per chip (`doc/datasheet.rst`, Error model).
 | converting power (uW) | at most 25 (stretch 12) | 10.29 | | | extracted front end | `power` |
 | power-down current (nA) | at most 100 | | | 0.49 | extracted front end | `powerdown` |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | `logic` |
-| controller setup, hold slack (ns), violations | at least 0, 0 | 5991, 0.045, 0 | | | routed at its slow and fast corners | `flow` |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 5990, 0.0568, 0 (`signoff sim`) | | | routed at its slow and fast corners | `flow` |
 
 The front-end core passes KLayout's and Magic's DRC with no error, matches its schematic in LVS
 (54 devices, 7 ports), and has 315 fF of extracted wiring on 3277 um2. The integrator and
