@@ -64,12 +64,12 @@ def test_live_front_of_a_deck_with_nothing_held_fails():
 # FIGURES
 
 def test_figures_read_from_a_log():
-    found = samples.figures((CASES / "ratio.log").read_text(), ["error_pct", "vbe_v"])
+    found = samples.figures((CASES / "ratio_output.txt").read_text(), ["error_pct", "vbe_v"])
     assert found == {"error_pct": 0.437272, "vbe_v": 0.646086}
 
 
 def test_missing_or_garbled_figure_fails():
     with pytest.raises(SimulationError):
-        samples.figures((CASES / "garbled.log").read_text(), ["error_pct"])
+        samples.figures((CASES / "garbled_output.txt").read_text(), ["error_pct"])
     with pytest.raises(SimulationError):
-        samples.figures((CASES / "ratio.log").read_text(), ["dv_v"])
+        samples.figures((CASES / "ratio_output.txt").read_text(), ["dv_v"])
