@@ -57,7 +57,7 @@ def simulate(header, netlist, workdir, table, temp):
     """Block runs of the corner, the sheet grid and the front end's mismatch samples."""
     parameters = corner.simulate(header, netlist, workdir, table)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        grid = sheets.grid(header, netlist, workdir, corner.SWEEP, pool)
+        grid = sheets.grid(header, netlist, workdir, parameters.sweep, pool)
         nominal, found = samples.ratio_samples(header, netlist, workdir / "samples", pool, SAMPLE_TEMPS)
     errors = mismatch.front_errors(SAMPLE_TEMPS, [f["error_pct"] for f in found], [f["dv"] for f in found],
                                    [f["vbe"] for f in found],

@@ -268,3 +268,69 @@ Tries:
   OpenROAD flow both passed their 20-minute time-outs, so ``temp_error`` and the flow rows gave no
   value and the model fault was judged unable to catch anything. Fix: both time-outs are 60
   minutes. No whole run has been made since.
+
+The model bench (``bench/accuracy.py``) was timed at tt with ``signoff sim signoff/thermo.toml
+model --corner tt -j 3`` on an otherwise idle machine, model with the extracted front end and three
+ngspice runs at a time. The groups are the bench's own CPU breakdown. The unchanged bench took
+5.61 CPU-min and 114 s of wall time, well under the 12 to 16 CPU-min of loaded CI runs, and the
+bench with the two changes taken below took 4.81 CPU-min and 98 s. Every figure it prints, every
+chip's worst error and the comparator thresholds came out the same.
+
+=========================  ====  ==============  =============
+group                      runs  before (min)    after (min)
+=========================  ====  ==============  =============
+idle                       3     2.09            2.09
+sampled                    3     1.68            1.72
+comparator                 3     0.97            0.43
+sheets                     9     0.42            0.12
+ratio samples              31    0.22            0.22
+live front-end samples     31    0.15            0.16
+frontend_dc                1     0.05            0.05
+model arithmetic                 0.03            0.02
+total                            5.61            4.81
+=========================  ====  ==============  =============
+
+Where the unchanged bench spends its time:
+
+* Loading the kit's models takes about 0.15 s a run (``rusage``), so the 81 runs pay about 12 s
+  for it together. The six runs of the analog top level spend a further 2.7 s each expanding
+  subcircuits and parameters.
+* The idle run at 27 C takes 38 s for 11377 accepted steps, 6255 of them at its 20 ns maximum
+  step, and 74 % of its analysis time is device load. The sampled run in M takes 32 s.
+* A comparator ramp takes 20 s for 80235 accepted steps over 400 strobes, although the threshold
+  lies near strobe 170 at tt.
+* Under the sign-off command's HSPICE compatibility mode, each DC sweep of the front end falls back
+  to gmin stepping at 89 of its 91 temperatures and needs 14621 iterations (459 in the default
+  mode), so a sheet-grid run takes 2.7 s. The same run swept every 5 C takes 0.74 s.
+
+Tries:
+
+* **Comparator ramp stopped after the first one.** A ``stop when`` on Q after the first strobe
+  halts the ramp, and a second stop four strobes later ends it after ``resume``. The threshold
+  stays the same to the last bit at tt at -20, 27 and 60 C, and with the headers of
+  ``runners.ngspice.corner_header`` at ss, -20 C (0.048 mV) and ff, 60 C (-13.15 mV). A first
+  version that stopped one strobe after the first one failed at ff, where a zero followed the
+  first one, so only a ramp that runs to its end must now close on a one. The comparator group
+  went from 0.97 to 0.43 CPU-min. Taken.
+* **Sheet grid swept every 5 C.** Each grid run sweeps 19 temperatures in place of 91, and its
+  difference from the corner's own 1 C sweep is interpolated onto every degree. Levels at the
+  shared temperatures agreed to 2e-11 V. Rebuilt from the unchanged bench's 1 C runs, the grid
+  moved by at most 0.012 uV, except that the 1 C run at sw_rdp 228 and res_high_po 370 holds a
+  6.5 uV step in delta-VBE at 33 C, one DC point that converged elsewhere, which the rebuilt
+  grid smooths. A 10 C step gave the same figures as well. The sheets group went from 0.42 to
+  0.12 CPU-min, and the IS scaling ratios moved by at most 7e-8. Taken.
+* **Ratio deck and live sweep in one ngspice process** (sample 7, the live deck sourced from the
+  ratio deck's control block). Same ``error_pct`` and the same live data to the last bit, in
+  0.67 s against 0.40 and 0.28 s. The second circuit loads the kit's models again, so nothing is
+  saved. Not taken. For the same reason nine grid runs in one process would save about 1 s.
+* **Corner's DC sweep made twice.** At tt the centre run of the 1 C grid was the same deck as the
+  corner's own sweep and gave the same data to the last bit. With the 5 C grid that run costs
+  0.8 s, so it stays. Not taken.
+* **Maximum step of 50 ns and 100 ns in the idle run** (27 C, in place of 20 ns). 35.2 and 32.6 s
+  against 41.1 s. The drift per cycle moved from -0.700 to -0.708 and -0.700 mV and the reset
+  level by 10.6 and 6.6 uV, so the 50 ns run prints -0.71 mV. Not taken.
+* **Six idle cycles in place of eight**, read from the unchanged bench's data. Each cycle's level
+  scatters by up to 64 uV about the fitted line, and the drift per cycle at -20 C moved from
+  -0.553 to -0.563 mV. Not taken.
+* **Four sampled cycles in place of eight**, read from the unchanged bench's data. VBE moved by
+  7 uV in L and H, where the shift is printed to 1 uV. Not taken.

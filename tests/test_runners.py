@@ -1,9 +1,10 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from model import kit
-from runners import sheets
+from runners import blocks, sheets
 from runners.ngspice import SimulationError
 
 CASES = Path(__file__).resolve().parent / "cases/sheets"
@@ -72,3 +73,115 @@ def test_garbled_sheet_span_fails(tmp_path):
             (CASES / "parameters_res_garbled.spice").read_text())
     with pytest.raises(KeyError):
         kit.sheet_span("sw_rdp", tmp_path)
+
+
+# GRID ON THE REFERENCE SWEEP
+
+FINE = np.arange(-25.0, 66.0, 1.0)
+
+
+def test_coarse_temperatures_keep_both_ends():
+    coarse = sheets.coarse_temps(FINE, 5.0)
+    assert len(coarse) == 19
+    assert coarse[0] == -25.0 and coarse[-1] == 65.0
+    assert np.all(np.diff(coarse) == 5.0)
+
+
+@pytest.mark.parametrize("step", [7.0, 0.0, -5.0])
+def test_step_that_misses_the_end_fails(step):
+    with pytest.raises(ValueError):
+        sheets.coarse_temps(FINE, step)
+
+
+def test_difference_is_carried_onto_the_reference():
+    reference = 0.65 - 2e-3 * FINE + 4e-7 * FINE ** 2
+    coarse = sheets.coarse_temps(FINE, 5.0)
+    shifted = np.interp(coarse, FINE, reference) + 3e-3 + 1e-5 * coarse
+    rebuilt = sheets.on_reference(FINE, reference, coarse, shifted)
+    assert np.allclose(rebuilt, reference + 3e-3 + 1e-5 * FINE, rtol=0, atol=1e-12)
+    assert rebuilt[FINE == 27.0][0] == pytest.approx(reference[FINE == 27.0][0] + 3.27e-3, abs=1e-12)
+
+
+def test_sweep_that_does_not_span_the_reference_fails():
+    coarse = sheets.coarse_temps(FINE, 5.0)[:-1]
+    with pytest.raises(ValueError):
+        sheets.on_reference(FINE, FINE * 0.0, coarse, coarse * 0.0)
+
+
+def test_garbled_sweep_fails():
+    coarse = sheets.coarse_temps(FINE, 5.0)
+    values = coarse * 0.0
+    values[3] = np.nan
+    with pytest.raises(ValueError):
+        sheets.on_reference(FINE, FINE * 0.0, coarse, values)
+    with pytest.raises(ValueError):
+        sheets.on_reference(FINE, FINE * 0.0, coarse, values[:-1])
+
+
+# COMPARATOR RAMP
+
+PERIOD = 2e-6
+STROBES = 40
+
+
+def ramp(threshold, slope=1e-3 / PERIOD, stop_after=None, vdd=1.8, zeros=()):
+    """Columns of a ramp from -20 mV whose decisions turn to one once the difference passes threshold.
+
+    zeros lists strobes (from 0) whose decision is zero all the same.
+    """
+    x = np.arange(0.0, STROBES * PERIOD + 1e-9, 10e-9)
+    difference = -20e-3 + slope * x
+    ends = PERIOD * (np.arange(STROBES) + 1) - 50e-9
+    q = np.zeros_like(x)
+    for strobe, end in enumerate(ends):
+        # a decision is made halfway through each strobe period and held to the next
+        if -20e-3 + slope * end > threshold and strobe not in zeros:
+            q[(x > end - PERIOD / 2 + 50e-9) & (x <= end + PERIOD / 2 + 50e-9)] = vdd
+    if stop_after is not None:
+        keep = x <= stop_after
+        x, difference, q = x[keep], difference[keep], q[keep]
+    return {"x": x, "inp": 0.55 + difference / 2, "inm": 0.55 - difference / 2, "q": q}
+
+
+def test_threshold_lies_between_the_last_zero_and_the_first_one():
+    found = blocks.ramp_threshold(ramp(-3.3e-3), PERIOD, STROBES)
+    assert found == pytest.approx(-3.525e-3, abs=1e-9)
+    assert abs(found - -3.3e-3) <= 0.5e-3
+
+
+def test_run_stopped_one_strobe_after_the_first_one_reads_the_same():
+    whole = blocks.ramp_threshold(ramp(4.2e-3), PERIOD, STROBES)
+    first_one = 25 * PERIOD - 50e-9
+    stopped = blocks.ramp_threshold(ramp(4.2e-3, stop_after=first_one + PERIOD + 10e-9), PERIOD, STROBES)
+    assert stopped == whole
+    assert whole == pytest.approx(4.475e-3, abs=1e-9)
+
+
+def test_zero_after_the_first_one_keeps_the_first_one():
+    found = blocks.ramp_threshold(ramp(4.2e-3, zeros=(25,), stop_after=26 * PERIOD), PERIOD, STROBES)
+    assert found == pytest.approx(4.475e-3, abs=1e-9)
+
+
+def test_whole_ramp_that_closes_on_a_zero_fails():
+    with pytest.raises(SimulationError):
+        blocks.ramp_threshold(ramp(4.2e-3, zeros=(STROBES - 1,)), PERIOD, STROBES)
+
+
+def test_falling_ramp_fails():
+    with pytest.raises(SimulationError):
+        blocks.ramp_threshold(ramp(0.0, slope=-1e-3 / PERIOD), PERIOD, STROBES)
+
+
+def test_run_that_stops_ahead_of_the_first_one_fails():
+    with pytest.raises(SimulationError):
+        blocks.ramp_threshold(ramp(4.2e-3, stop_after=20 * PERIOD), PERIOD, STROBES)
+
+
+def test_ramp_with_no_one_fails():
+    with pytest.raises(SimulationError):
+        blocks.ramp_threshold(ramp(0.1), PERIOD, STROBES)
+
+
+def test_ramp_that_ends_within_its_first_strobe_fails():
+    with pytest.raises(SimulationError):
+        blocks.ramp_threshold(ramp(-3.3e-3, stop_after=PERIOD / 2), PERIOD, STROBES)

@@ -78,13 +78,12 @@ def sampled_levels(header, netlist, workdir, subrange, temp, cycles=8):
     return {"dv": float(np.mean(veh) - np.mean(vel)), "vbe": float(np.mean(vbe))}
 
 
-def loaded_front(header, netlist, workdir, table, sweep_temps, pool):
+def loaded_front(header, netlist, workdir, table, sweep, pool):
     """The DC sweep with the sampled levels' difference from it, at every sub-range's own load.
 
     The difference is taken once a sub-range, at the middle of its core. Over -20 to 60 C it moved
     by under 0.03 mV at tt, a few hundredths of a count, so one run a sub-range serves the span.
     """
-    sweep = frontend_sweep(header, netlist, workdir / "frontend", "dc", sweep_temps)
     jobs = {}
     for subrange in table.ranges:
         temp = sum(subrange.core) / 2
@@ -163,17 +162,44 @@ def comparator_threshold(header, netlist, workdir, temp, span=40e-3, strobes=400
         "Xcomparator vdda 0 en inp inm strobe q comparator",
     ]
     saves = ["v(inp)", "v(inm)", "v(q)"]
-    lines += decks.control(f"tran 10n {stop:.9g} 0 50n", saves, "comparator.dat")
+    # Only the first decision of one is read, so the run stops four strobes after Q first rises.
+    # Q may come up high from the operating point, so the first strobe is left out of the condition.
+    lines += [
+        ".control", "set num_threads=1", "save " + " ".join(saves),
+        "let half = @vdda[dc] / 2",
+        f"stop when time > {strobe_period} when v(q) > $&half",
+        f"tran 10n {stop:.9g} 0 50n",
+        "let last = length(time) - 1",
+        f"if time[last] < {stop - 1e-9:.9g}",
+        f"  let until = (ceil((time[last] + 5e-08) / {strobe_period}) + 4) * {strobe_period} - 5e-08",
+        "  delete all",
+        "  stop when time > $&until",
+        "  resume",
+        "end",
+        "wrdata comparator.dat " + " ".join(saves), ".endc", ".end", ""]
     run("\n".join(lines), workdir, "comparator")
     columns = read_columns(f"{workdir}/comparator.dat", ["inp", "inm", "q"])
+    return ramp_threshold(columns, strobe_period, strobes)
+
+
+def ramp_threshold(columns, strobe_period, strobes):
+    """Threshold from the comparator ramp's columns x, inp, inm and q, which may end early.
+
+    Each decision is read 50 ns ahead of the end of its strobe period, and the threshold is the
+    difference halfway between the last zero and the first one. Near the threshold a zero can
+    follow the first one, so only a ramp that ran to its end must close on a one.
+    """
     vdd = float(np.max(columns["q"])) if np.max(columns["q"]) > 0.5 else None
     if vdd is None:
         raise SimulationError("comparator never decided one on the ramp")
-    # decisions just before each strobe falls
     ends = strobe_period * (np.arange(strobes) + 1) - 50e-9
+    ends = ends[ends <= columns["x"][-1]]
+    if len(ends) < 2:
+        raise SimulationError("comparator ramp ended within its first strobe")
     q = np.interp(ends, columns["x"], columns["q"]) > vdd / 2
     difference = np.interp(ends, columns["x"], columns["inp"] - columns["inm"])
-    if q[0] or not q[-1]:
+    whole = len(ends) == strobes
+    if q[0] or not q.any() or (whole and not q[-1]):
         raise SimulationError("comparator threshold lies outside the ramp")
     first_one = int(np.argmax(q))
     return float(0.5 * (difference[first_one - 1] + difference[first_one]))

@@ -15,6 +15,7 @@ class Parameters:
     fronts: dict          # sub-range name to its loaded front end against temperature
     idle: dict            # temp, start and step of the integrator with no input
     threshold: np.ndarray  # comparator threshold at each of idle["temp"]
+    sweep: dict = None     # the front end's DC sweep, without the sampler's load
 
 
 def simulate(header, netlist, workdir, table, temps=TEMPS, threads=3):
@@ -23,8 +24,9 @@ def simulate(header, netlist, workdir, table, temps=TEMPS, threads=3):
         idle = [pool.submit(blocks.idle_modulator, header, netlist, workdir / f"idle{t:g}", t) for t in temps]
         threshold = [pool.submit(blocks.comparator_threshold, header, netlist, workdir / f"comparator{t:g}", t)
                      for t in temps]
-        fronts = blocks.loaded_front(header, netlist, workdir, table, SWEEP, pool)
+        sweep = blocks.frontend_sweep(header, netlist, workdir / "frontend", "dc", SWEEP)
+        fronts = blocks.loaded_front(header, netlist, workdir, table, sweep, pool)
         runs = [future.result() for future in idle]
         levels = {"temp": np.array(temps), "start": np.array([r["start"] for r in runs]),
                   "step": np.array([r["step"] for r in runs])}
-        return Parameters(fronts, levels, np.array([future.result() for future in threshold]))
+        return Parameters(fronts, levels, np.array([future.result() for future in threshold]), sweep)

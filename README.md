@@ -104,8 +104,11 @@ conversions each, and its nine transistor runs share the cores with every other 
 the 34 to 36 minutes of the rows.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
-about 36 CPU-minutes over the conversion, model and fault runs. The model bench's sheet-resistance
-grid and mismatch samples add 1.8 to 2.0 CPU-min a corner, and the whole bench takes 12 to 15. Where a conversion spends its time,
+about 36 CPU-minutes over the conversion, model and fault runs. The model bench took 5.6 CPU-min
+at tt on an otherwise idle machine (`signoff sim signoff/thermo.toml model --corner tt`, model with
+the extracted front end), and 4.8 with the same figures once its comparator ramps stopped soon after
+the first decision of one and its sheet-resistance grid was swept every 5 C. Loaded CI runs had
+taken 12 to 16 CPU-min a corner before. Where a conversion spends its time,
 and the deck changes tried against it, are listed in `doc/failures.rst` (CI time). Two saved 15 %
 or more of a conversion's CPU time: device bypass, which moved the conversion's charge balance by
 0.6 counts, and bridges in place of the kit buffers, which leaves part of the macro out of the
