@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from counts import conversions                       # noqa: E402
+from counts import conversions, decision_swaps       # noqa: E402
 from model import chips, controller, subranges       # noqa: E402
 from runners import corner, decks                    # noqa: E402
 from runners.ngspice import read_columns, run        # noqa: E402
@@ -62,6 +62,9 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
     lines += [
         # as in the model's idle run: slow phase edges need the tight truncation tolerance
         ".options trtol=1",
+        # Gear integration, because trapezoidal ringing turned the decided comparator latch over
+        # within a single 5 ns step late in STROBE, in about one cycle in twelve.
+        ".options method=gear",
         # reset, enable and one start, as the microcontroller drives them
         "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
         "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",
@@ -79,7 +82,7 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
     saves = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
-             + [f"v({n})" for n in READING_BITS])
+             + [f"v({n})" for n in READING_BITS] + ["v(xanalog.strobe)"])
     lines += decks.control(f"tran 10n {STOP} 0 50n", saves, "conversion.dat", stop_when=f"v(valid) > {half}")
     return "\n".join(lines), saves
 
@@ -87,12 +90,12 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
 def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
     deck, saves = transistor_deck(header, netlist, temp, vvp, vddd)
     run(deck, workdir, "conversion")
-    names = [s[2:-1] for s in saves]
+    names = [s[2:-1].removeprefix("xanalog.") for s in saves]
     columns = read_columns(Path(workdir) / "conversion.dat", names)
     columns["time"] = columns.pop("x")
     if np.max(columns["valid"]) < vddd / 2:
         raise RuntimeError(f"no reading finished at {temp} C")
-    return conversions(columns, vddd, table), reading_at_valid(columns, vddd)
+    return conversions(columns, vddd, table), reading_at_valid(columns, vddd), decision_swaps(columns, vddd)
 
 
 def model_count(parameters, subrange, temp):
@@ -114,9 +117,9 @@ def main():
                       for t in TEMPERATURES}
         # block simulations for the model, one at a time on a fourth thread
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
-        measured, reading = {}, {}
+        measured, reading, swaps = {}, {}, {}
         for t, future in transistor.items():
-            measured[t], reading[t] = future.result()
+            measured[t], reading[t], swaps[t] = future.result()
         parameters = model.result()
 
     errors = []
@@ -139,10 +142,11 @@ def main():
         final = rows[-1]
         decoded[temp] = float(chips.readings(final["count"], final["range"], table))
         readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp],
-                         "reading_c": reading[temp] * READING_STEP})
+                         "reading_c": reading[temp] * READING_STEP, "decision_swaps_s": swaps[temp].tolist()})
         print(f"{temp:>4} C  reading {final['range']} {final['count']} decodes to {decoded[temp]:.2f} C")
         print(f"{temp:>4} C  READING {reading[temp]} = {reading[temp] * READING_STEP:.4f} C from the controller, "
               f"model decode {decoded[temp]:.4f} C")
+        print(f"{temp:>4} C  decision_swaps = {len(swaps[temp])}")
 
     # the model's count of a nominal chip in every sub-range, for the datasheet's figure
     curves = {}
@@ -160,6 +164,11 @@ def main():
     differing = [t for t in TEMPERATURES if reading[t] * READING_STEP != decoded[t]]
     if differing:
         sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
+    # a reversed decision is made up by the loop, so the counts alone would not show it
+    swapped = [t for t in TEMPERATURES if len(swaps[t])]
+    if swapped:
+        sys.exit("the comparator reversed decisions before its reset at "
+                 + ", ".join(f"{t} C ({len(swaps[t])})" for t in swapped))
 
 
 if __name__ == "__main__":

@@ -81,3 +81,70 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
         found.append({"start": float(start), "range": name, "count": int(decisions.sum()),
                       "a0": int(a0), "a1": a1, "b": int(b)})
     return found
+
+
+def resolved_level(time, signal, when, threshold, resolution):
+    """The signal's side of the threshold at `when`, from the saved samples on either side of it.
+
+    Where those samples lie on opposite sides and further apart than `resolution`, the run does not
+    show on which side the instant lies, and WaveformError is raised.
+    """
+    after = int(np.searchsorted(time, when, side="left"))
+    if after == 0 or after == len(time):
+        raise WaveformError(f"{when:.9g} s lies outside the run")
+    before = after - 1
+    low, high = signal[before] > threshold, signal[after] > threshold
+    if low == high:
+        return bool(low)
+    if time[after] - time[before] > resolution:
+        gap = 1e9 * (time[after] - time[before])
+        raise WaveformError(f"COMP crosses its threshold between samples {gap:.1f} ns apart around {when:.9g} s")
+    return level_at(time, signal, when, threshold)
+
+
+def decision_swaps(waves, vdd, resolution=5e-9):
+    """Clock falls after which COMP halfway through STROBE differs from COMP at the next rising edge.
+
+    The comparator decides early in STROBE and the controller registers COMP at the rising edge, so
+    a difference is a decision that the comparator reversed before its reset. A fixed delay after
+    the clock fall would not do, because the decision takes up to 50 ns at ss_cold and -20 C while
+    STROBE falls 45 ns after the clock at ff_hot. Cycles without a STROBE pulse make no decision.
+    """
+    needed = ["time", "clk", "comp", "strobe"]
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise WaveformError(f"missing waveforms: {', '.join(missing)}")
+    time = np.asarray(waves["time"], float)
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise WaveformError("time must increase")
+    for name in needed[1:]:
+        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
+            raise WaveformError(f"waveform {name} is garbled")
+    half = vdd / 2
+    comp = np.asarray(waves["comp"], float)
+    falls = crossings(time, np.asarray(waves["clk"], float), half, rising=False)
+    rises = crossings(time, np.asarray(waves["clk"], float), half, rising=True)
+    strobe_rises = crossings(time, np.asarray(waves["strobe"], float), half, rising=True)
+    strobe_falls = crossings(time, np.asarray(waves["strobe"], float), half, rising=False)
+    if len(falls) == 0 or len(rises) == 0:
+        raise WaveformError("no clock")
+    if len(strobe_rises) == 0:
+        raise WaveformError("no STROBE pulse")
+    swapped = []
+    for fall in falls:
+        following = rises[rises > fall]
+        if len(following) == 0:
+            break
+        rise = following[0]
+        opening = strobe_rises[(strobe_rises > fall) & (strobe_rises < rise)]
+        if len(opening) == 0:
+            continue
+        closing = strobe_falls[(strobe_falls > opening[0]) & (strobe_falls < rise)]
+        if len(closing) == 0:
+            raise WaveformError(f"STROBE from {opening[0]:.9g} s is still high at the rising edge")
+        middle = (opening[0] + closing[0]) / 2
+        decided = resolved_level(time, comp, middle, half, resolution)
+        registered = resolved_level(time, comp, rise, half, resolution)
+        if decided != registered:
+            swapped.append(float(fall))
+    return np.array(swapped)

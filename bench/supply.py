@@ -150,7 +150,8 @@ def model_figures(workdir, header, netlist, table):
 
 
 def transistor_figures(workdir, header, netlist, supply, table, vvp):
-    name, count = final_conversion(transistor_run(header, netlist, workdir / "conversion", TEMP, vvp, supply, table))
+    found = transistor_run(header, netlist, workdir / "conversion", TEMP, vvp, supply, table)[0]
+    name, count = final_conversion(found)
     return {"count": count, "range": name, "reading_c": float(chips.readings(count, name, table))}
 
 

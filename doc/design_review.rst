@@ -145,7 +145,17 @@ column, and stand in ``signoff/pending``.
        27 C the comparator's latch swapped 12 of its decisions 64 to 74 ns after the clock fall,
        while STROBE was still high, so the controller registered the other value. Each followed
        a one.
-     - Not mended. The cause is not found, and the phase timing and the latch are unchanged.
-     - The loop carries a wrong decision as a larger residue, so the counts still agree with the
-       model within one count at every corner (conversion rows). The finding stands in
-       ``signoff/pending`` as ``comparator-decision-swap`` and in ``doc/failures.rst``.
+     - The latch was not at fault. Each reversal happened within one trapezoidal time step of 5
+       to 6 ns before the reset began, with nothing at the comparator's inputs moving, and the
+       same deck with Gear integration or with steps of at most 5 ns reversed none. The
+       conversion deck now integrates with Gear. The comparator and the phase timing are
+       unchanged (``doc/failures.rst``).
+     - The conversion bench counts, at each temperature, the cycles where COMP halfway through
+       STROBE differs from COMP at the next rising edge (``decision_swaps``, ``bench/counts.py``,
+       ``tests/test_counts.py``), and fails on any. The count fails too where the saved samples
+       around either instant disagree and lie more than 5 ns apart.
+       ``signoff sim signoff/thermo.toml conversion --corner tt`` (extracted front end) gave none
+       at -20, 27 and 60 C, with the counts 37 (L), 84 (M) and 105 (H) against the model's 38, 85
+       and 105, as before. COMP settled at most 8.3 ns after
+       the clock fall there, and at most 50 ns at ss_cold and -20 C. The bench has not run at
+       ss_cold and ff_hot with the final count, which stands in ``signoff/pending``.

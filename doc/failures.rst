@@ -96,14 +96,27 @@ Phase generator, comparator and sampler
   threshold beyond 20 mV. Not fixed: every sample's threshold was read, and the row runs at tt,
   where no sample reaches 20 mV. Presetting at the threshold plus and minus 20 mV would remove it.
 
-* **Latch reverses some decisions before its reset.** In the tt 27 C conversion with OUT saved
-  (extracted front end), COMP 30 ns after the clock fall differed from the value that the controller
-  registered in 12 of the 128 cycles, six each way, and each of them followed a one. A rerun of the
-  first 22 cycles with the latch's nodes saved shows the first case: OUTN won within 10 ns of STROBE
-  rising (OUT - VCM = -12.8 mV), then OUTP and OUTN changed places 64 to 74 ns after the clock fall
-  while STROBE was still high, and COMP held a one. The loop makes up a wrong decision in the
-  following cycles, so only the residue at the end of the conversion changes. The cause was not
-  found. Not fixed.
+* **Latch reverses some decisions before its reset.** In the tt 27 C conversion (extracted front
+  end), COMP 30 ns after the clock fall differed from the value that the controller registered in
+  12 of the 128 cycles, six each way. A rerun of the same deck with the latch's nodes saved
+  reversed 11, the first at 350 us. Cause: trapezoidal integration, not the latch. Every reversal
+  happened inside a single time step of 5 to 6 ns that ended 60 to 66 ns after the clock fall,
+  while STROBE was high, the reset switches were off and OUT and VCM moved by under 2 mV. Both
+  latches turned over within that step. Around it the supply current alternated by about 10 uA
+  from step to step, which is trapezoidal ringing. The same deck with ``method=gear``, and with
+  trapezoidal steps of at most 5 ns, took the same first 35 decisions and reversed none of them.
+  A comparator whose tail turns off before its reset switches turn on (RESET and a delayed copy
+  through a NAND and a NOR) still reversed one decision in the full conversion, so the overlap of
+  tail and reset was not the cause. An isolated comparator with 10 ps steps and STROBE falls of
+  0.5 to 20 ns reversed none. ``xmu=0.45`` reversed 7 of the first 35 and changed the decisions.
+  Fix: the conversion deck integrates with Gear, and the conversion bench counts the reversed
+  decisions at every temperature (``decision_swaps``) and fails on any. The comparator is
+  unchanged. Gear costs about 25 % more CPU time in a conversion.
+* **Reversed decisions counted where there were none.** The first count read COMP 30 ns after the
+  clock fall, and at ss_cold and -20 C it found 68 reversals. Each was a single decision that
+  settled 31 to 50 ns after the clock fall, well before STROBE fell. Fix: COMP is read halfway
+  through STROBE, which the conversion deck now saves. The original trapezoidal run still gives
+  the same 11 reversals.
 
 Whole converter
 ---------------
@@ -254,7 +267,9 @@ Tries:
 * **Bypass with a maximum step of 200 ns.** 561 s against 759 s (26 %), M 83. Not taken.
 * **Bypass with a maximum step of 1 us.** 537 s against 759 s and 491 s against 794 s (29 and
   38 %), M 84, charge balance 83.03. Not taken, for the same shift as bypass alone.
-* **Gear integration** (250 us). 224 s against 177 s, with 26 % more iterations. Not taken.
+* **Gear integration** (250 us). 224 s against 177 s, with 26 % more iterations. Not taken for
+  its time, and later taken because trapezoidal ringing reversed decided comparator decisions
+  (the entry "Latch reverses some decisions before its reset").
 * **KLU** (250 us). 148 s against 146 s. No gain.
 * **Kit buffers replaced by the bridges** (250 us). 105 s against 124 s (15 %), with 1970
   equations in place of 2290 and 3 % more iterations. Not taken, because the buffers are part of

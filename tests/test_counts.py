@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from counts import WaveformError, conversions, crossings
+from counts import WaveformError, conversions, crossings, decision_swaps
 from model import subranges
 
 VDD = 1.8
@@ -118,3 +118,80 @@ def test_missing_and_garbled_waveforms_fail(table):
     nan["clk"][100] = np.nan
     with pytest.raises(WaveformError):
         conversions(nan, VDD, table)
+
+
+def latch_run(decisions, swaps, settle=8e-9, width=70e-9, step=1e-9):
+    """CLK, STROBE and COMP of a comparator whose STROBE pulse starts 2 ns after each clock fall and
+    lasts `width`. It decides `settle` after the fall and reverses the decisions of the cycles in
+    `swaps` 6 ns before STROBE falls."""
+    cycles = len(decisions) + 1
+    time = np.arange(0, cycles * PERIOD, step)
+    falls = PERIOD * np.arange(1, cycles)
+    waves = {"time": time, "clk": square(time, [(f - PERIOD / 2, f) for f in falls]),
+             "strobe": square(time, [(f + 2e-9, f + 2e-9 + width) for f in falls])}
+    reversal = 2e-9 + width - 6e-9
+    spans = []
+    for k, (fall, one) in enumerate(zip(falls, decisions)):
+        end = fall + PERIOD + settle
+        if k in swaps:
+            spans.append((fall + settle, fall + reversal) if one else (fall + reversal, end))
+        elif one:
+            spans.append((fall + settle, end))
+    waves["comp"] = square(time, spans)
+    return waves, falls
+
+
+def test_swapped_decisions_are_found_at_their_clock_falls():
+    decisions = [True, False, True, True, False, False, True, False]
+    swaps = {1, 3, 6}
+    waves, falls = latch_run(decisions, swaps)
+    found = decision_swaps(waves, VDD)
+    assert found == pytest.approx(falls[sorted(swaps)], abs=2e-9)
+    assert len(decision_swaps(latch_run(decisions, set())[0], VDD)) == 0
+
+
+def test_slow_decision_is_not_a_swap():
+    # decisions 45 ns after the clock fall inside a 130 ns STROBE, as at ss_cold and -20 C
+    decisions = [True, False, True, False, True]
+    waves, falls = latch_run(decisions, {3}, settle=45e-9, width=130e-9)
+    assert decision_swaps(waves, VDD) == pytest.approx(falls[[3]], abs=2e-9)
+    # with STROBE read backwards its falls come first and the pulses are refused
+    inverted = dict(waves, strobe=VDD - waves["strobe"])
+    with pytest.raises(WaveformError):
+        decision_swaps(inverted, VDD)
+
+
+def test_cycles_without_strobe_are_skipped():
+    decisions = [True, False, True, False]
+    waves, falls = latch_run(decisions, {2})
+    waves["strobe"] = np.where(waves["time"] < falls[1] + 200e-9, 0.0, waves["strobe"])
+    waves["comp"] = np.where(waves["time"] < falls[1] + 200e-9, 0.0, waves["comp"])
+    assert decision_swaps(waves, VDD) == pytest.approx(falls[[2]], abs=2e-9)
+
+
+def test_coarse_samples_at_the_read_instant_fail():
+    # COMP falls 8 ns after the second clock fall, and no sample lies between 5 and 60 ns after it
+    waves, falls = latch_run([True, False, True], set())
+    gap = (waves["time"] > falls[1] + 5e-9) & (waves["time"] < falls[1] + 60e-9)
+    thinned = {name: value[~gap] for name, value in waves.items()}
+    with pytest.raises(WaveformError):
+        decision_swaps(thinned, VDD)
+
+
+def test_missing_or_garbled_latch_waveforms_fail():
+    waves, _ = latch_run([True, False, True], set())
+    for name in ("clk", "comp", "strobe"):
+        without = dict(waves)
+        del without[name]
+        with pytest.raises(WaveformError):
+            decision_swaps(without, VDD)
+    nan = dict(waves, comp=waves["comp"].copy())
+    nan["comp"][50] = np.nan
+    with pytest.raises(WaveformError):
+        decision_swaps(nan, VDD)
+    with pytest.raises(WaveformError):
+        decision_swaps(dict(waves, comp=waves["comp"][:-3]), VDD)
+    with pytest.raises(WaveformError):
+        decision_swaps(dict(waves, clk=np.zeros_like(waves["clk"])), VDD)
+    with pytest.raises(WaveformError):
+        decision_swaps(dict(waves, strobe=np.zeros_like(waves["strobe"])), VDD)

@@ -109,7 +109,9 @@ grid and mismatch samples add 1.8 to 2.0 CPU-min a corner, and the whole bench t
 and the deck changes tried against it, are listed in `doc/failures.rst` (CI time). Two saved 15 %
 or more of a conversion's CPU time: device bypass, which moved the conversion's charge balance by
 0.6 counts, and bridges in place of the kit buffers, which leaves part of the macro out of the
-bench. Neither was taken, so the conversion deck is unchanged.
+bench. Neither was taken. The conversion deck has since moved to Gear integration, which costs
+about 25 % more CPU time, because trapezoidal ringing turned over the decided comparator latch in
+about one cycle in twelve (design review R14).
 
 Runs that no row calls come from `make review` (schematic blocks with the extracted front end),
 `make corner-mismatch` and `make crossings`:
