@@ -157,5 +157,6 @@ column, and stand in ``signoff/pending``.
        ``signoff sim signoff/thermo.toml conversion --corner tt`` (extracted front end) gave none
        at -20, 27 and 60 C, with the counts 37 (L), 84 (M) and 105 (H) against the model's 38, 85
        and 105, as before. COMP settled at most 8.3 ns after
-       the clock fall there, and at most 50 ns at ss_cold and -20 C. The bench has not run at
-       ss_cold and ff_hot with the final count, which stands in ``signoff/pending``.
+       the clock fall there, and at most 50 ns at ss_cold and -20 C. At ff_hot the bench gave
+       none at every temperature, with the counts 36, 83 and 105 against 37, 84 and 105. It has
+       not run at ss_cold with the final count, which stands in ``signoff/pending``.
