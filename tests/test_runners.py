@@ -5,7 +5,7 @@ import pytest
 
 from model import kit
 from runners import blocks, sheets
-from runners.ngspice import SimulationError
+from runners.ngspice import SimulationError, log_failures
 
 CASES = Path(__file__).resolve().parent / "cases/sheets"
 VALUES = {"sw_rdp": 166.0, "sw_sky130_fd_pr__res_high_po_rs": 370.0}
@@ -185,3 +185,35 @@ def test_ramp_with_no_one_fails():
 def test_ramp_that_ends_within_its_first_strobe_fails():
     with pytest.raises(SimulationError):
         blocks.ramp_threshold(ramp(-3.3e-3, stop_after=PERIOD / 2), PERIOD, STROBES)
+
+
+# NGSPICE LOG
+
+STOPPED = ["26: condition met: stop  when v(valid) > 0.9", "doAnalyses: {said}", "",
+           "tran simulation interrupted", "Note: Simulation executed from .control section "]
+
+
+@pytest.mark.parametrize("said", ["pause requested", "Too many iterations without convergence"])
+def test_stop_and_its_interruption_pass(said):
+    lines = [line.format(said=said) for line in STOPPED]
+    assert log_failures("\n".join(["Circuit: conversion", "Warning: Dynamic gmin stepping failed"] + lines)) == []
+
+
+def test_too_many_iterations_without_a_stop_fails():
+    text = "Circuit: conversion\ndoAnalyses: Too many iterations without convergence\n\ntran simulation interrupted\n"
+    assert log_failures(text) == ["doAnalyses: Too many iterations without convergence",
+                                  "tran simulation interrupted"]
+
+
+def test_failure_after_the_stop_lines_fails():
+    lines = [line.format(said="pause requested") for line in STOPPED]
+    text = "\n".join(lines + ["Error: no such vector v(comp)"])
+    assert log_failures(text) == ["Error: no such vector v(comp)"]
+
+
+def test_timestep_too_small_fails():
+    assert log_failures("Warning: timestep too small; time = 3.1e-05") == ["Warning: timestep too small; time = 3.1e-05"]
+
+
+def test_no_error_line_passes():
+    assert log_failures("No error in circuit\nCircuit: conversion\n") == []

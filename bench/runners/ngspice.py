@@ -60,15 +60,37 @@ def run(deck_text, workdir, name, group=None, init=()):
     with _cpu_lock:
         CPU_SECONDS[group or name] += usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines()
-              if re.search(r"\berror\b|simulation interrupted|timestep too small|unable to open",
-                           line, re.I) and "no error" not in line.lower()]
-    if "condition met: stop" in text:
-        # a `stop when` ends the analysis on purpose
-        failed = [line for line in failed if "simulation interrupted" not in line]
+    failed = log_failures(text)
     if process.returncode != 0 or failed:
         raise SimulationError(f"{deck}: ngspice failed ({process.returncode}): " + " | ".join(failed[:5]))
     return text
+
+
+AFTER_STOP = ("pause requested", "too many iterations", "simulation interrupted")
+
+
+def log_failures(text):
+    """The lines of an ngspice log that make the run a failure.
+
+    A `stop when` ends the analysis on purpose. ngspice then reports the pause or, at times, a stale
+    "too many iterations", and the interruption. These are accepted only right after the stop.
+    """
+    failed = []
+    stopped = False
+    for line in text.splitlines():
+        lower = line.lower()
+        if "condition met: stop" in lower:
+            stopped = True
+            continue
+        if stopped and any(said in lower for said in AFTER_STOP):
+            continue
+        if not line.strip() or lower.startswith("note:"):
+            continue
+        stopped = False
+        if re.search(r"\berror\b|simulation interrupted|timestep too small|unable to open|too many iterations",
+                     line, re.I) and "no error" not in lower:
+            failed.append(line)
+    return failed
 
 
 def read_columns(path, names):
