@@ -82,7 +82,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
     saves = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
-             + [f"v({n})" for n in READING_BITS] + ["v(xanalog.strobe)"])
+             + [f"v({n})" for n in READING_BITS]
+             + ["v(xanalog.strobe)", "v(xanalog.xcomparator.outp)", "v(xanalog.xcomparator.outn)"])
     lines += decks.control(f"tran 10n {STOP} 0 50n", saves, "conversion.dat", stop_when=f"v(valid) > {half}")
     return "\n".join(lines), saves
 
@@ -90,7 +91,7 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
 def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
     deck, saves = transistor_deck(header, netlist, temp, vvp, vddd)
     run(deck, workdir, "conversion")
-    names = [s[2:-1].removeprefix("xanalog.") for s in saves]
+    names = [s[2:-1].split(".")[-1] for s in saves]
     columns = read_columns(Path(workdir) / "conversion.dat", names)
     columns["time"] = columns.pop("x")
     if np.max(columns["valid"]) < vddd / 2:

@@ -83,34 +83,15 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
     return found
 
 
-def resolved_level(time, signal, when, threshold, resolution):
-    """The signal's side of the threshold at `when`, from the saved samples on either side of it.
+def decision_swaps(waves, vdd):
+    """STROBE rises whose decision the StrongARM latch reversed before the next STROBE.
 
-    Where those samples lie on opposite sides and further apart than `resolution`, the run does not
-    show on which side the instant lies, and WaveformError is raised.
+    OUTP - OUTN beyond half the supply either way is a decision. A STROBE period that holds both
+    signs is a reversal, whenever it happened (late in STROBE or in the reset after it). A slow
+    decision holds one sign only. COMP alone can't tell a reversal from a slow decision, because
+    the SR latch keeps the previous decision until the new one arrives.
     """
-    after = int(np.searchsorted(time, when, side="left"))
-    if after == 0 or after == len(time):
-        raise WaveformError(f"{when:.9g} s lies outside the run")
-    before = after - 1
-    low, high = signal[before] > threshold, signal[after] > threshold
-    if low == high:
-        return bool(low)
-    if time[after] - time[before] > resolution:
-        gap = 1e9 * (time[after] - time[before])
-        raise WaveformError(f"COMP crosses its threshold between samples {gap:.1f} ns apart around {when:.9g} s")
-    return level_at(time, signal, when, threshold)
-
-
-def decision_swaps(waves, vdd, resolution=5e-9):
-    """Clock falls after which COMP halfway through STROBE differs from COMP at the next rising edge.
-
-    The comparator decides early in STROBE and the controller registers COMP at the rising edge, so
-    a difference is a decision that the comparator reversed before its reset. A fixed delay after
-    the clock fall would not do, because the decision takes up to 50 ns at ss_cold and -20 C while
-    STROBE falls 45 ns after the clock at ff_hot. Cycles without a STROBE pulse make no decision.
-    """
-    needed = ["time", "clk", "comp", "strobe"]
+    needed = ["time", "strobe", "outp", "outn"]
     missing = [name for name in needed if name not in waves]
     if missing:
         raise WaveformError(f"missing waveforms: {', '.join(missing)}")
@@ -120,31 +101,14 @@ def decision_swaps(waves, vdd, resolution=5e-9):
     for name in needed[1:]:
         if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
             raise WaveformError(f"waveform {name} is garbled")
-    half = vdd / 2
-    comp = np.asarray(waves["comp"], float)
-    falls = crossings(time, np.asarray(waves["clk"], float), half, rising=False)
-    rises = crossings(time, np.asarray(waves["clk"], float), half, rising=True)
-    strobe_rises = crossings(time, np.asarray(waves["strobe"], float), half, rising=True)
-    strobe_falls = crossings(time, np.asarray(waves["strobe"], float), half, rising=False)
-    if len(falls) == 0 or len(rises) == 0:
-        raise WaveformError("no clock")
-    if len(strobe_rises) == 0:
+    rises = crossings(time, np.asarray(waves["strobe"], float), vdd / 2, rising=True)
+    if len(rises) == 0:
         raise WaveformError("no STROBE pulse")
+    difference = np.asarray(waves["outp"], float) - np.asarray(waves["outn"], float)
+    ends = np.append(rises[1:], np.inf)
     swapped = []
-    for fall in falls:
-        following = rises[rises > fall]
-        if len(following) == 0:
-            break
-        rise = following[0]
-        opening = strobe_rises[(strobe_rises > fall) & (strobe_rises < rise)]
-        if len(opening) == 0:
-            continue
-        closing = strobe_falls[(strobe_falls > opening[0]) & (strobe_falls < rise)]
-        if len(closing) == 0:
-            raise WaveformError(f"STROBE from {opening[0]:.9g} s is still high at the rising edge")
-        middle = (opening[0] + closing[0]) / 2
-        decided = resolved_level(time, comp, middle, half, resolution)
-        registered = resolved_level(time, comp, rise, half, resolution)
-        if decided != registered:
-            swapped.append(float(fall))
+    for rise, end in zip(rises, ends):
+        inside = difference[(time >= rise) & (time < end)]
+        if np.any(inside > vdd / 2) and np.any(inside < -vdd / 2):
+            swapped.append(float(rise))
     return np.array(swapped)

@@ -150,13 +150,11 @@ column, and stand in ``signoff/pending``.
        same deck with Gear integration or with steps of at most 5 ns reversed none. The
        conversion deck now integrates with Gear. The comparator and the phase timing are
        unchanged (``doc/failures.rst``).
-     - The conversion bench counts, at each temperature, the cycles where COMP halfway through
-       STROBE differs from COMP at the next rising edge (``decision_swaps``, ``bench/counts.py``,
-       ``tests/test_counts.py``), and fails on any. The count fails too where the saved samples
-       around either instant disagree and lie more than 5 ns apart.
-       ``signoff sim signoff/thermo.toml conversion --corner tt`` (extracted front end) gave none
-       at -20, 27 and 60 C, with the counts 37 (L), 84 (M) and 105 (H) against the model's 38, 85
-       and 105, as before. COMP settled at most 8.3 ns after
-       the clock fall there, and at most 50 ns at ss_cold and -20 C. At ff_hot the bench gave
-       none at every temperature, with the counts 36, 83 and 105 against 37, 84 and 105. It has
-       not run at ss_cold with the final count, which stands in ``signoff/pending``.
+     - The conversion bench counts, at each temperature, the STROBE periods in which OUTP - OUTN
+       of the latch passes half the supply both ways (``decision_swaps``, ``bench/counts.py``,
+       ``tests/test_counts.py``), and fails on any. A slow decision passes it one way only.
+       With Gear, ``signoff sim signoff/thermo.toml conversion`` (extracted front end) gave none
+       at tt and ff_hot with an earlier count that read COMP halfway through STROBE, and the same
+       counts against the model as before. At ss_cold that count took a decision that settled
+       84 ns into STROBE at -20 C for a reversal, which led to the count on OUTP and OUTN. The
+       sign-off run named in the README runs the final count at every corner.

@@ -117,6 +117,14 @@ Phase generator, comparator and sampler
   settled 31 to 50 ns after the clock fall, well before STROBE fell. Fix: COMP is read halfway
   through STROBE, which the conversion deck now saves. The original trapezoidal run still gives
   the same 11 reversals.
+* **A slow decision counted as a reversal.** Read halfway through STROBE, COMP still found one
+  reversal at ss_cold and -20 C (Gear). It was a decision near the threshold that took 84 ns of
+  a 133 ns STROBE, and COMP held the previous zero until then. COMP alone can't tell the two
+  apart, because the SR latch keeps the last decision until a new one arrives. Fix: the
+  conversion deck saves OUTP and OUTN, and a reversal is a STROBE period in which OUTP - OUTN
+  passes half the supply both ways. On the saved runs at tt and 27 C this finds 10 reversals in
+  the first 1.5 ms with trapezoidal integration, 7 with ``xmu=0.45``, one with the comparator
+  whose tail and reset switches did not overlap, and none in the first 360 us with Gear.
 
 Whole converter
 ---------------

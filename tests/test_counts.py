@@ -120,78 +120,77 @@ def test_missing_and_garbled_waveforms_fail(table):
         conversions(nan, VDD, table)
 
 
-def latch_run(decisions, swaps, settle=8e-9, width=70e-9, step=1e-9):
-    """CLK, STROBE and COMP of a comparator whose STROBE pulse starts 2 ns after each clock fall and
-    lasts `width`. It decides `settle` after the fall and reverses the decisions of the cycles in
-    `swaps` 6 ns before STROBE falls."""
+def latch_run(decisions, swaps, settle=8e-9, width=70e-9, step=1e-9, reversal=None):
+    """STROBE and the StrongARM outputs of a comparator whose STROBE pulse starts 2 ns after each
+    clock fall and lasts `width`. It decides `settle` after STROBE rises, reverses the decisions of
+    the cycles in `swaps` at `reversal` after STROBE rises (6 ns before it falls by default), and
+    resets both outputs 3 ns after STROBE falls."""
     cycles = len(decisions) + 1
     time = np.arange(0, cycles * PERIOD, step)
-    falls = PERIOD * np.arange(1, cycles)
-    waves = {"time": time, "clk": square(time, [(f - PERIOD / 2, f) for f in falls]),
-             "strobe": square(time, [(f + 2e-9, f + 2e-9 + width) for f in falls])}
-    reversal = 2e-9 + width - 6e-9
-    spans = []
-    for k, (fall, one) in enumerate(zip(falls, decisions)):
-        end = fall + PERIOD + settle
+    rises = PERIOD * np.arange(1, cycles) + 2e-9
+    reversal = width - 6e-9 if reversal is None else reversal
+    waves = {"time": time, "strobe": square(time, [(r, r + width) for r in rises])}
+    high = {"outp": [], "outn": []}
+    for k, (rise, one) in enumerate(zip(rises, decisions)):
+        first, other = ("outp", "outn") if one else ("outn", "outp")
+        reset = rise + width + 3e-9
         if k in swaps:
-            spans.append((fall + settle, fall + reversal) if one else (fall + reversal, end))
-        elif one:
-            spans.append((fall + settle, end))
-    waves["comp"] = square(time, spans)
-    return waves, falls
+            high[first].append((rise + settle, rise + reversal))
+            high[other].append((rise + reversal, reset))
+        else:
+            high[first].append((rise + settle, reset))
+    waves.update({name: square(time, spans) for name, spans in high.items()})
+    return waves, rises
 
 
-def test_swapped_decisions_are_found_at_their_clock_falls():
+def test_swapped_decisions_are_found_at_their_strobe_rises():
     decisions = [True, False, True, True, False, False, True, False]
     swaps = {1, 3, 6}
-    waves, falls = latch_run(decisions, swaps)
-    found = decision_swaps(waves, VDD)
-    assert found == pytest.approx(falls[sorted(swaps)], abs=2e-9)
+    waves, rises = latch_run(decisions, swaps)
+    assert decision_swaps(waves, VDD) == pytest.approx(rises[sorted(swaps)], abs=2e-9)
     assert len(decision_swaps(latch_run(decisions, set())[0], VDD)) == 0
+    # OUTP and OUTN named the other way round find the same cycles
+    crossed = dict(waves, outp=waves["outn"], outn=waves["outp"])
+    assert decision_swaps(crossed, VDD) == pytest.approx(rises[sorted(swaps)], abs=2e-9)
 
 
 def test_slow_decision_is_not_a_swap():
-    # decisions 45 ns after the clock fall inside a 130 ns STROBE, as at ss_cold and -20 C
+    # a decision 84 ns into a 133 ns STROBE, as at ss_cold and -20 C near the threshold
     decisions = [True, False, True, False, True]
-    waves, falls = latch_run(decisions, {3}, settle=45e-9, width=130e-9)
-    assert decision_swaps(waves, VDD) == pytest.approx(falls[[3]], abs=2e-9)
-    # with STROBE read backwards its falls come first and the pulses are refused
-    inverted = dict(waves, strobe=VDD - waves["strobe"])
-    with pytest.raises(WaveformError):
-        decision_swaps(inverted, VDD)
+    waves, rises = latch_run(decisions, {3}, settle=84e-9, width=133e-9)
+    assert decision_swaps(waves, VDD) == pytest.approx(rises[[3]], abs=2e-9)
 
 
-def test_cycles_without_strobe_are_skipped():
+def test_reversal_in_the_reset_belongs_to_its_own_strobe():
+    # the latch turns over 1 ns after STROBE falls, before the reset switches clear it
     decisions = [True, False, True, False]
-    waves, falls = latch_run(decisions, {2})
-    waves["strobe"] = np.where(waves["time"] < falls[1] + 200e-9, 0.0, waves["strobe"])
-    waves["comp"] = np.where(waves["time"] < falls[1] + 200e-9, 0.0, waves["comp"])
-    assert decision_swaps(waves, VDD) == pytest.approx(falls[[2]], abs=2e-9)
+    waves, rises = latch_run(decisions, {2}, reversal=71e-9)
+    assert decision_swaps(waves, VDD) == pytest.approx(rises[[2]], abs=2e-9)
+    # STROBE read backwards puts the reversal in the next period
+    inverted = dict(waves, strobe=VDD - waves["strobe"])
+    assert decision_swaps(inverted, VDD) != pytest.approx(rises[[2]], abs=2e-9)
 
 
-def test_coarse_samples_at_the_read_instant_fail():
-    # COMP falls 8 ns after the second clock fall, and no sample lies between 5 and 60 ns after it
-    waves, falls = latch_run([True, False, True], set())
-    gap = (waves["time"] > falls[1] + 5e-9) & (waves["time"] < falls[1] + 60e-9)
-    thinned = {name: value[~gap] for name, value in waves.items()}
-    with pytest.raises(WaveformError):
-        decision_swaps(thinned, VDD)
+def test_small_difference_is_no_decision():
+    waves, _ = latch_run([True, False, True], {1})
+    quarter = dict(waves, outp=waves["outp"] / 4, outn=waves["outn"] / 4)
+    assert len(decision_swaps(quarter, VDD)) == 0
 
 
 def test_missing_or_garbled_latch_waveforms_fail():
     waves, _ = latch_run([True, False, True], set())
-    for name in ("clk", "comp", "strobe"):
+    for name in ("strobe", "outp", "outn"):
         without = dict(waves)
         del without[name]
         with pytest.raises(WaveformError):
             decision_swaps(without, VDD)
-    nan = dict(waves, comp=waves["comp"].copy())
-    nan["comp"][50] = np.nan
+    nan = dict(waves, outp=waves["outp"].copy())
+    nan["outp"][50] = np.nan
     with pytest.raises(WaveformError):
         decision_swaps(nan, VDD)
     with pytest.raises(WaveformError):
-        decision_swaps(dict(waves, comp=waves["comp"][:-3]), VDD)
-    with pytest.raises(WaveformError):
-        decision_swaps(dict(waves, clk=np.zeros_like(waves["clk"])), VDD)
+        decision_swaps(dict(waves, outn=waves["outn"][:-3]), VDD)
     with pytest.raises(WaveformError):
         decision_swaps(dict(waves, strobe=np.zeros_like(waves["strobe"])), VDD)
+    with pytest.raises(WaveformError):
+        decision_swaps(dict(waves, time=waves["time"][::-1].copy()), VDD)
