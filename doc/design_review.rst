@@ -156,5 +156,6 @@ column, and stand in ``signoff/pending``.
        With Gear, ``signoff sim signoff/thermo.toml conversion`` (extracted front end) gave none
        at tt and ff_hot with an earlier count that read COMP halfway through STROBE, and the same
        counts against the model as before. At ss_cold that count took a decision that settled
-       84 ns into STROBE at -20 C for a reversal, which led to the count on OUTP and OUTN. The
-       sign-off run named in the README runs the final count at every corner.
+       84 ns into STROBE at -20 C for a reversal, which led to the count on OUTP and OUTN. In
+       the sign-off run of commit 7158ef3 (``.ci/run``, extracted front end) that count gave no
+       reversal at -20, 27 and 60 C at tt, ss_cold and ff_hot.

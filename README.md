@@ -55,14 +55,9 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 ## Results
 
-The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 7822372
-(`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`). That run ended SIGNOFF PASS
-on the front end and SIGNOFF FAIL on thermo: the model and flow benches ran past their 20-minute
-time-outs while a second whole run shared the machine, so `temp_error` and the flow rows gave no
-value and the model fault could not be judged. Every other row gave the figures below. The error
-after trim comes from `signoff sim signoff/thermo.toml model` at each corner, and the flow figures
-from `signoff sim signoff/thermo.toml flow`, both on the same circuits. The time-outs are now 60
-minutes, and no whole run has been made since. "Extracted front
+The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 7158ef3
+(`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
+on the machine. Both configurations ended SIGNOFF PASS. "Extracted front
 end" means that the front end was simulated from the extraction of its drawn core and every other
 block from its schematic with wire loads. Figures of the model say so.
 
@@ -97,11 +92,12 @@ caught in that run:
 | `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row |
 | `vel_bars_on_veh` | via2 drawn for via3 in the VEL route, shorting it to VEH | LVS of the drawn core |
 
-The whole `.ci/run` took 37.9 minutes of wall time and 271 CPU-minutes on 8 cores on that clone,
-and 40.1 minutes and 293 CPU-minutes in a second run on a clean clone of commit 813c825, which
-gave the same figures. The conversion bench sets the wall time: its runs at -20 and 60 C hold two
-conversions each, and its nine transistor runs share the cores with every other bench for most of
-the 34 to 36 minutes of the rows.
+The whole `.ci/run` took 44.0 minutes of wall time on that clone. The conversion bench sets it:
+its runs at -20 and 60 C hold two conversions each on one ngspice thread, and the last of them
+ended 39 minutes into the thermo run, as its rows did. The three planted faults took the next 4.6
+minutes. Earlier clean runs, before the conversion deck
+moved to Gear integration and the model bench took its sheet grid and mismatch samples, took 37.9
+and 40.1 minutes.
 This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
 block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
 about 36 CPU-minutes over the conversion, model and fault runs. The model bench took 5.6 CPU-min
