@@ -57,7 +57,10 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 7158ef3
 (`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
-on the machine. Both configurations ended SIGNOFF PASS. "Extracted front
+on the machine. Both configurations ended SIGNOFF PASS. `make release` (`signoff run --release`
+on both) then ended SIGNOFF PASS on a clean clone of commit 26371e4, which differs from 7158ef3 in
+documents and `signoff/pending` only, in 43.7 minutes with the same figures. The one row left in
+`signoff/pending` is the CI-time aim, which no configuration checks. "Extracted front
 end" means that the front end was simulated from the extraction of its drawn core and every other
 block from its schematic with wire loads. Figures of the model say so.
 
