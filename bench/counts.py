@@ -26,6 +26,21 @@ def level_at(time, signal, when, threshold):
     return np.interp(when, time, signal) > threshold
 
 
+def checked_time(waves, needed):
+    """The time axis of waves, once every needed waveform is there, finite and as long as time."""
+    missing = [name for name in needed if name not in waves]
+    if missing:
+        raise WaveformError(f"missing waveforms: {', '.join(missing)}")
+    time = np.asarray(waves["time"], float)
+    # a simulator repeats a time point at a breakpoint, so time only has to not go back
+    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise WaveformError("time must increase")
+    for name in needed:
+        if name != "time" and (np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name]))):
+            raise WaveformError(f"waveform {name} is garbled")
+    return time
+
+
 def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
     """Every complete conversion as a dict of range, count, a0, a1 and b.
 
@@ -34,16 +49,7 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
     VB read early in each clock-high phase, where the integrator takes its charge.
     """
     needed = ["time", "clk", "comp", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
-    missing = [name for name in needed if name not in waves]
-    if missing:
-        raise WaveformError(f"missing waveforms: {', '.join(missing)}")
-    time = np.asarray(waves["time"], float)
-    # a simulator repeats a time point at a breakpoint, so time only has to not go back
-    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise WaveformError("time must increase")
-    for name in needed[1:]:
-        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
-            raise WaveformError(f"waveform {name} is garbled")
+    time = checked_time(waves, needed)
     half = vdd / 2
     edges = crossings(time, np.asarray(waves["clk"]), half, rising=True)
     starts = crossings(time, np.asarray(waves["int_rst"]), half, rising=False)
@@ -92,15 +98,7 @@ def decision_swaps(waves, vdd):
     the SR latch keeps the previous decision until the new one arrives.
     """
     needed = ["time", "strobe", "outp", "outn"]
-    missing = [name for name in needed if name not in waves]
-    if missing:
-        raise WaveformError(f"missing waveforms: {', '.join(missing)}")
-    time = np.asarray(waves["time"], float)
-    if time.ndim != 1 or len(time) < 3 or np.any(np.diff(time) < 0) or time[-1] <= time[0]:
-        raise WaveformError("time must increase")
-    for name in needed[1:]:
-        if np.shape(waves[name]) != time.shape or not np.all(np.isfinite(waves[name])):
-            raise WaveformError(f"waveform {name} is garbled")
+    time = checked_time(waves, needed)
     rises = crossings(time, np.asarray(waves["strobe"], float), vdd / 2, rising=True)
     if len(rises) == 0:
         raise WaveformError("no STROBE pulse")

@@ -15,7 +15,7 @@ class Parameters:
     fronts: dict          # sub-range name to its loaded front end against temperature
     idle: dict            # temp, start and step of the integrator with no input
     threshold: np.ndarray  # comparator threshold at each of idle["temp"]
-    sweep: dict = None     # the front end's DC sweep, without the sampler's load
+    sweep: dict            # the front end's DC sweep, without the sampler's load
 
 
 def simulate(header, netlist, workdir, table, temps=TEMPS, threads=3):
