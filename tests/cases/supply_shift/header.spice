@@ -1,0 +1,3 @@
+* tt
+.param vdd=1.8
+.temp 27
