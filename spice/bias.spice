@@ -5,14 +5,16 @@ xmeninvp ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.24
 xmeninvn ENB EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic, L=0.5 against leakage
 
 * PMOS MIRROR
-* Every copy of PG is a single L=20 device in strong inversion. At L=4 the threshold mismatch of
+* The mirror's own copies of PG are single L=20 devices in strong inversion. At L=4 the threshold mismatch of
 * this mirror set most of each chip's unit current spread, and a stacked L=40 mirror woke up too
 * slowly with the larger PG capacitance.
 xmp1 NG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 10, VSG 1.28 V at ss_cold leaves PG 0.34 V
 xmp2 PG PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmp1
 xmp4 NR PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; matches xmp2, feeds the sink reference
-xmp3 VCM PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on PG, sized for VCM as with one unit
-xmp5 VNC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small gate on PG, VNC needs no accuracy
+* The kit's pfet bin for W=1 and L of 6 to 20 has a negative Pclm at ss, which ngspice's model
+* check rejects, so the small copies are 0.84 wide.
+xmp3 VCM PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=7 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small gate on PG, sized for VCM as with one unit
+xmp5 VNC PG VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=8 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; small gate on PG, VNC needs no accuracy
 
 * BETA MULTIPLIER NMOS, K = 8
 xmn1a NG NG VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 21, two units for a 0.42 mV threshold sigma
