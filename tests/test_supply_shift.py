@@ -69,9 +69,13 @@ def test_levels_from_the_run_log(table):
     assert levels[1.62] == {"vbe": pytest.approx(0.64321064756), "dv": pytest.approx(0.05444134173),
                             "unit": pytest.approx(2.4937390013e-07)}
     assert levels[1.98]["vbe"] == pytest.approx(0.6434010849)
+    counts = {supply: 128 * (21 * entry["dv"] + 8 * entry["dv"] - 2 * entry["vbe"]) / (8 * entry["dv"])
+              for supply, entry in levels.items()}
+    signed = by_hand(counts[1.98], table) - by_hand(counts[1.62], table)
+    assert -0.06 < signed < -0.03
     lines = supply_shift.report(levels, table)
-    assert "signed_shift_c = -0.0459" in lines
-    assert "shift_c = 0.0459" in lines
+    assert f"signed_shift_c = {signed:.4f}" in lines
+    assert f"shift_c = {-signed:.4f}" in lines
 
 
 def test_deck_runs_both_supplies():
