@@ -28,6 +28,38 @@ Bias and front end
   Fix: ``.options method=gear`` in the ratio deck, which then gives the same 0.356 % sigma as the
   device currents did.
 
+Bias supply and matching
+------------------------
+
+* **Reading moved by 0.41 C with the supply.** From 1.62 to 1.98 V at tt the unit current rose
+  6.5 % (``supply`` bench on the old bias). With the bias and the front end on separate supplies,
+  4.1 % came from the front end's side, where the IREF sink's drain follows VDDA, and 2.4 % from
+  the bias's own supply. Once the mirror was long, all of the latter came from M2's drain on PG.
+  Fix: cascodes on M2 and on every sink (next entries).
+* **Long sinks still moved with their drain.** An L=16 or L=20 sink changed by 2.5 % as its drain
+  went from 0.18 to 0.52 V, nearly as much as the L=4 sink (4.0 %). Fix: a cascode on each sink.
+* **No room for a saturated cascode on IREF.** The front end's reference diode leaves IREF only
+  0.17 V above VSS at 1.62 V. Narrow cascodes (W=1 or 2, in moderate inversion) that held the sink
+  drains at 0.02 to 0.09 V starved at the low supply, and the shift was 0.15 to 0.37 C.
+  Fix: wide cascodes (W=4, L=4) that hold the sinks near 0.15 V and run in triode at 1.62 V, with
+  the sink reference built as the same stack, so the copy does not depend on the sinks' drain.
+  The shift is 0.049 C.
+* **VBE spread of 7.5 % of VT at ss_cold.** Threshold sensitivities of the old bias at ss_cold
+  gave 5.6 % from the L=4 pMOS mirror (gm/ID 17), 3.2 % from M1, which set both the loop and the
+  sinks' gate, 1.5 % from the sinks and 0.4 % from M2. Fix: an L=20 mirror (gm/ID 10), a sink
+  reference of its own fed by a fourth mirror device, sinks of 8/16, and M1 and M2 as 2 and 16
+  units of 4/8. The same arithmetic gives 1.8 %, and the model bench's samples 2.1 %.
+* **Stacked L=40 mirror woke up in 36 us.** Two stacked 4/20 devices a copy put 2.8 pF on PG at a
+  gm/ID near 5, and PG recovered from the kick with a time constant of 2 to 3 us (32 us at tt).
+  Fix: small devices for the VCM and VNC copies (28 us), then single 4/20 devices (18 us).
+* **Kick pulled IREF far below its final level.** The L=1 kick held PG near VSS for 2 us against
+  the weaker L=20 diode, so the sinks ran at many times their current and IREF fell to 0.05 V at
+  ss_cold, where the front end's reference recovers with a time constant of about 3 us. Fix: a
+  kick of L=6 and an NG copy of L=1, which ends it about 2 us after EN (14.4 us at ss_cold).
+* **Model bench stopped at ss_cold.** The small copies were first 1 um wide. The kit's pfet bin for
+  W=1 and L of 6 to 20 has a negative Pclm at ss, and the mismatch sample runs, which do not turn
+  off ngspice's model check, stopped with a fatal error. Fix: the small copies are 0.84 um wide.
+
 Front-end layout
 ----------------
 

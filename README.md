@@ -26,7 +26,7 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 | block | file | contents |
 |---|---|---|
-| bias | `spice/bias.spice` | nMOS beta multiplier in weak inversion (K = 8, 280 kOhm res_high_po), EN-gated start-up, IREF (2 units), IBIAS (1 unit), VCM |
+| bias | `spice/bias.spice` | nMOS beta multiplier in weak inversion (K = 8, 280 kOhm res_high_po) with an L=20 pMOS mirror and a cascoded M2, EN-gated start-up, cascoded sinks copying a reference branch of their own for IREF (2 units) and IBIAS (1 unit), VCM |
 | frontend | `spice/frontend.spice`, drawn by `layout/frontend.py` | 3x3 pnp_05v5 array (Q_L corners, Q_H edges, Q_B centre) with 16 dummies, 12-unit stacked pfet mirror with 2 dummies, enable clamp; 37.9 x 86.5 um |
 | ota | `spice/ota.spice` | pMOS-input folded cascode, self-biased cascodes |
 | sampler | `spice/sampler.spice` | 42 cap_mim_m3_1 units in groups 1, 2, 4, 8, 8, 16 (delta-VBE) and 1, 2 (VBE), transmission-gate bottom-plate switches |
