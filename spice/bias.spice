@@ -39,7 +39,7 @@ xrdeg SRC VSS VSS sky130_fd_pr__res_high_po_0p35 l=281 ; about 280 kOhm for 0.25
 
 * M2 CASCODE
 * PG follows VDDA, and M2's drain on PG moved the unit current by 2 % over the supply range.
-xmc2a PG VNC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds D2 near 0.16 V, M2 at 4 VT
+xmc2a PG VNC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; holds D2 near 0.19 V, M2 at about 5 VT
 xmc2b PG VNC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmc2a
 xmc2c PG VNC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmc2a
 xmc2d PG VNC D2 VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmc2a
@@ -54,9 +54,9 @@ xmrefc NR VNC XR VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=
 xmref XR NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; gm/ID 20, area for a 0.3 mV threshold sigma
 
 * OUTPUT SINKS
-* IREF sits only 0.17 V above VSS at 1.62 V, so the cascodes run in triode at the low supply and
-* hold the sink drains near 0.15 V from 1.7 V up. The reference branch has the same stack, so
-* the copy does not depend on how saturated the sinks are.
+* IREF sits only 0.17 V above VSS at 1.62 V. The cascodes then run in triode and the sink drains
+* drop from 0.16 to 0.14 V, which moves IREF by under 1 %. The reference branch has the same
+* stack, so the copy is exact once the cascodes saturate.
 xmiref1c IREF VNC XI1 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gm/ID 22, wide for a small VDS
 xmiref1 XI1 NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmref
 xmiref2c IREF VNC XI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmiref1c
