@@ -16,4 +16,20 @@ module cosim_top (
     .READING(READING)
   );
 
+`ifdef START_RANGE
+  // BENCH START IN L OR H
+  // The reading starts as the repeat that follows an overloaded first conversion in M. Both
+  // registers are deposited at the first clock fall of the wake-up, after START has cleared the
+  // repeat count, and the controller's own logic runs from there.
+  initial begin
+    @(posedge OUT[1]);
+    @(negedge IN[4]);
+    force controller.range_now = 2'(`START_RANGE);
+    force controller.repeats = 2'd1;
+    #1;
+    release controller.range_now;
+    release controller.repeats;
+  end
+`endif
+
 endmodule
