@@ -13,25 +13,46 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from counts import conversions, decision_swaps       # noqa: E402
+from counts import CYCLES, conversions, decision_swaps, levels_after_reset, overload_sequence  # noqa: E402
 from model import chips, controller, subranges       # noqa: E402
 from runners import corner, decks                    # noqa: E402
-from runners.ngspice import read_columns, run        # noqa: E402
+from runners.ngspice import CPU_SECONDS, read_columns, run   # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
+NEIGHBOURS = {-20.0: "L", 60.0: "H"}     # where a first reading in M overloads
+RANGE_CODES = {"L": 0, "M": 1, "H": 2}
+OVERLOADS = {                             # where each corner's first reading overloads M
+    "tt": -20.0,                          # M reads 0 there, the deeper of the two overloads
+    "ss_cold": -20.0,                     # the corner's own temperature, with 1.62 V and slow devices
+    "ff_hot": 60.0,                       # the corner's own temperature, with 1.98 V and fast devices
+}
 DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
 DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
                + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
                + [f"reading{k}" for k in range(11, -1, -1)])
 READING_BITS = DIGITAL_OUT[-12:]
 READING_STEP = 1 / 16                    # C
-STOP = 3.3e-3
 CURVE_TEMPS = np.arange(-25.0, 65.01, 0.5)
 
+# CONTROLLER SEQUENCE
+# The controller sees START at the clock rise at 15 us, wakes for 3 cycles, resets for 1, converts
+# for 128, judges in 1 and, on a repeat, resets for 1 more. VALID rises 17 cycles after the judgement.
+START_EDGE = 15e-6
+REPEAT_START = START_EDGE + (3 + 1 + CYCLES + 1 + 1) * decks.PERIOD
+VALID_TIME = START_EDGE + (3 + 1 + CYCLES + 1 + 17) * decks.PERIOD
+STOP = VALID_TIME + 8 * decks.PERIOD     # a reading that repeats fails here
+REPEAT_CYCLES = 8                        # of the repeat after an overload
+OVERLOAD_STOP = REPEAT_START + REPEAT_CYCLES * decks.PERIOD + 1e-6
 
-def compile_controller(workdir):
-    vvp = (Path(workdir) / "controller.vvp").resolve()
-    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-o", str(vvp),
+
+def compile_controller(workdir, start_range=None):
+    """The controller for d_cosim. With start_range, the wrapper starts the reading in that sub-range
+    as the repeat of an overloaded first conversion in M."""
+    # ngspice lowers the case of the path it passes to Icarus
+    suffix = f"_{start_range.lower()}" if start_range else ""
+    defines = [f"-DSTART_RANGE={RANGE_CODES[start_range]}"] if start_range else []
+    vvp = (Path(workdir) / f"controller{suffix}.vvp").resolve()
+    subprocess.run(["iverilog", "-g2012", *defines, "-I", str(ROOT / "rtl"), "-o", str(vvp),
                     str(ROOT / "bench/cosim_top.sv"), str(ROOT / "rtl/thermo_ctrl.sv")], check=True)
     return vvp
 
@@ -56,7 +77,7 @@ def reading_at_valid(waves, vdd):
     return code - 4096 if code >= 2048 else code
 
 
-def transistor_deck(header, netlist, temp, vvp, vddd):
+def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
     lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level()
     half = vddd / 2
     lines += [
@@ -81,22 +102,54 @@ def transistor_deck(header, netlist, temp, vvp, vddd):
         f"aoutputs [{' '.join('d_' + n for n in DIGITAL_OUT[10:])}] [{' '.join(DIGITAL_OUT[10:])}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
-    saves = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]] + ["v(valid)"]
-             + [f"v({n})" for n in READING_BITS]
-             + ["v(xanalog.strobe)", "v(xanalog.xcomparator.outp)", "v(xanalog.xcomparator.outn)"])
-    lines += decks.control(f"tran 10n {STOP} 0 50n", saves, "conversion.dat", stop_when=f"v(valid) > {half}")
-    return "\n".join(lines), saves
+    stop_when = f"v(valid) > {half}" if until_valid else None
+    lines += decks.control(f"tran 10n {stop:.6g} 0 50n", saves, "conversion.dat", stop_when=stop_when)
+    return "\n".join(lines)
 
 
-def transistor_run(header, netlist, workdir, temp, vvp, vddd, table):
-    deck, saves = transistor_deck(header, netlist, temp, vvp, vddd)
-    run(deck, workdir, "conversion")
+# SAVED NODES
+CONVERSION_SAVES = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]]
+                    + ["v(xanalog.strobe)", "v(xanalog.xcomparator.outp)", "v(xanalog.xcomparator.outn)"])
+READING_SAVES = ["v(valid)"] + [f"v({n})" for n in READING_BITS]
+LEVEL_SAVES = ["v(xanalog.out)", "v(xanalog.vcm)"]
+
+
+def simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid):
+    deck = transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid)
+    run(deck, workdir, "conversion", group=f"conversion {Path(workdir).name}")
     names = [s[2:-1].split(".")[-1] for s in saves]
     columns = read_columns(Path(workdir) / "conversion.dat", names)
     columns["time"] = columns.pop("x")
+    return columns
+
+
+def transistor_run(header, netlist, workdir, temp, vvp, vddd, table, levels=False):
+    """One reading: its conversions, READING, the reversed decisions and, with levels, the waveforms."""
+    saves = CONVERSION_SAVES + READING_SAVES + (LEVEL_SAVES if levels else [])
+    columns = simulate(header, netlist, workdir, temp, vvp, vddd, saves, STOP, until_valid=True)
     if np.max(columns["valid"]) < vddd / 2:
-        raise RuntimeError(f"no reading finished at {temp} C")
-    return conversions(columns, vddd, table), reading_at_valid(columns, vddd), decision_swaps(columns, vddd)
+        raise RuntimeError(f"no reading finished at {temp} C within one conversion")
+    found = conversions(columns, vddd, table)
+    return found, reading_at_valid(columns, vddd), decision_swaps(columns, vddd), columns if levels else None
+
+
+def overload_run(header, netlist, workdir, temp, vvp, vddd, table):
+    """A first conversion in M that leaves the window, its reset, and the first cycles of the repeat."""
+    columns = simulate(header, netlist, workdir, temp, vvp, vddd, CONVERSION_SAVES + LEVEL_SAVES,
+                       OVERLOAD_STOP, until_valid=False)
+    found = conversions(columns, vddd, table, cut_short=True)
+    return found, decision_swaps(columns, vddd), columns
+
+
+def recovery(overload_found, overload_waves, repeat_found, repeat_waves, table, neighbour):
+    """The overload's sequence, checked, and OUT - VCM after the reset in both runs (mV)."""
+    first, repeat = overload_sequence(overload_found, table, neighbour)
+    after_overload = 1e3 * levels_after_reset(overload_waves, repeat["start"], REPEAT_CYCLES)
+    after_wakeup = 1e3 * levels_after_reset(repeat_waves, repeat_found[0]["start"], REPEAT_CYCLES)
+    return {"first": first, "repeat": repeat, "levels_after_overload_mv": after_overload.tolist(),
+            "levels_after_wakeup_mv": after_wakeup.tolist(),
+            "decisions_after_overload": repeat["decisions"][:REPEAT_CYCLES],
+            "decisions_after_wakeup": repeat_found[0]["decisions"][:REPEAT_CYCLES]}
 
 
 def model_count(parameters, subrange, temp):
@@ -110,18 +163,42 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
+    corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    if corner_name not in OVERLOADS:
+        sys.exit(f"no overloaded end is set for the corner {corner_name!r}")
+    overloaded = OVERLOADS[corner_name]
     table = subranges.load()
-    vvp = compile_controller(workdir)
+    vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
 
-    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
-        transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp, vddd, table)
-                      for t in TEMPERATURES}
-        # block simulations for the model, one at a time on a fourth thread
+    # four ngspice runs, and the model's block runs one at a time on a fifth thread
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2) as pool:
+        transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
+                                     levels=t == overloaded) for t in TEMPERATURES}
+        overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
+                               vvp[27.0], vddd, table)
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
-        measured, reading, swaps = {}, {}, {}
+        measured, reading, swaps, waves = {}, {}, {}, {}
         for t, future in transistor.items():
-            measured[t], reading[t], swaps[t] = future.result()
+            measured[t], reading[t], swaps[t], waves[t] = future.result()
+        overload_found, overload_swaps, overload_waves = overload.result()
         parameters = model.result()
+
+    # RECOVERY FROM THE OVERLOAD
+    for temp, name in NEIGHBOURS.items():
+        if measured[temp][0]["range"] != name:
+            sys.exit(f"the reading at {temp} C started in {measured[temp][0]['range']}, not in {name}")
+    shown = recovery(overload_found, overload_waves, measured[overloaded], waves[overloaded], table,
+                     NEIGHBOURS[overloaded])
+    first = shown["first"]
+    print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}")
+    print(f"{overloaded:>4} C  OUT - VCM (mV) at the end of the reset and of P2 in the first "
+          f"{REPEAT_CYCLES} cycles of {shown['repeat']['range']}")
+    print("        after M       " + " ".join(f"{v:7.2f}" for v in shown["levels_after_overload_mv"]))
+    print("        after wake-up " + " ".join(f"{v:7.2f}" for v in shown["levels_after_wakeup_mv"]))
+    print(f"{overloaded:>4} C  first decisions of {shown['repeat']['range']}: "
+          f"after M {shown['decisions_after_overload']}, after wake-up {shown['decisions_after_wakeup']}")
+    print(f"{overloaded:>4} C  decision_swaps in the overload run = {len(overload_swaps)}")
+    measured[overloaded] = [first] + measured[overloaded]
 
     errors = []
     decoded = {}
@@ -138,8 +215,12 @@ def main():
             print(f"{temp:>4} C  {subrange.name}  count {conversion['count']:>3}  model {expected:>3}"
                   f"  {'compared' if compared else 'outside the window, not compared'}")
         predicted, _, _ = controller.reading(lambda name: model_count(parameters, table[name], temp), table)
-        if [r["range"] for r in rows] != [name for name, _ in predicted]:
-            print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {[n for n, _ in predicted]}")
+        # the first conversion in M is left out at the end that does not overload
+        predicted = [name for name, _ in predicted]
+        if temp in NEIGHBOURS and temp != overloaded and predicted[0] == "M" and len(predicted) > 1:
+            predicted = predicted[1:]
+        if [r["range"] for r in rows] != predicted:
+            print(f"{temp:>4} C  ranges run {[r['range'] for r in rows]}, model predicts {predicted}")
         final = rows[-1]
         decoded[temp] = float(chips.readings(final["count"], final["range"], table))
         readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp],
@@ -155,7 +236,18 @@ def main():
         counts = chips.counts(chips.nominal(), parameters.fronts[subrange.name], subrange, CURVE_TEMPS,
                               parameters.idle, parameters.threshold)[0]
         curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "count": counts.tolist()}
-    report = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "readings": readings, "model": curves}
+    overload_report = {"temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"],
+                       "levels_after_overload_mv": shown["levels_after_overload_mv"],
+                       "levels_after_wakeup_mv": shown["levels_after_wakeup_mv"],
+                       "decision_swaps_s": overload_swaps.tolist()}
+    minutes = {group: seconds / 60 for group, seconds in sorted(CPU_SECONDS.items())
+               if group.startswith("conversion")}
+    minutes["model block runs"] = sum(seconds for group, seconds in CPU_SECONDS.items()
+                                      if not group.startswith("conversion")) / 60
+    print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
+          + f", total {sum(minutes.values()):.2f}")
+    report = {"corner": corner_name, "readings": readings, "overload": overload_report, "model": curves,
+              "cpu_minutes": minutes}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
     if not errors:
         sys.exit("no conversion had a model count inside the window")
@@ -166,10 +258,11 @@ def main():
     if differing:
         sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
     # a reversed decision is made up by the loop, so the counts alone would not show it
-    swapped = [t for t in TEMPERATURES if len(swaps[t])]
+    swapped = [f"{t} C ({len(swaps[t])})" for t in TEMPERATURES if len(swaps[t])]
+    if len(overload_swaps):
+        swapped.append(f"{overloaded} C in the overload run ({len(overload_swaps)})")
     if swapped:
-        sys.exit("the comparator reversed decisions before its reset at "
-                 + ", ".join(f"{t} C ({len(swaps[t])})" for t in swapped))
+        sys.exit("the comparator reversed decisions before its reset at " + ", ".join(swapped))
 
 
 if __name__ == "__main__":

@@ -41,12 +41,13 @@ def checked_time(waves, needed):
     return time
 
 
-def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
-    """Every complete conversion as a dict of range, count, a0, a1 and b.
+def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False):
+    """Every complete conversion as a dict of range, count, a0, a1, b and decisions.
 
     A conversion starts at the rising clock edge where INT_RST falls. Its decisions are COMP at the
     next `cycles` rising edges, each read `guard` ahead of the edge, and its unit counts are DV and
-    VB read early in each clock-high phase, where the integrator takes its charge.
+    VB read early in each clock-high phase, where the integrator takes its charge. With cut_short,
+    the last conversion may end early, and it is returned with the decisions it has.
     """
     needed = ["time", "clk", "comp", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
     time = checked_time(waves, needed)
@@ -58,10 +59,11 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
     else:
         raise WaveformError("no clock")
     found = []
-    for start in starts:
+    for index, start in enumerate(starts):
         opening = edges[edges <= start]
         following = edges[edges > start][:cycles]
-        if len(opening) == 0 or len(following) < cycles:
+        last = index == len(starts) - 1
+        if len(opening) == 0 or len(following) == 0 or (len(following) < cycles and not (cut_short and last)):
             raise WaveformError(f"conversion from {start:.6g} s has only {len(following)} clock edges")
         decisions = level_at(time, np.asarray(waves["comp"]), following - guard, half)
         # cycle k integrates after edge k-1 with the units that decision k-1 chose
@@ -85,7 +87,8 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9):
             raise WaveformError(f"conversion from {start:.6g} s has units a0={a0} a1={a1} b={b} "
                                 "that match no sub-range")
         found.append({"start": float(start), "range": name, "count": int(decisions.sum()),
-                      "a0": int(a0), "a1": a1, "b": int(b)})
+                      "a0": int(a0), "a1": a1, "b": int(b), "cycles": len(following),
+                      "decisions": "".join("1" if one else "0" for one in decisions)})
     return found
 
 
@@ -110,3 +113,46 @@ def decision_swaps(waves, vdd):
         if np.any(inside > vdd / 2) and np.any(inside < -vdd / 2):
             swapped.append(float(rise))
     return np.array(swapped)
+
+
+def levels_after_reset(waves, start, cycles, lead=20e-9):
+    """OUT - VCM at the end of the integrating phase of the reset cycle before `start` and of the
+    first `cycles` conversion cycles after it, read `lead` ahead of each falling clock edge."""
+    needed = ["time", "clk", "out", "vcm"]
+    time = checked_time(waves, needed)
+    clock = np.asarray(waves["clk"], float)
+    half = (np.max(clock) + np.min(clock)) / 2
+    falls = crossings(time, clock, half, rising=False)
+    before = falls[falls < start]
+    after = falls[falls > start][:cycles]
+    if len(before) == 0 or len(after) < cycles:
+        raise WaveformError(f"the run holds {len(after)} of {cycles} cycles after the reset at {start:.6g} s")
+    when = np.r_[before[-1], after] - lead
+    if when[0] < time[0]:
+        raise WaveformError("the reset cycle starts before the run")
+    out = np.interp(when, time, np.asarray(waves["out"], float))
+    return out - np.interp(when, time, np.asarray(waves["vcm"], float))
+
+
+def overload_sequence(found, table, neighbour):
+    """The overloaded first conversion in M and the start of its repeat in `neighbour`.
+
+    The first conversion must be a whole one in M with its count outside the window on the side of
+    the neighbour, and the run must go on into the neighbour and hold no third conversion.
+    """
+    ranges = [conversion["range"] for conversion in found]
+    if len(found) != 2:
+        raise WaveformError(f"the overload run holds the conversions {ranges}, not M and its repeat")
+    first, repeat = found
+    if first["range"] != "M" or first["cycles"] != CYCLES:
+        raise WaveformError(f"the overload run starts with {first['range']} over {first['cycles']} cycles, "
+                            "not a whole conversion in M")
+    below = first["count"] < table.window_low
+    above = first["count"] > table.window_high
+    expected = "L" if below else "H" if above else None
+    if expected is None:
+        raise WaveformError(f"M read {first['count']}, inside the window {table.window_low} to {table.window_high}")
+    if expected != neighbour or repeat["range"] != neighbour:
+        raise WaveformError(f"M read {first['count']} and the repeat ran in {repeat['range']}, "
+                            f"where an overload toward {neighbour} was expected")
+    return first, repeat

@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from counts import WaveformError, conversions, crossings, decision_swaps
+from counts import (CYCLES, WaveformError, conversions, crossings, decision_swaps, levels_after_reset,
+                    overload_sequence)
 from model import subranges
 
 VDD = 1.8
@@ -194,3 +195,98 @@ def test_missing_or_garbled_latch_waveforms_fail():
         decision_swaps(dict(waves, strobe=np.zeros_like(waves["strobe"])), VDD)
     with pytest.raises(WaveformError):
         decision_swaps(dict(waves, time=waves["time"][::-1].copy()), VDD)
+
+
+def bits(decisions):
+    return "".join("1" if one else "0" for one in decisions)
+
+
+def test_repeat_cut_short_is_read_only_when_asked(table):
+    rng = np.random.default_rng(11)
+    first = rng.random(128) < 0.03
+    second = rng.random(128) < 0.4
+    waves = synthetic_run([first, second], ["M", "L"], table)
+    found = conversions(waves, VDD, table)
+    assert found[0]["decisions"] == bits(first)
+    # the second conversion starts at the clock rise at 132.5 periods; keep its first 8 cycles
+    keep = waves["time"] < 132.5 * PERIOD + 8 * PERIOD + 2 * STEP
+    cut = {name: value[keep] for name, value in waves.items()}
+    with pytest.raises(WaveformError):
+        conversions(cut, VDD, table)
+    whole, repeat = conversions(cut, VDD, table, cut_short=True)
+    assert (whole["range"], whole["cycles"], whole["count"]) == ("M", CYCLES, int(first.sum()))
+    assert (repeat["range"], repeat["cycles"]) == ("L", 8)
+    assert repeat["decisions"] == bits(second[:8])
+    assert repeat["count"] == int(second[:8].sum())
+
+
+def level_run(offsets, reset_level, cycles_before=3):
+    """A clock, VCM at 0.55 V and OUT - VCM that holds `reset_level` at the end of the reset
+    cycle's clock-high phase and offsets[k] at the end of that of cycle k after it. Elsewhere
+    OUT - VCM is 0.1 V, so a level read at the wrong edge shows."""
+    cycles = cycles_before + 1 + len(offsets) + 1
+    time = np.arange(0, cycles * PERIOD, STEP / 5)
+    rises = PERIOD / 2 + PERIOD * np.arange(cycles)
+    clk = square(time, [(r, r + PERIOD / 2) for r in rises])
+    difference = np.full_like(time, 0.1)
+    ends = rises[cycles_before:cycles_before + 1 + len(offsets)] + PERIOD / 2
+    for end, value in zip(ends, [reset_level] + list(offsets)):
+        difference[(time >= end - 200e-9) & (time < end)] = value
+    start = rises[cycles_before + 1] + 2e-9
+    return {"time": time, "clk": clk, "vcm": np.full_like(time, 0.55), "out": 0.55 + difference}, start
+
+
+def test_levels_after_reset():
+    offsets = [0.030, 0.010, -0.020, 0.004]
+    waves, start = level_run(offsets, 0.002)
+    assert levels_after_reset(waves, start, 4) == pytest.approx([0.002] + offsets, abs=1e-9)
+    assert levels_after_reset(waves, start, 2) == pytest.approx([0.002, 0.030, 0.010], abs=1e-9)
+    # read at the rising edges, every level would be 0.1 V
+    inverted = dict(waves, clk=VDD - waves["clk"])
+    assert levels_after_reset(inverted, start, 4)[1] == pytest.approx(0.1)
+
+
+def test_levels_after_reset_fail_on_short_or_missing_input():
+    waves, start = level_run([0.03, 0.01], 0.002)
+    with pytest.raises(WaveformError):
+        levels_after_reset(waves, start, 5)
+    with pytest.raises(WaveformError):
+        levels_after_reset(waves, waves["time"][0] + 1e-9, 1)
+    without = dict(waves)
+    del without["vcm"]
+    with pytest.raises(WaveformError):
+        levels_after_reset(without, start, 2)
+    nan = dict(waves, out=waves["out"].copy())
+    nan["out"][10] = np.nan
+    with pytest.raises(WaveformError):
+        levels_after_reset(nan, start, 2)
+
+
+def conversion(name, count, cycles=CYCLES):
+    return {"range": name, "count": count, "cycles": cycles, "start": 0.0, "decisions": ""}
+
+
+def test_overload_sequence_in_both_directions(table):
+    below, above = table.window_low - 4, table.window_high + 3
+    first, repeat = overload_sequence([conversion("M", below), conversion("L", 3, 8)], table, "L")
+    assert (first["count"], repeat["range"]) == (below, "L")
+    first, repeat = overload_sequence([conversion("M", above), conversion("H", 6, 8)], table, "H")
+    assert (first["count"], repeat["range"]) == (above, "H")
+
+
+def test_overload_sequence_refuses_other_sequences(table):
+    below, above = table.window_low - 4, table.window_high + 3
+    refused = [
+        ([conversion("M", below), conversion("L", 3, 8)], "H"),        # overloaded at the other end
+        ([conversion("M", above), conversion("L", 3, 8)], "L"),        # M above the window, yet L
+        ([conversion("M", below), conversion("H", 3, 8)], "L"),        # repeat in the wrong sub-range
+        ([conversion("M", table.window_low), conversion("L", 3, 8)], "L"),   # inside the window
+        ([conversion("L", below), conversion("L", 3, 8)], "L"),        # first conversion not in M
+        ([conversion("M", below, 60), conversion("L", 3, 8)], "L"),    # M cut short
+        ([conversion("M", below)], "L"),                               # no repeat
+        ([conversion("M", below), conversion("L", 3), conversion("M", 90, 8)], "L"),
+        ([], "L"),
+    ]
+    for found, neighbour in refused:
+        with pytest.raises(WaveformError):
+            overload_sequence(found, table, neighbour)
