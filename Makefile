@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # CROSSINGS OF THE RANGES
 CROSSINGS := ff_hot_low_supply ss_hot ff_cold ff_cold_low_supply ss_cold_passives_low ff_hot_passives_high
 CROSSING_BENCHES := bias:startup bias:wakeup frontend:ratio ota:loop integrator:integrator \
-	comparator:comparator phasegen:phasegen analog:power analog:powerdown
+	comparator:comparator comparator:comparator_timing phasegen:phasegen analog:power analog:powerdown
 CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),\
 	build/crossings/$(lastword $(subst :, ,$(pair)))/$(corner).status))
 empty :=

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
 # Nominal runs of the design review's findings at every corner: the integrator's charge per cycle
-# (R1), the phase timing (R11), the comparator threshold that the model takes and the comparator
-# kickback (R13). The integrator and comparator rows run mismatch samples, which are left out here.
+# (R1), the phase timing (R11), the comparator threshold that the model takes, its decision time and
+# supply current, and the comparator kickback (R13). The integrator and comparator rows run mismatch
+# samples, which are left out here.
 set -uo pipefail
 status=0
-for bench in integrator phasegen comparator kickback; do
+for bench in integrator phasegen comparator comparator_timing kickback; do
   for corner in tt ss_cold ff_hot; do
     output=$(signoff sim signoff/thermo.toml "$bench" --corner "$corner" --samples 0 2>&1)
     line=$(grep -E "^$bench $corner: [A-Za-z_0-9]+=" <<< "$output")
