@@ -95,6 +95,8 @@ Phase generator, comparator and sampler
   deck presets the previous decision at -20 and +20 mV, which lie on the wrong side of a
   threshold beyond 20 mV. Not fixed: every sample's threshold was read, and the row runs at tt,
   where no sample reaches 20 mV. Presetting at the threshold plus and minus 20 mV would remove it.
+  The measure has since moved to the nominal deck ``bench/comparator_timing.sp``, so the mismatch
+  samples no longer run it.
 
 * **Latch reverses some decisions before its reset.** In the tt 27 C conversion (extracted front
   end), COMP 30 ns after the clock fall differed from the value that the controller registered in
@@ -358,3 +360,81 @@ Tries:
   -0.553 to -0.563 mV. Not taken.
 * **Four sampled cycles in place of eight**, read from the unchanged bench's data. VBE moved by
   7 uV in L and H, where the shift is printed to 1 uV. Not taken.
+
+The conversion bench and the integrator and comparator decks were timed next, each with ``signoff
+sim`` at one corner and the extracted front end, while other simulations kept two to four more
+cores of the machine busy. A bench's CPU time is the user and system time of its ``signoff sim``,
+and the conversion bench now also prints the CPU time of each of its ngspice runs.
+
+The conversion bench ran three readings at a corner, each on one ngspice thread, and those at -20
+and 60 C held two 128-cycle conversions each, the first in M and the repeat in L or H. It now has
+four ngspice runs of at most one conversion each, and the model's block runs on a fifth thread:
+
+* a reading at 27 C, whose first conversion is in M as before,
+* readings at -20 and 60 C that start in L and H, where the co-simulation wrapper deposits the
+  controller's sub-range and a repeat count of 1 once START has been taken (``-DSTART_RANGE``),
+* an overload run at one end, which converts in M, resets and stops 8 cycles into the repeat.
+
+A reading that does not finish within one conversion fails the bench, and so does an overload run
+whose first conversion is not a whole one in M outside the window, followed by L below it or H
+above it. M is overloaded at -20 C at tt and ss_cold and at 60 C at ff_hot. The bench prints OUT -
+VCM at the end of P2 in the reset cycle and in the first 8 repeat cycles of the overload run, beside
+the same cycles of the reading that started in L or H, and the first 8 decisions of both.
+
+Runs of ``signoff sim signoff/thermo.toml conversion --corner CORNER``, extracted front end:
+
+============================================  =================  =================  =================
+figure                                        tt                 ss_cold            ff_hot
+============================================  =================  =================  =================
+overloaded M, count                           0 at -20 C         0 at -20 C         128 at 60 C
+counts at -20, 27 and 60 C                    L 37, M 84, H 105  L 39, M 85, H 106  L 36, M 83, H 105
+count_error (counts)                          1                  0                  1
+decision_swaps in every run                   0                  0                  0
+OUT - VCM after the reset, both runs (mV)     0.022              -0.015             -0.005
+largest difference in the repeat cycles (mV)  0.020              0.020              0.061
+first 8 repeat decisions                      the same           the same           the same
+CPU of each conversion run (min)              not printed        8.99 to 9.41       8.74 to 9.52
+CPU of the model's block runs (min)           not printed        4.66               4.76
+whole bench, CPU and wall (min)               38.0 and 8.9       41.7 and 9.8       41.7 and 9.6
+============================================  =================  =================  =================
+
+Every count_error and decoded temperature is the one in the sign-off run of commit 7158ef3, and
+every READING equals the model's decode. A copy of the unchanged bench at tt, run the same way
+on the same machine, gave the same counts in 44.5 CPU-min and 16.4 min of wall time. Its runs at
+-20 and 60 C took 16.3 and 15.4 CPU-min and its run at 27 C 8.3, and its model block runs 4.4.
+The bench's wall time is now that of one conversion, and its CPU time fell by 15 % at tt. Taken.
+
+Tries:
+
+* **Trapezoidal integration with** ``xmu=0.495`` (400 us at tt and 27 C, 101.6 s). The latch
+  reversed 2 of the first 34 decisions, at 180 and 280 us, and the decisions differed from those
+  of Gear from the 13th on. Not taken.
+* **Integrator reset 14 us after EN.** The integrator deck reset the modulator 34 us after EN and
+  fitted 12 cycles over 160 us. With the reset cycle starting 14 us after EN, later than the
+  slowest wake-up at any crossing (11.6 us), and the same 12 cycles over 140 us, 30 samples at tt
+  gave a sigma of 0.0254 fC against 0.0243 fC from the unchanged deck in the same session, with
+  22.4 CPU-min against 25.3. Sample by sample, charge_fc moved by 0.0046 fC sigma (at most
+  0.011 fC) with a mean shift of -0.0004 fC. The nominal run read -0.1546 fC against -0.1537 fC,
+  and reset_offset_mv 2.144 against 2.107. Taken with the next change.
+* **Eight fitted cycles.** From the 140 us runs' levels, the first 8 cycles give a sigma of
+  0.02541 fC against 0.02542 fC from 12, and move each sample by 0.0027 fC sigma (at most
+  0.0069 fC). Six cycles gave 0.02506 and four 0.02410. The level step of a cycle scatters by
+  about 42 uV about its sample's mean, which sets this spread. The deck now stops at 100 us. The
+  30 samples at tt gave a sigma of 0.02541 fC in 17.5 CPU-min (25.3 before), and the nominal run
+  read -0.1508 fC, reset_offset_mv 2.096 and last_offset_mv -2.90 (now the eighth cycle's level),
+  in 42 s against 56 s. The nominal runs of the other corners moved by as much as that scatter
+  allows. At ss_cold the deck read -0.0566 fC, against -0.0479 fC from the unchanged deck and
+  -0.0518 fC with the early reset and 12 cycles, and at ff_hot -0.2435 fC against -0.2477 fC.
+  reset_offset_mv moved from 1.003 to 1.147 and from 3.448 to 3.402. Taken.
+* **Comparator offset in 12 bisection steps** in place of 15. The nominal threshold at tt moved
+  from -3.2574 to -3.2666 mV, within the 0.029 mV that 12 steps resolve. The deck with the offset
+  alone took 24.1 s with 15 steps and 20.0 s with 12, against 36.0 s for the unchanged deck. The
+  30 samples at tt gave a sigma of 8.800 mV (8.80 before) in 10.4 CPU-min. Taken.
+* **Decision time and supply currents in a nominal deck.** They took a third of each sample's
+  time. ``bench/comparator_timing.sp`` keeps the unchanged deck's 15-step bisection and prints
+  decision_ns 6.2505, idd_run_ua 0.0092231 and idd_off_na 0.035338 at tt, the same as before, in
+  36.0 s. ``make review`` and ``make crossings`` run it, and no row does. Taken.
+* **Binary output** (not tried). A reading run's ASCII data holds 27 vectors at about 110000 time
+  points in 107 MB, and the bench reads it in 0.6 s of CPU time.
+* **Faster clock while decoding** (not tried). The 17 cycles after the judgement hold 3.7 % of a
+  reading run's time points at tt, and the 55 us before the first decision 3.3 %.

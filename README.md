@@ -169,7 +169,7 @@ make test         # pytest, signoff run on every configuration in signoff/, and 
 |---|---|
 | `make release` | `signoff run --release` on every configuration: the whole run with the release bars |
 | `make corner-mismatch` | 30 mismatch samples of the integrator and comparator at ss_cold and ff_hot |
-| `make review` | the integrator, phase generator, comparator and kickback benches at every corner |
+| `make review` | the integrator, phase generator, comparator, comparator timing and kickback benches at every corner |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, written to `doc/crossings.rst` |
 | `make supply` | the reading's shift between 1.62 and 1.98 V at tt and 27 C |
 | `make params` | controller thresholds and decode constants from the typical-corner model with the extracted front end |
