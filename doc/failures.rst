@@ -393,22 +393,24 @@ decision_swaps in every run                   0                  0              
 OUT - VCM after the reset, both runs (mV)     0.022              -0.015             -0.005
 largest difference in the repeat cycles (mV)  0.020              0.020              0.061
 first 8 repeat decisions                      the same           the same           the same
-CPU of each conversion run (min)              not printed        8.99 to 9.41       8.74 to 9.52
-CPU of the model's block runs (min)           not printed        4.66               4.76
-whole bench, CPU and wall (min)               38.0 and 8.9       41.7 and 9.8       41.7 and 9.6
+CPU of each conversion run (min)              8.76 to 9.28       8.99 to 9.41       8.74 to 9.52
+CPU of the model's block runs (min)           4.46               4.66               4.76
+whole bench, CPU and wall (min)               40.6 and 9.4       41.7 and 9.8       41.7 and 9.6
 ============================================  =================  =================  =================
 
 Every count_error and decoded temperature is the one in the sign-off run of commit 7158ef3, and
-every READING equals the model's decode. A copy of the unchanged bench at tt, run the same way
-on the same machine, gave the same counts in 44.5 CPU-min and 16.4 min of wall time. Its runs at
--20 and 60 C took 16.3 and 15.4 CPU-min and its run at 27 C 8.3, and its model block runs 4.4.
-The bench's wall time is now that of one conversion, and its CPU time fell by 15 % at tt. Taken.
+every READING equals the model's decode. An earlier run at tt, before the bench printed the CPU
+time of each run, gave the same figures in 38.0 CPU-min and 8.9 min. A copy of the unchanged bench
+at tt, run the same way on the same machine, gave the same counts in 44.5 CPU-min and 16.4 min of
+wall time. Its runs at -20 and 60 C took 16.3 and 15.4 CPU-min and its run at 27 C 8.3, and its
+model block runs 4.4. The bench's wall time is now that of one conversion, and its CPU time fell
+by 9 to 15 % at tt. Taken.
 
 Tries:
 
-* **Trapezoidal integration with** ``xmu=0.495`` (400 us at tt and 27 C, 101.6 s). The latch
-  reversed 2 of the first 34 decisions, at 180 and 280 us, and the decisions differed from those
-  of Gear from the 13th on. Not taken.
+* **Trapezoidal integration with** ``xmu=0.495`` (400 us at tt and 27 C, 101.6 s of CPU). The
+  latch reversed 2 of the first 34 decisions, at 180 and 280 us, and the decisions differed from
+  those of Gear from the 13th on. Not taken.
 * **Integrator reset 14 us after EN.** The integrator deck reset the modulator 34 us after EN and
   fitted 12 cycles over 160 us. With the reset cycle starting 14 us after EN, later than the
   slowest wake-up at any crossing (11.6 us), and the same 12 cycles over 140 us, 30 samples at tt
@@ -425,7 +427,9 @@ Tries:
   in 42 s against 56 s. The nominal runs of the other corners moved by as much as that scatter
   allows. At ss_cold the deck read -0.0566 fC, against -0.0479 fC from the unchanged deck and
   -0.0518 fC with the early reset and 12 cycles, and at ff_hot -0.2435 fC against -0.2477 fC.
-  reset_offset_mv moved from 1.003 to 1.147 and from 3.448 to 3.402. Taken.
+  reset_offset_mv moved from 1.003 to 1.147 and from 3.448 to 3.402. The 30 samples at ss_cold,
+  where the bias wakes slowest, gave a sigma of 0.0194 fC in 16.3 CPU-min, against 0.0193 fC from
+  ``make corner-mismatch`` with the unchanged deck. Taken.
 * **Comparator offset in 12 bisection steps** in place of 15. The nominal threshold at tt moved
   from -3.2574 to -3.2666 mV, within the 0.029 mV that 12 steps resolve. The deck with the offset
   alone took 24.1 s with 15 steps and 20.0 s with 12, against 36.0 s for the unchanged deck. The
