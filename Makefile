@@ -3,9 +3,10 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 # CROSSINGS OF THE RANGES
-CROSSINGS := ff_hot_low_supply ss_hot ff_cold ff_cold_low_supply ss_cold_passives_low ff_hot_passives_high
+CROSSINGS := ff_hot_low_supply ss_hot ff_cold ff_cold_low_supply ss_cold_passives_low ss_hot_passives_low \
+	ff_hot_passives_high
 CROSSING_BENCHES := bias:startup bias:wakeup frontend:ratio ota:loop integrator:integrator \
-	comparator:comparator comparator:comparator_timing phasegen:phasegen analog:power analog:powerdown
+	comparator:comparator comparator:comparator_timing phasegen:phasegen analog:power analog:powerdown bias:supply
 CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),\
 	build/crossings/$(lastword $(subst :, ,$(pair)))/$(corner).status))
 empty :=

@@ -103,7 +103,9 @@ def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
     stop_when = f"v(valid) > {half}" if until_valid else None
-    lines += decks.control(f"tran 10n {stop:.6g} 0 50n", saves, "conversion.dat", stop_when=stop_when)
+    # A 500 ns maximum step left every decision and the charge balance of a tt reading as they were
+    # with 50 ns, in a fifth less CPU time. The steps near the phase edges are the truncation's own.
+    lines += decks.control(f"tran 10n {stop:.6g} 0 500n", saves, "conversion.dat", stop_when=stop_when)
     return "\n".join(lines)
 
 

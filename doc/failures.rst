@@ -59,6 +59,24 @@ Bias supply and matching
 * **Model bench stopped at ss_cold.** The small copies were first 1 um wide. The kit's pfet bin for
   W=1 and L of 6 to 20 has a negative Pclm at ss, and the mismatch sample runs, which do not turn
   off ngspice's model check, stopped with a fatal error. Fix: the small copies are 0.84 um wide.
+* **Reading moved by 0.40 C with the supply at ss, res low and 60 C.** Found in the review of the
+  cascoded bias and kept as the crossing ss_hot_passives_low of ``make crossings``, whose
+  ``supply`` run reads 0.4021 C against the 0.15 C that the ``supply_shift`` row holds at tt. The
+  front end's 2-unit reference diode leaves IREF only 0.117 V above VSS there at 1.62 V, so the
+  IREF cascode has 13 mV across it against a saturation voltage of 136 mV, the sink's drain sits
+  at 0.103 V against the reference's 0.188 V, and the unit is 5.3 % lower than at 1.98 V. Three
+  changes of the bias alone were tried, each through the ``supply`` bench's deck and decode at
+  that crossing and at tt:
+
+  - IREF cascodes removed: 0.45 C at the crossing, 0.20 C at tt.
+  - VNC lowered (its diode 4 um wide): 0.21 C and 0.14 C, but the unit fell 18 % because M2's
+    cascode lost its margin.
+  - a cascode bias of its own for the sinks, lower than VNC: 0.37 C and 0.31 C with a 4 um diode,
+    0.44 C and 0.10 C with a 16 um one.
+
+  Not fixed. The headroom must come from the front end's reference diode, which is drawn, so the
+  miss stays in ``signoff/pending``. The same crossing at -20 C (ss_cold_passives_low) reads
+  0.148 C.
 
 Front-end layout
 ----------------
@@ -474,3 +492,22 @@ Tries:
   points in 107 MB, and the bench reads it in 0.6 s of CPU time.
 * **Faster clock while decoding** (not tried). The 17 cycles after the judgement hold 3.7 % of a
   reading run's time points at tt, and the 55 us before the first decision 3.3 %.
+
+The next tries changed one option of the 27 C reading's deck at tt, taken from a run of the conversion
+bench made before the bias was cascoded, with OUT and VCM saved as well. Each ran as one ngspice
+thread beside two to six other simulations. The unchanged deck took 644.9 s of user time and read M 84
+with no reversed decision. The charge balance of a run is its count plus the change of OUT - VCM over
+the conversion, read 20 ns ahead of each clock fall, over the difference of the mean steps after a
+zero and after a one. It was 82.923 counts, with steps of +35.479 and -18.858 mV.
+
+* **Truncation tolerance with Gear** (``trtol=3`` and ``trtol=7`` in place of 1). The data files
+  were the same as the unchanged deck's to the byte, in 638.1 and 678.4 s. Under Gear the option
+  moves no step of this deck. No gain.
+* **Maximum step of 200 ns** in place of 50 ns. 543.5 s (16 % less), M 84, no reversal, 19 % fewer
+  time points. One marginal decision went the other way, so the later levels differ by up to one
+  step, and the charge balance read 82.927 with steps of +35.481 and -18.857 mV. Not taken, since
+  the next try saved more and moved nothing.
+* **Maximum step of 500 ns.** 517.9 s (20 % less), M 84, no reversal, 22 % fewer time points. Every
+  decision was the same, OUT - VCM at each clock fall lay within 0.10 mV of the unchanged deck's
+  (mean -8.7 uV), and the charge balance and steps were the same to the last digit. Taken for every
+  run of the conversion bench.
