@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below names its failing case, the fix that went into the
-plan, and the test or run that covers it now. Runs that do not exist yet are said so in the last
+plan, and the test or run that covers it now. The cascoded bias was reviewed in the same way, with
+the requirements and the changed bias alone, and R16 and R17 are its findings. Runs that do not exist yet are said so in the last
 column, and stand in ``signoff/pending``.
 
 .. list-table::
@@ -24,12 +25,10 @@ column, and stand in ``signoff/pending``.
      - ``integrator`` bench (charge per cycle with no input, every corner); the conversion bench's
        own idle-modulator run that feeds the model. Row ``integrator_mismatch`` runs the bench on
        30 fixed-seed mismatch samples at tt in ``make test``. Its sigma may be 0.060 fC, which the
-       comment beside the row derives from the error budget. The schematic gave a sigma of
-       0.0244 fC with a mean of -0.159 fC (``signoff sim signoff/thermo.toml integrator --corner tt
-       --samples 30``), and the sign-off run of commit 61d4459, with the extracted front end,
-       0.0243 fC. The model bench draws each chip's drift per cycle with the row's bound as its
-       sigma at every corner, and ``make corner-mismatch`` gave 0.0193 fC at ss_cold and
-       0.0380 fC at ff_hot.
+       comment beside the row derives from the error budget. The sign-off run of commit 20e8a9a,
+       with the extracted front end, gave 0.0204 fC. The model bench draws each chip's drift per
+       cycle with the row's bound as its sigma at every corner, and ``make corner-mismatch`` gave
+       0.0165 fC at ss_cold and 0.0302 fC at ff_hot.
    * - R2
      - high
      - Chopping set at the rising edge changed the nodes of cycle 64 between P1 and P2.
@@ -76,8 +75,16 @@ column, and stand in ``signoff/pending``.
    * - R8
      - medium
      - Five conversions in one bench run took over 15 minutes.
-     - The three temperatures run as three single-thread ngspice runs side by side.
-     - Bench run times in the conversion bench's log; CI time in the README.
+     - The three temperatures run as three single-thread ngspice runs side by side. Later, with
+       two conversions in each run at -20 and 60 C, CI took 41.5 min on 8 cores and 134 min on 2,
+       so no run now holds more than one 128-cycle conversion. The readings at -20 and 60 C start in
+       L and H, where the co-simulation wrapper sets the controller's sub-range, and a fourth run
+       converts the overloaded first conversion in M, resets and stops 8 cycles into the repeat,
+       at -20 C at tt and ss_cold and at 60 C at ff_hot.
+     - The conversion bench prints the CPU time of each run and, for the overload, OUT - VCM and
+       the first decisions of the repeat beside those of the run that started in L or H. It
+       fails if the overload does not run M outside the window and then the neighbour.
+       CI time by bench in the README.
    * - R9
      - medium
      - A straight-line decode per sub-range left 0.47 C after trim.
@@ -114,12 +121,11 @@ column, and stand in ``signoff/pending``.
        into an inlined copy of the kit's ``parameters_res_*.spice``, because a ``.param`` after
        ``models_global.spice`` left VBE unchanged.
      - ``temp_error`` (model bench, model with block runs on the extracted front end) judges the
-       error with process spread. In ``signoff sim signoff/thermo.toml model --corner tt``, and
-       the same at ss_cold and ff_hot, the grid moved VBE by 0.997 to 1.005 times
-       VT ln(sw_rdp/197). The worst of 1000 chips was 0.94, 1.06 and 1.06 C with process spread
-       and 0.81, 1.00 and 0.81 C without, so the spread adds 13, 6 and 24 % of the worst at tt,
-       ss_cold and ff_hot. The worst chip with spread at ss_cold and ff_hot has sw_rdp 217 and
-       res_high_po 289 (IS 9 % low and the bias resistor 11 % low, both raising VBE).
+       error with process spread. In the sign-off run of commit 20e8a9a the grid moved VBE by
+       0.997 to 1.005 times VT ln(sw_rdp/197) at every corner. The worst of 1000 chips was 0.94 C
+       with process spread at tt, ss_cold and ff_hot, and 0.88, 0.94 and 0.75 C without, so the
+       spread adds 7, 0 and 20 % of the worst. Before the bias was cascoded (commit d15ba95) the
+       figures were 0.94, 1.06 and 1.06 C with spread and 0.81, 1.00 and 0.81 C without.
        ``tests/test_process.py`` covers the interpolation, the split-normal draw, the IS check and
        the share.
    * - R13
@@ -132,13 +138,14 @@ column, and stand in ``signoff/pending``.
        decision, and the model takes it with the drift per cycle.
      - ``kickback`` bench (every corner, in ``make review``, with the extracted front end). It
        compares the Cint charge of cycles that decide with cycles whose latch is held in reset,
-       forces each decision at two levels of OUT and takes the charge at OUT = VCM. At tt, ss_cold
-       and ff_hot a decision forced to 1 leaves -0.148, -0.046 and -0.258 fC (-1.64, -0.60 and
-       -2.57 counts over 128 cycles of M), and one forced to 0 leaves -0.145, -0.036 and
-       -0.255 fC (-1.60, -0.47 and -2.53 counts). The decision-dependent part is -0.04, -0.13 and
-       -0.04 counts, under the half count at which the phase scheme would have to change. Conversion
-       rows (``conversion`` bench, extracted front end against the model, in the sign-off run of
-       commit 61d4459): count error 1, 0 and 1 at tt, ss_cold and ff_hot.
+       forces each decision at two levels of OUT and takes the charge at OUT = VCM. In ``make
+       review`` on commit ebcce95, at tt, ss_cold and ff_hot, a decision forced to 1 leaves -0.144,
+       -0.046 and -0.248 fC (-1.59, -0.60 and -2.47 counts over 128 cycles of M), and one forced
+       to 0 leaves -0.141, -0.037 and -0.243 fC (-1.56, -0.49 and -2.42 counts). The
+       decision-dependent part is -0.04, -0.11 and -0.05 counts, under the half count at which the
+       phase scheme would have to change. Conversion rows (``conversion`` bench, extracted front
+       end against the model, in the sign-off run of commit 20e8a9a): count error 1, 1 and 2 at
+       tt, ss_cold and ff_hot.
    * - R14
      - medium
      - Found in a conversion run, not in the plan's review. In the 128-cycle conversion at tt and
@@ -157,5 +164,40 @@ column, and stand in ``signoff/pending``.
        at tt and ff_hot with an earlier count that read COMP halfway through STROBE, and the same
        counts against the model as before. At ss_cold that count took a decision that settled
        84 ns into STROBE at -20 C for a reversal, which led to the count on OUTP and OUTN. In
-       the sign-off run of commit 7158ef3 (``.ci/run``, extracted front end) that count gave no
-       reversal at -20, 27 and 60 C at tt, ss_cold and ff_hot.
+       the sign-off run of commit 20e8a9a (``.ci/run``, extracted front end) that count gave no
+       reversal in any of the four runs at tt, ss_cold and ff_hot, the overload runs included.
+   * - R15
+     - medium
+     - Found in ``make supply`` and the model bench's mismatch samples, not in the plan's review.
+       From 1.62 to 1.98 V at tt and 27 C the front end's unit rose 6.6 % and the reading moved by
+       -0.45 C, because the beta multiplier's mirror and the IREF and IBIAS sinks saw the supply
+       on their drains. The bias's own mismatch gave VBE a spread of 7.5 % of VT at ss_cold, which
+       the trim at 27 C in M leaves partly in L and H, where the worst error sat (1.06 and 1.00 C).
+     - Cascodes on M2 and on every sink, an L=20 pMOS mirror, and sinks that copy a reference
+       branch of their own, with the start-up kick weakened and shortened and EN low clamping
+       the new gate lines (``spice/bias.spice``, ``doc/failures.rst``).
+     - Row ``supply_shift`` (``supply`` bench, tt, limit 0.15 C), 0.049 C in the sign-off run of
+       commit 20e8a9a, and ``make supply`` -0.004 C from the model's block runs. The model bench's
+       VBE spread was 1.84, 2.15 and 1.64 % of VT at tt, ss_cold and ff_hot in that run. The
+       wake-up, start-up and power-down rows were met (14.4 us, 0.199 uA and 0.47 nA at their
+       worst).
+   * - R16
+     - medium
+     - At ss with the resistors and capacitors low, 60 C and 1.62 V, the front end's reference
+       diode leaves IREF 0.117 V above VSS. The IREF cascode has 13 mV across it against a
+       saturation voltage of 136 mV, the unit is 5.3 % lower than at 1.98 V, and the reading
+       moves by 0.40 C, against the 0.15 C that the supply row allows.
+     - None yet. The headroom must come from the front end's reference diode, which is drawn.
+       Three changes of the bias alone (no IREF cascode, a lower VNC, a lower cascode bias of the
+       sinks' own) left 0.21 to 0.45 C or cost M2 its cascode margin (``doc/failures.rst``).
+     - Crossing ss_hot_passives_low of ``make crossings`` with the ``supply`` bench, 0.4021 C
+       (``doc/crossings.rst``), and the row ``supply-shift-crossing`` in ``signoff/pending``.
+   * - R17
+     - low
+     - The cascoded bias draws 1.26 uA at tt (three loop branches of 0.25 uA, VCM 0.27 uA and the
+       cascode bias 0.24 uA) against its budget line of 1.0 uA, and 1.56 uA at ff_hot, in DC runs
+       of the review on the schematic bias.
+     - The macro's total stays inside its budget, so the bias budget is taken as 1.3 uA.
+     - Row ``power``, 10.93 uW at tt in the sign-off run of commit 20e8a9a, against the 11 uW of
+       the budget and the stretch 12 uW. ``signoff sim signoff/thermo.toml power`` gave 14.90 uW
+       at ff_hot.

@@ -511,3 +511,12 @@ zero and after a one. It was 82.923 counts, with steps of +35.479 and -18.858 mV
   decision was the same, OUT - VCM at each clock fall lay within 0.10 mV of the unchanged deck's
   (mean -8.7 uV), and the charge balance and steps were the same to the last digit. Taken for every
   run of the conversion bench.
+
+With these changes and the cascoded bias, ``.ci/run`` on a clean clone of commit 20e8a9a took
+29.4 min of wall time and 216.3 CPU-min on 8 cores, against 41.5 min and 297 CPU-min on d15ba95.
+The conversion bench took 136.4 CPU-min of it, 9.4 to 10.2 CPU-min a run under the load of the
+whole run against 8.6 for the same deck with few runs beside it, because the three corners'
+fifteen threads and the other benches shared the 8 cores. The aim of 180 CPU-min was missed. The
+largest parts left are the conversion runs (12 readings and 3 overload runs), the model bench and
+its rerun under the planted fault ``unity_switch_wide`` (39.3 CPU-min together), and the
+integrator's 30 samples (21.6). No run on 2 cores was made on this state.

@@ -55,100 +55,136 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 ## Results
 
-The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 7158ef3
+The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 20e8a9a
 (`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
-on the machine. Both configurations ended SIGNOFF PASS. `make release` (`signoff run --release`
-on both) then ended SIGNOFF PASS on a clean clone of commit 26371e4, which differs from 7158ef3 in
-documents and `signoff/pending` only, in 43.7 minutes with the same figures. The one row left in
-`signoff/pending` is the CI-time aim, which no configuration checks. "Extracted front
-end" means that the front end was simulated from the extraction of its drawn core and every other
-block from its schematic with wire loads. Figures of the model say so.
+on the machine. Both configurations ended SIGNOFF PASS. "Extracted front end" means that the front
+end was simulated from the extraction of its drawn core and every other block from its schematic
+with wire loads. Figures of the model say so. `signoff/pending` holds the supply shift at one
+crossing of the ranges and the CI time on 2 cores, which was not measured.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion: count against the model (counts) | at most 3 | 1 | 0 | 1 | extracted front end, against the model | `conversion` |
-| conversion: decoded -20, 27, 60 C (C) | increasing | -19.94, 27.06, 60.00 | -19.19, 27.50, 60.38 | -20.31, 26.62, 60.00 | extracted front end, decoded as READING | `conversion` |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 1.06 | 1.06 | model with mismatch samples and process spread, from block runs with the extracted front end | `model` |
-| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.393 | | | extracted core, bias schematic | `ratio` (both configurations) |
-| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0243 | | | extracted front end | `integrator` |
+| conversion: count against the model (counts) | at most 3 | 1 | 1 | 2 | extracted front end, against the model | `conversion` |
+| conversion: decoded -20, 27, 60 C (C) | increasing | -20.00, 26.94, 60.25 | -19.62, 27.38, 60.25 | -20.38, 26.94, 59.81 | extracted front end, decoded as READING | `conversion` |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 0.94 | 0.94 | model with mismatch samples and process spread, from block runs with the extracted front end | `model` |
+| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.392 | | | extracted core, bias schematic | `ratio` (both configurations) |
+| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0204 | | | extracted front end | `integrator` |
 | comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | schematic | `comparator` |
 | OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | schematic with wire loads | `loop` |
-| wake-up to 0.1 % (us) | at most 20 | 7.2 | 9.9 | 9.0 | extracted front end | `wakeup` |
-| start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.263 | 0.200 | 0.334 | extracted front end | `startup` |
-| converting power (uW) | at most 25 (stretch 12) | 10.29 | | | extracted front end | `power` |
-| power-down current (nA) | at most 100 | | | 0.49 | extracted front end | `powerdown` |
+| wake-up to 0.1 % (us) | at most 20 | 11.2 | 14.4 | 11.2 | extracted front end | `wakeup` |
+| start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.251 | 0.199 | 0.311 | extracted front end | `startup` |
+| converting power (uW) | at most 25 (stretch 12) | 10.93 | | | extracted front end | `power` |
+| power-down current (nA) | at most 100 | | | 0.47 | extracted front end | `powerdown` |
+| reading's shift from 1.62 to 1.98 V at 27 C (C) | at most 0.15 | 0.049 | | | extracted front end, DC levels through the model's decode | `supply` |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | `logic` |
-| controller setup, hold slack (ns), violations | at least 0, 0 | 5990, 0.0568, 0 (`signoff sim`) | | | routed at its slow and fast corners | `flow` |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 5989.1, 0.0935, 0 | | | routed at its slow and fast corners | `flow` |
+
+The supply row is the project's own. Its limit and reason stand beside it in
+`signoff/thermo.toml`. The stretch rows of the error after trim and of the converting power were
+met at every corner where they apply.
+
+The conversion bench runs four readings a corner, each on one ngspice thread and none holding more
+than one 128-cycle conversion. The readings at -20 and 60 C start in L and H, where the bench's
+co-simulation wrapper sets the controller's sub-range, and a fourth run converts the overloaded
+first conversion in M, resets and stops 8 cycles into the repeat. In that run M read 0 at -20 C at
+tt and ss_cold and 128 at 60 C at ff_hot. OUT - VCM at the end of the reset and in the first 8
+repeat cycles lay within 0.02 mV of the run that started in L or H, and the first 8 decisions were
+the same. No comparator decision was reversed in any run. READING from the co-simulated controller
+equalled the model's decode at every corner and temperature.
 
 The front-end core passes KLayout's and Magic's DRC with no error, matches its schematic in LVS
 (54 devices, 7 ports), and has 315 fF of extracted wiring on 3277 um2. The integrator and
 comparator rows bound the sigma of 30 fixed-seed mismatch samples at tt, and the comment beside
 each row in `signoff/thermo.toml` derives its bound from the error budget.
 
+The model bench printed a VBE spread of 1.84, 2.15 and 1.64 % of VT at tt, ss_cold and ff_hot
+(sigma of 30 front-end samples, model with the extracted front end). Before the bias had its
+cascodes, its own sink reference and its L=20 mirror, `signoff sim signoff/thermo.toml model` on
+commit d15ba95 gave 6.40 % at tt and 7.55 % at ss_cold, and the worst error after trim at ss_cold
+sat in L and H at 1.06 and 1.00 C. In the run above the worst of each sub-range at ss_cold was
+L 0.94, M 0.69 and H 0.94 C. The error after trim comes in steps of 1/16 C, the resolution of
+READING and TRIM, so 0.94 C is 15 such steps at every corner. Without process spread it is 0.88,
+0.94 and 0.75 C.
+
 The three planted faults of `signoff/thermo.toml` and the one of `signoff/frontend.toml` were each
 caught in that run:
 
 | fault | slip | caught by |
 |---|---|---|
-| `startup_open` | the start-up kick device's drain on a net of its own | `startup` row |
-| `unity_switch_wide` | the unity-gain switch's nMOS 4.2 um wide in place of 0.42 um | `temp_error` (the model's figure) |
-| `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row |
+| `startup_open` | the start-up kick device's drain on a net of its own | `startup` row, 1.5e-6 uA at ss_cold |
+| `unity_switch_wide` | the unity-gain switch's nMOS 4.2 um wide in place of 0.42 um | `temp_error` (the model's figure), 4.7 to 21.6 C |
+| `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row, 91 failures |
 | `vel_bars_on_veh` | via2 drawn for via3 in the VEL route, shorting it to VEH | LVS of the drawn core |
 
-The whole `.ci/run` took 44.0 minutes of wall time on that clone. The conversion bench sets it:
-its runs at -20 and 60 C hold two conversions each on one ngspice thread, and the last of them
-ended 39 minutes into the thermo run, as its rows did. The three planted faults took the next 4.6
-minutes. Earlier clean runs, before the conversion deck
-moved to Gear integration and the model bench took its sheet grid and mismatch samples, took 37.9
-and 40.1 minutes.
-This is longer than the 30 minutes that CI aims at, and stands in `signoff/pending`. The model's
-block runs take the sampler's load once a sub-range instead of at three temperatures, which saved
-about 36 CPU-minutes over the conversion, model and fault runs. The model bench took 5.6 CPU-min
-at tt on an otherwise idle machine (`signoff sim signoff/thermo.toml model --corner tt`, model with
-the extracted front end), and 4.8 with the same figures once its comparator ramps stopped soon after
-the first decision of one and its sheet-resistance grid was swept every 5 C. Loaded CI runs had
-taken 12 to 16 CPU-min a corner before. Where a conversion spends its time,
-and the deck changes tried against it, are listed in `doc/failures.rst` (CI time). Two saved 15 %
-or more of a conversion's CPU time: device bypass, which moved the conversion's charge balance by
-0.6 counts, and bridges in place of the kit buffers, which leaves part of the macro out of the
-bench. Neither was taken. The conversion deck has since moved to Gear integration, which costs
-about 25 % more CPU time, because trapezoidal ringing turned over the decided comparator latch in
-about one cycle in twelve (design review R14).
+### CI time
 
-Runs that no row calls come from `make review` (schematic blocks with the extracted front end),
-`make corner-mismatch` and `make crossings`:
+That `.ci/run` took 29.4 min of wall time and 216.3 CPU-min (12837 s user and 141 s system,
+`/usr/bin/time -v`) on 8 cores. The thermo configuration's rows ended 25.3 min in (signoff's
+1518 s for its spec check) and its planted faults took the last 3.9 min. The CPU time by bench
+comes from `bench/ci_cpu.py`, which watched every process under the clone five times a second
+during that run:
+
+| bench | CPU-min | share |
+|---|---|---|
+| `conversion`, 12 readings and 3 overload runs with the model's block runs | 136.4 | 63 % |
+| `model` | 22.6 | 10 % |
+| `integrator`, 30 samples and the nominal run | 21.6 | 10 % |
+| `unity_switch_wide` fault, the model bench again | 16.7 | 8 % |
+| `comparator`, 30 samples and the nominal run | 9.5 | 4 % |
+| flow, logic bench, pytest, builds and the command benches' own Python | 6.3 | 3 % |
+| `power`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `supply`, layout checks and the other faults | 1.9 | 1 % |
+| processes shorter than the watcher's interval | 1.3 | 1 % |
+
+The conversion bench's own log gave 9.4 to 10.2 CPU-min for each ngspice run and 5.8 to 6.2 for its
+model runs at each corner, under the load of the whole run. The aim of 180 CPU-min was not reached.
+The same clone was not run on 2 cores. At 216 CPU-min it needs at least 108 min there, against the
+120 min that CI allows, so that figure stays in `signoff/pending`. The run before these changes, on
+commit d15ba95, took 41.5 min and 297 CPU-min on 8 cores and 134 min on 2. What each change saved,
+and the changes not taken, are in `doc/failures.rst` (CI time).
+
+### Recorded runs
+
+Runs that no row calls come from `make review` (commit ebcce95), `make corner-mismatch` (commit
+ebcce95) and `make crossings` (commit 20e8a9a's configuration, run on ebcce95), whose circuits and
+block decks are those of 20e8a9a. The phase generator's figures come from `signoff sim
+signoff/thermo.toml phasegen` on 20e8a9a, because the output of `make review` cut their lines short.
+Every figure is on the schematic blocks with the extracted front end, except the phase and
+comparator benches, which hold no front end.
 
 | run | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| integrator charge per cycle with no input (fC), design review R1 | -0.154 | -0.048 | -0.248 |
-| integrator reset level against VCM (mV) | 2.11 | 1.00 | 3.45 |
+| integrator charge per cycle with no input (fC), design review R1 | -0.150 | -0.052 | -0.235 |
+| integrator reset level against VCM (mV) | 2.11 | 1.07 | 3.47 |
 | non-overlap gap (ns), design review R11 | 54.8 | 105.1 | 34.3 |
 | early phases ahead of P1 and P2 (ns) | 15.2 | 27.9 | 9.6 |
 | P2E opening after STROBE (ns), design review R11 | 116.7 | 214.9 | 75.3 |
-| comparator threshold, isolated (mV) | -3.26 | -0.50 | -5.50 |
-| charge left on Cint by one decision forced to 1, to 0 (counts over 128 cycles of M), design review R13 | -1.64, -1.60 | -0.60, -0.47 | -2.57, -2.53 |
-| decision-dependent part of that charge (counts) | -0.04 | -0.13 | -0.04 |
-| integrator charge per cycle, sigma of 30 samples (fC), `make corner-mismatch` | | 0.0193 | 0.0380 |
+| comparator threshold, isolated (mV) | -3.27 | -0.51 | -5.49 |
+| comparator decision with 1 mV overdrive (ns) | 6.25 | 29.9 | 3.63 |
+| charge left on Cint by one decision forced to 1, to 0 (counts over 128 cycles of M), design review R13 | -1.59, -1.56 | -0.60, -0.49 | -2.47, -2.42 |
+| decision-dependent part of that charge (counts) | -0.04 | -0.11 | -0.05 |
+| integrator charge per cycle, sigma of 30 samples (fC), `make corner-mismatch` | | 0.0165 | 0.0302 |
 | comparator threshold, sigma of 30 samples (mV), `make corner-mismatch` | | 8.99 | 8.98 |
 
 The kickback bench forces each decision at two levels of OUT and takes the charge at OUT = VCM.
 Most of that charge does not depend on the decision and is part of the drift per cycle that the
-model takes from the idle modulator. The phase and comparator benches hold no front end.
+model takes from the idle modulator.
 
-`make supply` (`bench/supply.py`) moves VDDA and VDDD together to 1.62, 1.8 and 1.98 V at tt and
-27 C and keeps the decode constants. The model's reading without quantization, from block runs with
-the extracted front end at each supply, was 27.34, 27.05 and 26.90 C, a shift of -0.45 C from 1.62
-to 1.98 V. One 128-cycle conversion on transistors at each supply (extracted front end) read M 85,
-84 and 84, a shift of one count (-0.44 C).
+`make supply` (`bench/supply.py`, commit 20e8a9a) moves VDDA and VDDD together to 1.62, 1.8 and
+1.98 V at tt and 27 C and keeps the decode constants. The model's reading without quantization,
+from block runs with the extracted front end at each supply, was 27.02, 27.05 and 27.02 C (M counts
+of 84.19, 84.26 and 84.18), a shift of -0.004 C from 1.62 to 1.98 V, against -0.45 C before the
+bias had its cascodes. One 128-cycle conversion on transistors at each supply read M 85, 84 and 84.
+That one count (0.44 C) lies within the quantization of a single conversion, since the model's
+count moved by 0.01.
 
-`make crossings` runs the block benches at six crossings of process, supply, temperature and
-passives (`doc/crossings.rst`). Every figure with a limit met it at every crossing, with the
-front end extracted: start-up bias at least 0.248 uA, wake-up at most 11.6 us, phase margin at
-least 84.4 deg, gap, early phases and strobe lead at least 31.1, 9.0 and 65.6 ns, converting
-power 8.8 to 11.7 uW and power-down current at most 0.49 nA. An earlier run of the five crossings
-other than ff at 1.62 V and -20 C, on the schematic front end with its wire loads, met every limit
-as well.
-
+`make crossings` runs the block benches at seven crossings of process, supply, temperature and
+passives (`doc/crossings.rst`). Every figure with a limit met it at every crossing except the
+supply shift at ss, 1.62 V, 60 C with the passives low, which read 0.40 C against the 0.15 C that
+its row holds at tt and stands in `signoff/pending` (design review R16). The front end was
+extracted. Start-up bias was at least 0.229 uA, wake-up at most 14.2 us, phase
+margin at least 84.4 deg, the gap, early phases and strobe lead at least 31.1, 9.0
+and 65.6 ns, converting power 9.6 to 12.5 uW (above the stretch 12 uW at ff, 1.98 V,
+-20 C and at the ss crossing with the passives low) and power-down current at most 0.47 nA.
 
 ## Use
 
