@@ -63,6 +63,12 @@ def model_reading(parameters, table, temp=TEMP):
         subrange = table[name]
         return fractional_count(parameters.fronts[name], subrange, parameters.idle, parameters.threshold, temp)
 
+    return decoded_reading(count, table)
+
+
+def decoded_reading(count, table):
+    """Range, fractional count and decoded reading (C), with the range picked as the controller
+    picks it from the rounded counts that `count` gives for each sub-range's name."""
     conversions, _, _ = controller.reading(lambda name: int(round(count(name))), table)
     name = conversions[-1][0]
     value = count(name)

@@ -9,10 +9,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from model import controller, decode, subranges                 # noqa: E402
+from model import decode, subranges                             # noqa: E402
 from runners.ngspice import SimulationError, run               # noqa: E402
 from runners.samples import figures                             # noqa: E402
-from supply import HIGH, LOW, SupplyError, shift                # noqa: E402
+from supply import HIGH, LOW, SupplyError, decoded_reading, shift   # noqa: E402
 
 UNIT_FLOOR = 0.1e-6       # A, a unit below this is a beta multiplier left in its zero-current state
 LEVELS = ("vbe", "dv", "unit")
@@ -62,9 +62,8 @@ def reading(levels, table):
     def count(name):
         return float(decode.mean_count(front, table[name]))
 
-    conversions, _, _ = controller.reading(lambda name: int(round(count(name))), table)
-    name = conversions[-1][0]
-    return name, float(decode.decode(count(name), name, table))
+    name, _, value = decoded_reading(count, table)
+    return name, value
 
 
 def supply_shift(levels, table, low=LOW, high=HIGH):
