@@ -12,7 +12,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params gds extract layout-png plots timing agreement typical test pytest signoff release review corner-mismatch crossings crossing-runs supply pending clean
+.PHONY: setup gmid rtl params modes mode-runs gds extract layout-png plots timing agreement typical test pytest signoff release review corner-mismatch crossings crossing-runs supply pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -92,6 +92,22 @@ build/crossings/%.status:
 # Outside CI: three 128-cycle conversions and the model's block runs at 1.62, 1.8 and 1.98 V.
 supply: setup extract
 	$(PYTHON) bench/supply.py --workdir build/supply
+
+# SECOND-ORDER RUNS OUTSIDE CI
+# Fast readings at the other two corners, fine readings at tt and one fast reading with the kit's
+# mismatch from a fixed seed. Each run keeps its status, and the table lists misses and failures too.
+MODE_RUNS := fast.ss_cold fast.ff_hot fine.tt fast_mismatch.tt
+modes:
+	rm -rf build/modes
+	$(MAKE) --no-print-directory -j 2 mode-runs
+	$(PYTHON) bench/modes.py $(foreach run,$(MODE_RUNS),--run $(run)=build/modes/$(run)) --output doc/modes.rst
+
+mode-runs: $(foreach run,$(MODE_RUNS),build/modes/$(run).status)
+
+build/modes/%.status:
+	@mkdir -p $(@D)
+	signoff sim signoff/thermo.toml $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
+		--out build/modes/$* > build/modes/$*.log 2>&1; echo $$? > $@
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""128-cycle conversions on transistors at -20, 27 and 60 C against the model, at one corner."""
+"""Conversions on transistors at -20, 27 and 60 C against the model, at one corner, in one mode."""
+import argparse
 import json
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -13,9 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from counts import CYCLES, conversions, decision_swaps, levels_after_reset, overload_sequence  # noqa: E402
-from model import chips, controller, subranges       # noqa: E402
+from counts import (CYCLES, conversions, crossings, decision_swaps, levels_after_reset,  # noqa: E402
+                    overload_sequence, residue)
+from model import chips, controller, second, subranges   # noqa: E402
 from runners import corner, decks                    # noqa: E402
+from runners import second as second_runs            # noqa: E402
 from runners.ngspice import CPU_SECONDS, read_columns, run   # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
@@ -26,9 +30,12 @@ OVERLOADS = {                             # where each corner's first reading ov
     "ss_cold": -20.0,                     # the corner's own temperature, with 1.62 V and slow devices
     "ff_hot": 60.0,                       # the corner's own temperature, with 1.98 V and fast devices
 }
-DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp"]
-DIGITAL_OUT = (["en", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
-               + [f"count{k}" for k in range(7, -1, -1)] + ["range1", "range0", "valid", "busy", "out_of_range"]
+MODES = {"first": 0, "fast": 1, "fine": 2}
+MODE_CYCLES = {"first": 128, "fast": 32, "fine": 128}
+DIGITAL_IN = ["clk", "rst_n", "enable", "start", "comp", "mode1", "mode0"]
+CONTROL_OUT = ["en", "en2", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
+DIGITAL_OUT = (CONTROL_OUT + [f"count{k}" for k in range(13, -1, -1)]
+               + ["range1", "range0", "valid", "busy", "out_of_range"]
                + [f"reading{k}" for k in range(11, -1, -1)])
 READING_BITS = DIGITAL_OUT[-12:]
 READING_STEP = 1 / 16                    # C
@@ -77,7 +84,7 @@ def reading_at_valid(waves, vdd):
     return code - 4096 if code >= 2048 else code
 
 
-def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
+def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid, mode="first"):
     lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level()
     half = vddd / 2
     lines += [
@@ -90,6 +97,8 @@ def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
         "Vrst_n rst_n 0 pwl(0 0 2u 0 2.005u {vddd})",
         "Venable enable 0 pwl(0 0 3u 0 3.005u {vddd})",
         "Vstart start 0 pwl(0 0 12u 0 12.005u {vddd} 22u {vddd} 22.005u 0)",
+        f"Vmode1 mode1 0 {'{vddd}' if MODES[mode] & 2 else 0}",
+        f"Vmode0 mode0 0 {'{vddd}' if MODES[mode] & 1 else 0}",
 
         f"adigital [{' '.join(DIGITAL_IN)}] [{' '.join('d_' + n for n in DIGITAL_IN)}] to_digital",
         # one threshold: between two thresholds the bridge gives X, and 0-X-1 is two rising edges
@@ -97,9 +106,10 @@ def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
         f"acontroller [{' '.join('d_' + n for n in DIGITAL_IN)}] "
         f"[{' '.join('d_' + n for n in DIGITAL_OUT)}] controller",
         f'.model controller d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-        f"aanalog [{' '.join('d_' + n for n in DIGITAL_OUT[:10])}] "
-        f"[{' '.join(n + '_drive' for n in DIGITAL_OUT[:10])}] to_analog",
-        f"aoutputs [{' '.join('d_' + n for n in DIGITAL_OUT[10:])}] [{' '.join(DIGITAL_OUT[10:])}] to_analog",
+        f"aanalog [{' '.join('d_' + n for n in CONTROL_OUT)}] "
+        f"[{' '.join(n + '_drive' for n in CONTROL_OUT)}] to_analog",
+        f"aoutputs [{' '.join('d_' + n for n in DIGITAL_OUT[len(CONTROL_OUT):])}] "
+        f"[{' '.join(DIGITAL_OUT[len(CONTROL_OUT):])}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
     stop_when = f"v(valid) > {half}" if until_valid else None
@@ -110,14 +120,14 @@ def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid):
 
 
 # SAVED NODES
-CONVERSION_SAVES = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in DIGITAL_OUT[2:10]]
+CONVERSION_SAVES = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in CONTROL_OUT[3:]]
                     + ["v(xanalog.strobe)", "v(xanalog.xcomparator.outp)", "v(xanalog.xcomparator.outn)"])
 READING_SAVES = ["v(valid)"] + [f"v({n})" for n in READING_BITS]
 LEVEL_SAVES = ["v(xanalog.out)", "v(xanalog.vcm)"]
 
 
-def simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid):
-    deck = transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid)
+def simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid, mode="first"):
+    deck = transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid, mode)
     run(deck, workdir, "conversion", group=f"conversion {Path(workdir).name}")
     names = [s[2:-1].split(".")[-1] for s in saves]
     columns = read_columns(Path(workdir) / "conversion.dat", names)
@@ -160,12 +170,220 @@ def model_count(parameters, subrange, temp):
     return int(counts[0, 0])
 
 
+# SECOND-ORDER READINGS
+# The decode of R takes two passes over its bits, 10 a pass in the fast mode and 14 in the fine mode.
+DECODE_CYCLES = {"fast": 20, "fine": 28}
+SECOND_SAVES = ["v(xanalog.out)", "v(xanalog.out2)", "v(xanalog.vcm)"]
+COUNT_BITS = [f"count{k}" for k in range(13, -1, -1)]
+
+
+def second_order_stop(mode):
+    valid = START_EDGE + (3 + 1 + MODE_CYCLES[mode] + 1 + DECODE_CYCLES[mode] + 1) * decks.PERIOD
+    return valid, valid + 8 * decks.PERIOD
+
+
+def count_at_valid(waves, vdd):
+    """COUNT[13:0] at the first sample with VALID high."""
+    time = np.asarray(waves["time"], float)
+    high = np.flatnonzero(np.asarray(waves["valid"]) > vdd / 2)
+    if len(high) == 0:
+        raise ValueError("VALID never rises")
+    levels = [float(waves[name][high[0]]) for name in COUNT_BITS]
+    if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
+        raise ValueError(f"COUNT bits between the rails at {time[high[0]]:.6g} s")
+    return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+
+
+def strobe_levels(waves, vdd, start, stop):
+    """How far OUT2 moves within each STROBE pulse, and the largest OUT - VCM and OUT2 - VCM at a
+    STROBE rise, over the pulses between start and stop (the conversions)."""
+    time = np.asarray(waves["time"], float)
+    strobe = np.asarray(waves["strobe"], float)
+    rises = crossings(time, strobe, vdd / 2, rising=True)
+    falls = crossings(time, strobe, vdd / 2, rising=False)
+    rises = rises[(rises > start) & (rises < stop)]
+    falls = np.array([falls[falls > rise][0] for rise in rises if np.any(falls > rise)])
+    if len(rises) == 0 or len(falls) != len(rises):
+        raise ValueError("no whole STROBE pulse within the conversions")
+    first = np.asarray(waves["out"], float) - np.asarray(waves["vcm"], float)
+    second_state = np.asarray(waves["out2"], float) - np.asarray(waves["vcm"], float)
+    moved = np.interp(falls, time, second_state) - np.interp(rises, time, second_state)
+    return {"out2_strobe_mv": 1e3 * float(np.max(np.abs(moved))),
+            "out1_swing_mv": 1e3 * float(np.max(np.abs(np.interp(rises, time, first)))),
+            "out2_swing_mv": 1e3 * float(np.max(np.abs(np.interp(rises, time, second_state))))}
+
+
+def second_order_run(header, netlist, workdir, temp, vvp, vddd, table, mode):
+    """One second-order reading: its conversions with R, COUNT and READING, and the loop's levels."""
+    valid, stop = second_order_stop(mode)
+    saves = CONVERSION_SAVES + READING_SAVES + [f"v({n})" for n in COUNT_BITS] + SECOND_SAVES
+    columns = simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid=True, mode=mode)
+    if np.max(columns["valid"]) < vddd / 2:
+        raise RuntimeError(f"no {mode} reading finished at {temp} C")
+    found = conversions(columns, vddd, table, cycles=MODE_CYCLES[mode])
+    for conversion in found:
+        conversion["r"] = residue(conversion["decisions"])
+    end = found[-1]["start"] + MODE_CYCLES[mode] * decks.PERIOD
+    return found, reading_at_valid(columns, vddd), count_at_valid(columns, vddd), \
+        decision_swaps(columns, vddd), strobe_levels(columns, vddd, found[0]["start"], end)
+
+
+def second_order_model(header, netlist, workdir, first_table):
+    parameters = corner.simulate(header, netlist, workdir, first_table, TEMPERATURES, 1)
+    return parameters, second_runs.levels(header, netlist, workdir, parameters.idle)
+
+
+def slope(table, range_name, value):
+    """Degrees C per R unit of the mode's decode at R = value."""
+    _, c1, c2 = table.decode[range_name]
+    return c1 + 2 * c2 * value
+
+
+def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
+    first_table = subranges.load()
+    table = subranges.load_mode(mode)
+    vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
+        transistor = {t: pool.submit(second_order_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd,
+                                     table, mode) for t in TEMPERATURES}
+        model = pool.submit(second_order_model, header, netlist, workdir / "model", first_table)
+        runs = {t: future.result() for t, future in transistor.items()}
+        parameters, levels = model.result()
+    print(f"loop levels of the {mode} mode from {levels['source']}")
+
+    errors, decoded, readings, swapped = [], {}, [], []
+    for temp in TEMPERATURES:
+        found, code, count, swaps, held = runs[temp]
+        rows = []
+        for conversion in found:
+            subrange = table[conversion["range"]]
+            expected = second.nominal_r(parameters, levels, mode, subrange, temp)
+            compared = table.window_low <= expected <= table.window_high
+            difference = conversion["r"] - expected
+            if compared:
+                errors.append(abs(difference))
+            error_c = difference * slope(table, subrange.name, expected)
+            rows.append({"range": subrange.name, "r": conversion["r"], "model": expected, "compared": compared,
+                         "error_c": error_c, "decisions": conversion["decisions"]})
+            print(f"{temp:>4} C  {subrange.name}  R {conversion['r']:>5}  model {expected:>5}  "
+                  f"{difference:+d} R = {error_c:+.3f} C  {'compared' if compared else 'outside the window'}")
+        final = rows[-1]
+        if count != final["r"]:
+            sys.exit(f"{temp} C: COUNT {count} at VALID, but the decisions of the last conversion give R {final['r']}")
+        decoded[temp] = float(second.readings(final["r"], final["range"], table))
+        readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp],
+                         "reading_c": code * READING_STEP, "decision_swaps_s": swaps.tolist(), **held})
+        print(f"{temp:>4} C  READING {code} = {code * READING_STEP:.4f} C from the controller, "
+              f"model decode {decoded[temp]:.4f} C")
+        print(f"{temp:>4} C  OUT2 moved at most {held['out2_strobe_mv']:.3f} mV within STROBE; "
+              f"largest OUT - VCM {held['out1_swing_mv']:.1f} mV, OUT2 - VCM {held['out2_swing_mv']:.1f} mV")
+        if len(swaps):
+            swapped.append(f"{temp} C ({len(swaps)})")
+
+    report = {"mode": mode, "corner": corner_name, "readings": readings, "loop_levels": levels["source"]}
+    (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
+    if not errors:
+        sys.exit("no conversion had a model R inside the window")
+    in_order = [decoded[t] for t in TEMPERATURES]
+    print(f"r_error = {max(errors)}")
+    print(f"increasing = {int(all(b > a for a, b in zip(in_order, in_order[1:])))}")
+    print(f"out2_strobe_mv = {max(r['out2_strobe_mv'] for r in readings):.4f}")
+    print(f"out2_swing_mv = {max(r['out2_swing_mv'] for r in readings):.2f}")
+    differing = [r["temp"] for r in readings if r["reading_c"] != r["decoded_c"]]
+    if differing:
+        sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
+    if swapped:
+        sys.exit("the comparator reversed decisions before its reset at " + ", ".join(swapped))
+
+
+# OTA MISMATCH
+def mismatch_header(header, workdir, seed):
+    """The corner header with the kit's device mismatch on, drawn from a fixed seed."""
+    text = Path(header).read_text()
+    if not re.search(r"^\.param MC_MM_SWITCH=0\s*$", text, re.M) or not re.search(r"^\.option seed=\d+\s*$", text, re.M):
+        raise ValueError(f"{header}: no MC_MM_SWITCH=0 or seed line to set")
+    text = re.sub(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    text = re.sub(r"^\.option seed=\d+\s*$", f".option seed={seed}", text, flags=re.M)
+    path = Path(workdir) / f"header_seed{seed}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return str(path)
+
+
+def ota_offsets(waves, vdd, start, cycles, lead=20e-9):
+    """Both otas' offsets as the loop sees them (V): OUT - VCM at the end of each P1 of the
+    conversion, where the first ota is in unity gain, and OUT2 - VCM at the end of the reset,
+    where Cint2 is shorted and the second ota is in unity gain."""
+    time = np.asarray(waves["time"], float)
+    clock = np.asarray(waves["clk"], float)
+    rises = crossings(time, clock, vdd / 2, rising=True)
+    after = rises[rises > start + 1e-9][:cycles]
+    if len(after) < cycles or start - lead < time[0]:
+        raise ValueError(f"the run holds {len(after)} of {cycles} cycles after {start:.6g} s")
+    vcm = np.asarray(waves["vcm"], float)
+    first = np.interp(after - lead, time, np.asarray(waves["out"], float) - vcm)
+    second_state = float(np.interp(start - lead, time, np.asarray(waves["out2"], float) - vcm))
+    return float(np.mean(first)), second_state
+
+
+def mismatch_main(seed, header, netlist, workdir, vddd, corner_name, temp=27.0):
+    """A fast conversion with the kit's mismatch from a fixed seed against the model given the same
+    ota offsets, beside the nominal conversion against the nominal model."""
+    mode = "fast"
+    first_table = subranges.load()
+    table = subranges.load_mode(mode)
+    vvp = compile_controller(workdir)
+    headers = {"nominal": header, f"seed {seed}": mismatch_header(header, workdir, seed)}
+    valid, stop = second_order_stop(mode)
+    saves = CONVERSION_SAVES + READING_SAVES + SECOND_SAVES
+    with ThreadPoolExecutor(max_workers=len(headers) + 1) as pool:
+        runs = {name: pool.submit(simulate, chosen, netlist, workdir / name.replace(" ", "_"), temp, vvp, vddd,
+                                  saves, stop, True, mode) for name, chosen in headers.items()}
+        model = pool.submit(second_order_model, header, netlist, workdir / "model", first_table)
+        waves = {name: future.result() for name, future in runs.items()}
+        parameters, levels = model.result()
+    offsets, rows = {}, []
+    for name, columns in waves.items():
+        found = conversions(columns, vddd, table, cycles=MODE_CYCLES[mode])
+        if len(found) != 1:
+            sys.exit(f"{name}: the reading at {temp} C ran {len(found)} conversions, expected one")
+        offsets[name] = ota_offsets(columns, vddd, found[0]["start"], MODE_CYCLES[mode])
+        rows.append((name, found[0]))
+    nominal_offsets = offsets["nominal"]
+    errors, report = [], []
+    for name, conversion in rows:
+        given = [offsets[name][k] - nominal_offsets[k] for k in (0, 1)]
+        subrange = table[conversion["range"]]
+        expected = second.nominal_r(parameters, levels, mode, subrange, temp, *given)
+        value = residue(conversion["decisions"])
+        errors.append(abs(value - expected))
+        error_c = (value - expected) * slope(table, subrange.name, expected)
+        print(f"{name}: ota offsets {1e3 * offsets[name][0]:+.3f} and {1e3 * offsets[name][1]:+.3f} mV, "
+              f"given to the model as {1e3 * given[0]:+.3f} and {1e3 * given[1]:+.3f} mV; "
+              f"{subrange.name} R {value}, model {expected}, {value - expected:+d} R = {error_c:+.3f} C")
+        report.append({"run": name, "range": subrange.name, "r": value, "model": expected, "error_c": error_c,
+                       "offsets_mv": [1e3 * v for v in offsets[name]], "given_mv": [1e3 * v for v in given]})
+    (workdir / "mismatch.json").write_text(json.dumps({"corner": corner_name, "temp": temp, "seed": seed,
+                                                      "runs": report}, indent=1))
+    print(f"r_error = {max(errors)}")
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ.get("SIGNOFF_VDDD", os.environ["SIGNOFF_VDD"]))
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    parser = argparse.ArgumentParser(description="Conversions on transistors against the model")
+    parser.add_argument("--mode", choices=sorted(MODES), default="first")
+    parser.add_argument("--mismatch", type=int, metavar="SEED",
+                        help="one fast conversion with the kit's mismatch from SEED against the model")
+    arguments = parser.parse_args()
+    mode = arguments.mode
+    if arguments.mismatch is not None:
+        return mismatch_main(arguments.mismatch, header, netlist, workdir, vddd, corner_name)
+    if mode != "first":
+        return second_order_main(mode, header, netlist, workdir, vddd, corner_name)
     if corner_name not in OVERLOADS:
         sys.exit(f"no overloaded end is set for the corner {corner_name!r}")
     overloaded = OVERLOADS[corner_name]

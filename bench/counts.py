@@ -92,6 +92,14 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False):
     return found
 
 
+def residue(decisions):
+    """R of a second-order conversion: the running count of ones summed over its cycles."""
+    if not decisions or set(decisions) - {"0", "1"}:
+        raise WaveformError(f"decisions {decisions!r} are not a string of 0 and 1")
+    ones = np.array([d == "1" for d in decisions], int)
+    return int(np.cumsum(ones).sum())
+
+
 def decision_swaps(waves, vdd):
     """STROBE rises whose decision the StrongARM latch reversed before the next STROBE.
 

@@ -3,6 +3,7 @@ import pytest
 
 from counts import (CYCLES, WaveformError, conversions, crossings, decision_swaps, levels_after_reset,
                     overload_sequence)
+import counts
 from model import subranges
 
 VDD = 1.8
@@ -290,3 +291,17 @@ def test_overload_sequence_refuses_other_sequences(table):
     for found, neighbour in refused:
         with pytest.raises(WaveformError):
             overload_sequence(found, table, neighbour)
+
+
+def test_residue_sums_the_running_count():
+    # ones at cycles 2 and 4 of 4: running counts 0 1 1 2
+    assert counts.residue("0101") == 4
+    assert counts.residue("1010") == 6
+    assert counts.residue("1" * 32) == 528
+    assert counts.residue("0" * 128) == 0
+
+
+def test_residue_refuses_garbled_decisions():
+    for bad in ("", "01x1", "0121"):
+        with pytest.raises(counts.WaveformError):
+            counts.residue(bad)
