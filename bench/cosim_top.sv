@@ -2,17 +2,17 @@
 `timescale 1ns/1ps
 
 module cosim_top (
-  input  logic [4:0]  IN,       // CLK, RST_N, ENABLE, START, COMP
-  output logic [22:0] OUT,      // EN, INT_RST, DV[5:0], VB[1:0], COUNT[7:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE
-  output logic [11:0] READING   // d_cosim outputs 23 to 34
+  input  logic [6:0]  IN,       // CLK, RST_N, ENABLE, START, COMP, MODE[1:0]
+  output logic [29:0] OUT,      // EN, EN2, INT_RST, DV[5:0], VB[1:0], COUNT[13:0], RANGE[1:0], VALID, BUSY, OUT_OF_RANGE
+  output logic [11:0] READING   // d_cosim outputs 30 to 41
 );
 
   // The Icarus shim holds each port in one 32-bit word, and a wider port hangs ngspice at the
   // first output change, so READING gets a port of its own. TRIM is tied to 0.
   thermo_ctrl controller (
-    .CLK(IN[4]), .RST_N(IN[3]), .ENABLE(IN[2]), .START(IN[1]), .COMP(IN[0]), .TRIM(8'sd0),
-    .EN(OUT[22]), .INT_RST(OUT[21]), .DV(OUT[20:15]), .VB(OUT[14:13]),
-    .COUNT(OUT[12:5]), .RANGE(OUT[4:3]), .VALID(OUT[2]), .BUSY(OUT[1]), .OUT_OF_RANGE(OUT[0]),
+    .CLK(IN[6]), .RST_N(IN[5]), .ENABLE(IN[4]), .START(IN[3]), .COMP(IN[2]), .MODE(IN[1:0]), .TRIM(8'sd0),
+    .EN(OUT[29]), .EN2(OUT[28]), .INT_RST(OUT[27]), .DV(OUT[26:21]), .VB(OUT[20:19]),
+    .COUNT(OUT[18:5]), .RANGE(OUT[4:3]), .VALID(OUT[2]), .BUSY(OUT[1]), .OUT_OF_RANGE(OUT[0]),
     .READING(READING)
   );
 
@@ -23,7 +23,7 @@ module cosim_top (
   // repeat count, and the controller's own logic runs from there.
   initial begin
     @(posedge OUT[1]);
-    @(negedge IN[4]);
+    @(negedge IN[6]);
     force controller.range_now = 2'(`START_RANGE);
     force controller.repeats = 2'd1;
     #1;

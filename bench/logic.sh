@@ -7,7 +7,7 @@ mkdir -p "$work"
 
 iverilog -g2012 -I "$root/rtl" -I "$root/bench/logic" -o "$work/tb.vvp" \
   "$root/bench/logic/tb_thermo_ctrl.sv" "$root/rtl/thermo_ctrl.sv"
-vvp -n "$work/tb.vvp" > "$work/tb.log"
+vvp -n "$work/tb.vvp" +decisions="$root/tests/cases/controller/decisions.txt" > "$work/tb.log"
 cat "$work/tb.log"
 
 # a bench that stopped early printed no summary

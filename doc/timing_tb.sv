@@ -13,13 +13,13 @@ module timing_tb;
   logic       EN, INT_RST, VALID, BUSY, OUT_OF_RANGE;
   logic [5:0] DV;
   logic [1:0] VB, RANGE;
-  logic [7:0] COUNT;
+  logic [13:0] COUNT;
   logic signed [11:0] READING;
 
   always #5000 CLK = ~CLK;          // 100 kHz, first rising edge at 5 us
 
-  thermo_ctrl dut (.CLK, .RST_N, .ENABLE, .START, .COMP, .TRIM(8'sd0), .EN, .INT_RST, .DV, .VB,
-                   .COUNT, .RANGE, .VALID, .BUSY, .OUT_OF_RANGE, .READING);
+  thermo_ctrl dut (.CLK, .RST_N, .ENABLE, .START, .MODE(2'd0), .COMP, .TRIM(8'sd0), .EN, .EN2(), .INT_RST,
+                   .DV, .VB, .COUNT, .RANGE, .VALID, .BUSY, .OUT_OF_RANGE, .READING);
 
   // COMPARATOR
   // alternate decisions give a count of 64, inside M's core, so the reading does not repeat
