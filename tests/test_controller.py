@@ -8,6 +8,50 @@ from conftest import ROOT
 CASES = ROOT / "tests/cases/controller"
 
 
+def lockstep(tmp_path, rtl=None, readings=400, seed=11):
+    """Figures of the lockstep bench, the signed-off controller against rtl (the current one by default)."""
+    rtl = rtl or ROOT / "rtl/thermo_ctrl.sv"
+    vvp = tmp_path / "lockstep.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), f"-DSEED={seed}", f"-DREADINGS={readings}",
+                    "-o", str(vvp), str(CASES / "lockstep_tb.sv"), str(CASES / "thermo_ctrl_first_order.sv"),
+                    str(rtl)], check=True)
+    text = subprocess.run(["vvp", "-n", str(vvp)], check=True, capture_output=True, text=True,
+                          timeout=300).stdout
+    figures = {name: int(value) for name, value in re.findall(r"^(\w+) = (\d+)$", text, re.M)}
+    ranges = re.search(r"^ranges = (\d+) (\d+) (\d+)$", text, re.M)
+    assert ranges and "mismatches" in figures, text
+    figures["ranges"] = tuple(int(value) for value in ranges.groups())
+    return figures, text
+
+
+def test_first_order_modes_follow_the_signed_off_controller(tmp_path):
+    figures, text = lockstep(tmp_path)
+    assert figures["mismatches"] == 0, text
+    # the stimulus reached what it is there for
+    assert figures["readings"] >= 300
+    assert figures["conversions"] > figures["readings"] + 50
+    assert figures["out_of_range"] >= 10
+    assert min(figures["ranges"]) >= 30
+    assert figures["mode_three"] >= 80
+    for name in ("mode_changes_while_busy", "enable_drops", "resets"):
+        assert figures[name] >= 10, name
+
+
+# A control taken from the present state in place of the next one changes an edge late.
+@pytest.mark.parametrize("before, after", [
+    ("INT_RST <= state_next == RESET;", "INT_RST <= state == RESET;"),
+    ("groups(units_after(range_next, decision_next))", "groups(units_after(range_now, decision))"),
+    ("EN      <= powered;", "EN      <= powered || state == JUDGE;"),
+])
+def test_lockstep_catches_a_control_one_edge_off(tmp_path, before, after):
+    source = (ROOT / "rtl/thermo_ctrl.sv").read_text()
+    assert before in source
+    slipped = tmp_path / "thermo_ctrl.sv"
+    slipped.write_text(source.replace(before, after))
+    figures, _ = lockstep(tmp_path, slipped, readings=40)
+    assert figures["mismatches"] > 0
+
+
 # DECISION STREAM
 def weighted_sum(decisions, cycles):
     """R = sum over k = 1..N of the sum over j = 1..k of d_j."""
