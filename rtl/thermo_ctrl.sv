@@ -172,14 +172,13 @@ module thermo_ctrl (
   // One shift-and-add a cycle over the bits of COUNT, first for k1 + COUNT k2, then for the whole
   // polynomial. A fast R is at most 528, so ten bits cover it.
   logic signed [47:0] product, multiplicand, sum;
-  logic        [13:0] operand;        // COUNT, shifted down a bit a cycle
   logic        [3:0]  step;
   logic               stage;          // 0 for k1 + COUNT k2, 1 for the whole polynomial
   logic        [3:0]  last_step;
   logic signed [12:0] reading_core;   // one bit above READING, so that a rounded 2048 is kept
 
   assign last_step = mode == MODE_FINE ? 4'd13 : mode == MODE_FAST ? 4'd9 : 4'd7;
-  assign sum       = product + (operand[0] ? multiplicand : 48'sd0);
+  assign sum       = product + (COUNT[step] ? multiplicand : 48'sd0);
 
   // JUDGEMENT OF A FINISHED CONVERSION
   logic [13:0] result;                // ones in mode 0, R otherwise
@@ -277,7 +276,6 @@ module thermo_ctrl (
       OUT_OF_RANGE <= 1'b0;
       product      <= 48'sd0;
       multiplicand <= 48'sd0;
-      operand      <= 14'd0;
       step         <= 4'd0;
       stage        <= 1'b0;
       reading_core <= 13'sd0;
@@ -324,7 +322,6 @@ module thermo_ctrl (
               stage        <= 1'b0;
               product      <= decode_constant(mode, range_now, 2'd1);
               multiplicand <= decode_constant(mode, range_now, 2'd2);
-              operand      <= result;
               COUNT        <= result;
               RANGE        <= range_now;
               OUT_OF_RANGE <= outside_window;
@@ -335,7 +332,6 @@ module thermo_ctrl (
           DECODE: begin
             product      <= sum;
             multiplicand <= multiplicand <<< 1;
-            operand      <= operand >> 1;
             step         <= step + 4'd1;
             if (step == last_step) begin
               step <= 4'd0;
@@ -343,7 +339,6 @@ module thermo_ctrl (
                 stage        <= 1'b1;
                 product      <= decode_constant(mode, RANGE, 2'd0);
                 multiplicand <= sum;
-                operand      <= COUNT;
               end else begin
                 reading_core <= 13'((sum + 48'sd2147483648) >>> 32);
               end
