@@ -241,6 +241,13 @@ Controller
   36 C, and the ENABLE and RST_N cases cut short a reading that follows one ended in H, then read
   36 C, where only a restored sub-range and flag give M then H. The new bench fails on all 15
   copies, and each of its cases on at least one.
+* **Analog controls decoded by gates.** EN, INT_RST, DV and VB were decoded from the state and the
+  registered decision, and in the routed netlist of commit 4887a6b EN came from an xor2 and DV
+  from nor gates. The step from JUDGE to RESET changes two state bits, so a glitch at that clock
+  edge could reach the bias clamps and the switches. Fix: every control, EN2 with them, is a
+  flip-flop loaded from the next state, so it changes at the same edge as before. A lockstep test
+  (``tests/test_controller.py``) runs the signed-off controller beside the new one in modes 0
+  and 3 and finds no output that moves at another time.
 
 Model
 -----
