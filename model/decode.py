@@ -1,7 +1,7 @@
 """Counts to temperature: a second-order polynomial in the count for each sub-range."""
 import numpy as np
 
-from . import loop
+from . import loop, loop2
 
 CYCLES = 128
 
@@ -64,4 +64,70 @@ def thresholds(table, fronts, step):
             "decode": [float(c) for c in fit(front, subrange, step)],
         }
         result[subrange.name]["decode_fixed"] = list(fixed_point(result[subrange.name]["decode"]))
+    return result
+
+
+# SECOND-ORDER MODES
+MODE_FRACTION_BITS = 32
+
+
+def mean_r(front, subrange, cycles, levels=None):
+    """R without quantization against the front end's temperatures.
+
+    levels holds the loop's drift and reset levels at one temperature (step, start, step2, start2,
+    threshold, in volts), or None for the ideal loop.
+    """
+    levels = levels or {}
+    density = loop.density(front["dv"], front["vbe"], subrange.a0, subrange.a1, subrange.b)
+    feedback = (subrange.a0 - subrange.a1) * front["dv"] / CINT_UNITS
+    return loop2.mean_r(density, feedback, cycles, **{name: levels.get(name, 0.0) for name in LEVELS})
+
+
+LEVELS = ("step", "start", "step2", "start2", "threshold")
+
+
+def fit_r(front, subrange, cycles, levels=None):
+    """Coefficients c0, c1, c2 of T = c0 + c1 R + c2 R^2 over the guarded span."""
+    temps = np.asarray(front["temp"])
+    inside = (temps >= subrange.guarded[0]) & (temps <= subrange.guarded[1])
+    values = mean_r(front, subrange, cycles, levels)[inside]
+    return np.polynomial.polynomial.polyfit(values, temps[inside], 2)
+
+
+def fixed_point_r(coefficients):
+    """The controller's 48-bit constants of a second-order mode: 1/16 C scaled by 2^32."""
+    constants = tuple(int(round(c * READING_STEPS * 2 ** MODE_FRACTION_BITS)) for c in coefficients)
+    if any(abs(k) >= 2 ** 47 for k in constants):
+        raise ValueError(f"decode constants {constants} do not fit 48 signed bits")
+    return constants
+
+
+def reading_code_r(value, constants, trim=0):
+    """READING of a second-order mode: round(k0 + R (k1 + R k2)) in 1/16 C, plus TRIM."""
+    k0, k1, k2 = constants
+    value = np.asarray(value, dtype=np.int64)
+    if np.any(value < 0) or np.any(value >= 2 ** 14):
+        raise ValueError("R must fit 14 unsigned bits")
+    wide = k0 + value * (k1 + value * k2)
+    return ((wide + 2 ** (MODE_FRACTION_BITS - 1)) >> MODE_FRACTION_BITS) + trim
+
+
+def thresholds_r(table, fronts, cycles, levels=None):
+    """Window, core limits in R, guarded span and decode constants of one second-order mode.
+
+    The window's counts of the first-order mode are densities of 128 cycles, and each becomes R at
+    that density.
+    """
+    result = {"window_low": int(round(loop2.weight(cycles) * table.window_low / CYCLES)),
+              "window_high": int(round(loop2.weight(cycles) * table.window_high / CYCLES))}
+    for subrange in table.ranges:
+        front = fronts[subrange.name]
+        values = mean_r(front, subrange, cycles, levels)
+        core = np.interp(subrange.core, front["temp"], values)
+        guarded = np.interp(subrange.guarded, front["temp"], values)
+        coefficients = [float(c) for c in fit_r(front, subrange, cycles, levels)]
+        result[subrange.name] = {
+            "core_low": int(round(core[0])), "core_high": int(round(core[1])),
+            "guarded_r": [round(float(g), 2) for g in guarded],
+            "decode": coefficients, "decode_fixed": list(fixed_point_r(coefficients))}
     return result

@@ -48,3 +48,21 @@ def load(table=TABLE, thresholds=THRESHOLDS):
     fixed = {name: tuple(int(k) for k in counts[name]["decode_fixed"])
              for name in NAMES if "decode_fixed" in counts.get(name, {})}
     return Table(int(raw["window"]["low"]), int(raw["window"]["high"]), tuple(ranges), decode, fixed)
+
+
+def load_mode(mode, table=TABLE, thresholds=THRESHOLDS):
+    """The table of a second-order mode ("fast" or "fine"): window, cores and decode in R."""
+    plain = load(table, thresholds=None)
+    try:
+        entry = tomllib.loads(Path(thresholds).read_text())[mode]
+        ranges = tuple(Subrange(r.name, r.index, r.a0, r.a1, r.b, r.core, r.guarded,
+                                int(entry[r.name]["core_low"]), int(entry[r.name]["core_high"]))
+                       for r in plain.ranges)
+        decode = {name: tuple(float(c) for c in entry[name]["decode"]) for name in NAMES}
+        fixed = {name: tuple(int(k) for k in entry[name]["decode_fixed"]) for name in NAMES}
+        window = int(entry["window_low"]), int(entry["window_high"])
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise ValueError(f"{thresholds}: no complete {mode} mode ({error!r})") from error
+    if any(len(k) != 3 for k in list(decode.values()) + list(fixed.values())):
+        raise ValueError(f"{thresholds}: the {mode} mode needs three decode constants a sub-range")
+    return Table(window[0], window[1], ranges, decode, fixed)
