@@ -128,16 +128,21 @@ def readings(count_array, range_name, table):
     return np.round(decode(count_array, range_name, table) / TRIM_STEP) * TRIM_STEP
 
 
-def error_after_trim(chips, fronts, table, idle, threshold, temps, trim_temp=27.0, noise_seed=1):
+def error_after_trim(chips, fronts, table, idle, threshold, temps, trim_temp=27.0, noise_seed=1, trim=None):
     """Worst error after a one-point trim at trim_temp, over chips, sub-ranges and temperatures.
 
-    The trim reading is taken in the sub-range whose core holds trim_temp. Every sub-range is then
-    read over the part of its guarded span inside temps.
+    The trim reading is taken in the sub-range whose core holds trim_temp, unless each chip's TRIM
+    word (1/16 C) is given. Every sub-range is then read over the part of its guarded span inside temps.
     """
-    trim_range = next(r for r in table.ranges if r.core[0] <= trim_temp <= r.core[1])
-    at_trim = readings(counts(chips, fronts[trim_range.name], trim_range, [trim_temp], idle, threshold,
-                              noise_seed), trim_range.name, table)[:, 0]
-    trim = np.clip(np.round((trim_temp - at_trim) / TRIM_STEP), -TRIM_RANGE - 1, TRIM_RANGE) * TRIM_STEP
+    if trim is None:
+        trim_range = next(r for r in table.ranges if r.core[0] <= trim_temp <= r.core[1])
+        at_trim = readings(counts(chips, fronts[trim_range.name], trim_range, [trim_temp], idle, threshold,
+                                  noise_seed), trim_range.name, table)[:, 0]
+        trim = np.clip(np.round((trim_temp - at_trim) / TRIM_STEP), -TRIM_RANGE - 1, TRIM_RANGE) * TRIM_STEP
+    else:
+        trim = np.asarray(trim, float) * TRIM_STEP
+        if trim.shape != chips.cint.shape:
+            raise ValueError(f"{trim.size} trim words for {chips.cint.size} chips")
     worst = np.zeros(len(trim))
     per_range = {}
     for subrange in table.ranges:
