@@ -1,0 +1,68 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from runners import second
+from runners.ngspice import SimulationError
+
+CASES = Path(__file__).resolve().parent / "cases/second"
+CONTROLS = ["en", "int_rst", "dv5", "dv4", "dv3", "dv2", "dv1", "dv0", "vb1", "vb0", "en2"]
+
+
+def idle_levels(start, step, start2, step2, cycles=6):
+    cycle = np.arange(1, cycles + 1)
+    first = start + step * cycle
+    before = start + step * np.arange(cycles + 1)
+    second_levels = start2 + step2 * cycle + 0.5 * np.cumsum(before)[:-1]
+    return first, second_levels
+
+
+def test_levels_of_a_known_idle_run():
+    first, second_levels = idle_levels(2.1e-3, -0.7e-3, 1.5e-3, 0.3e-3)
+    found = second.fit_levels(first, second_levels)
+    assert found == pytest.approx({"start": 2.1e-3, "step": -0.7e-3, "start2": 1.5e-3, "step2": 0.3e-3}, abs=1e-12)
+    # x2 drifting with x1's sum left in would read a step near half of x1's start
+    assert second.fit_levels(first, second_levels - 0.5 * np.cumsum(first))["step2"] != pytest.approx(0.3e-3, abs=1e-4)
+
+
+@pytest.mark.parametrize("first, second_levels", [([1.0, 2.0], [1.0, 2.0]), ([1.0, np.nan, 3.0], [1.0, 2.0, 3.0]),
+                                                  ([1.0, 2.0, 3.0], [1.0, 2.0])])
+def test_garbled_idle_levels_fail(first, second_levels):
+    with pytest.raises(SimulationError):
+        second.fit_levels(first, second_levels)
+
+
+def test_placeholders_are_the_first_integrator_levels():
+    idle = {"temp": np.array([-20.0, 27.0, 60.0]), "start": np.array([1e-3, 2e-3, 3e-3]),
+            "step": np.array([-0.6e-3, -0.7e-3, -0.8e-3])}
+    levels = second.placeholder_levels(idle)
+    assert levels["source"] == "placeholder"
+    assert np.all(levels["start2"] == idle["start"]) and np.all(levels["step2"] == idle["step"])
+    assert np.all(levels["step"] == idle["step"])
+
+
+def test_netlist_with_integrator2_passes():
+    second.check_netlist(CASES / "cells.spice", CASES / "thermo_analog.spice", CONTROLS)
+
+
+@pytest.mark.parametrize("netlist, top, controls", [
+    ("first_order.spice", "thermo_analog.spice", CONTROLS),
+    ("cells.spice", "first_order.spice", CONTROLS),
+    ("cells.spice", "thermo_analog.spice", CONTROLS[:-1]),
+])
+def test_missing_second_integrator_fails(netlist, top, controls):
+    with pytest.raises(SimulationError):
+        second.check_netlist(CASES / netlist, CASES / top, controls)
+
+
+def test_idle_run_fails_before_simulating_without_integrator2(tmp_path):
+    with pytest.raises(SimulationError):
+        second.idle_modulator2(CASES / "absent_header.spice", CASES / "first_order.spice", tmp_path, 27.0)
+    assert not list(tmp_path.iterdir())
+
+
+def test_ota_deck_measures_the_follower():
+    deck = second.ota_deck(CASES / "cells.spice", CASES / "cells.spice")
+    assert "Xota vdda 0 en input out out ibias ota" in deck
+    assert "Ibias ibias 0 2.5e-07" in deck and "set num_threads=1" in deck
