@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import kit, loop2
+from . import kit, loop2, subranges
 from .chips import CINT_UNITS, TRIM_RANGE, TRIM_STEP, UNIT_CAP, along, groups
 from .decode import READING_STEPS, decode, reading_code_r
 
@@ -27,22 +27,24 @@ class Second:
     first_offset: np.ndarray   # first ota's offset (V), seen by the comparator on OUT1 in P2
     second_offset: np.ndarray  # second ota's offset (V), on OUT2 and in every packet of C21
     feed: np.ndarray           # C21 over Cint2
+    drift2: np.ndarray         # added to integrator2's injection a cycle (V)
 
 
-def draw(count, seed, offset_sigma):
-    """Both otas' offsets with the given sigma, and C21 and Cint2 from the kit's MIM mismatch."""
-    if not (np.isfinite(offset_sigma) and offset_sigma >= 0):
-        raise ValueError("the ota offset sigma must be a finite, non-negative voltage")
+def draw(count, seed, offset_sigma, drift_sigma=0.0):
+    """Both otas' offsets, integrator2's injection, and C21 and Cint2 from the kit's MIM mismatch."""
+    for sigma in (offset_sigma, drift_sigma):
+        if not (np.isfinite(sigma) and sigma >= 0):
+            raise ValueError("a sigma must be a finite, non-negative voltage")
     rng = np.random.default_rng(seed)
     offsets = rng.normal(0.0, offset_sigma, (2, count))
     units = 1.0 + rng.normal(0.0, kit.mim_sigma(3.5, 3.5), (count, loop2.C21_UNITS + loop2.CINT2_UNITS))
     feed = units[:, :loop2.C21_UNITS].sum(axis=1) / units[:, loop2.C21_UNITS:].sum(axis=1)
-    return Second(offsets[0], offsets[1], feed)
+    return Second(offsets[0], offsets[1], feed, rng.normal(0.0, drift_sigma, count))
 
 
 def nominal(count=1, first_offset=0.0, second_offset=0.0):
     return Second(np.full(count, float(first_offset)), np.full(count, float(second_offset)),
-                  np.full(count, loop2.FEED))
+                  np.full(count, loop2.FEED), np.zeros(count))
 
 
 def at(levels, name, temps):
@@ -79,7 +81,8 @@ def residues(chips, second, front, subrange, temps, levels, threshold, cycles, n
     return loop2.accumulate(cap_after_zero * dv - cap_vbe * vbe + step, cap_after_one * dv - cap_vbe * vbe + step,
                             at(levels, "start", temps), limit, cycles,
                             start2=at(levels, "start2", temps) + vos2,
-                            step2=at(levels, "step2", temps) + feed * vos2, feed=feed, noise=noise, rng=rng)
+                            step2=at(levels, "step2", temps) + feed * vos2 + second.drift2[:, None], feed=feed,
+                            noise=noise, rng=rng)
 
 
 def readings(values, range_name, table):
@@ -92,6 +95,11 @@ def readings(values, range_name, table):
 def reading_code(value, range_name, table, trim=0):
     """READING as the controller outputs it in a second-order mode: 1/16 C, with TRIM, saturated."""
     return np.clip(reading_code_r(value, table.fixed[range_name], trim), *READING_LIMITS)
+
+
+def controller_reading(value, mode, range_name, trim=0):
+    """READING of one R in a mode and sub-range, with the project's generated constants."""
+    return int(reading_code(value, range_name, subranges.load_mode(mode_name(mode)), trim))
 
 
 def trim_word(chips, second, fronts, table, levels, threshold, cycles, repeats, trim_temp=27.0, noise_seed=2):

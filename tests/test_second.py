@@ -79,7 +79,8 @@ def test_ota_offsets_move_r_the_right_way(mode, setup):
 
 
 def test_draws_follow_their_sigmas():
-    drawn = second.draw(20000, 3, 2e-3)
+    drawn = second.draw(20000, 3, 2e-3, 0.3e-3)
+    assert np.std(drawn.drift2) == pytest.approx(0.3e-3, rel=0.03)
     assert np.std(drawn.first_offset) == pytest.approx(2e-3, rel=0.03)
     assert np.std(drawn.second_offset) == pytest.approx(2e-3, rel=0.03)
     assert abs(np.corrcoef(drawn.first_offset, drawn.second_offset)[0, 1]) < 0.03
@@ -88,10 +89,10 @@ def test_draws_follow_their_sigmas():
     assert np.std(drawn.feed) == pytest.approx(ratio_sigma, rel=0.05)
 
 
-@pytest.mark.parametrize("sigma", [-1e-3, np.nan])
-def test_bad_offset_sigma_fails(sigma):
+@pytest.mark.parametrize("sigma, drift", [(-1e-3, 0.0), (np.nan, 0.0), (1e-3, -1e-4)])
+def test_bad_sigmas_fail(sigma, drift):
     with pytest.raises(ValueError):
-        second.draw(10, 1, sigma)
+        second.draw(10, 1, sigma, drift)
 
 
 @pytest.mark.parametrize("mode", [0, 3, "slow"])
