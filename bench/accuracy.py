@@ -14,13 +14,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import chips, mismatch, process, subranges   # noqa: E402
-from runners import corner, samples, sheets            # noqa: E402
+from model import chips, mismatch, process, second, subranges   # noqa: E402
+from runners import corner, samples, sheets                    # noqa: E402
+from runners import second as second_runs                      # noqa: E402
 from runners.ngspice import CPU_SECONDS                # noqa: E402
 
 CHIPS = 1000
 SEED = 20261221
 SHEET_SEED = 20261222
+SECOND_SEED = 20261223
 READ_TEMPS = np.arange(-20.0, 60.01, 0.5)
 SAMPLE_TEMPS = np.arange(-25.0, 66.0, 5.0)
 IS_TOLERANCE = 0.05      # VBE shift against VT ln(sw_rdp / 197)
@@ -34,6 +36,8 @@ class Runs:
     grid: process.Grid
     errors: dict           # front-end errors of each mismatch sample
     temp: float            # the corner's temperature
+    levels: dict           # loop levels of the second-order modes
+    ota_offsets: np.ndarray  # the ota's offset in each mismatch sample
 
 
 def row_bound(config, name, unit):
@@ -58,12 +62,17 @@ def simulate(header, netlist, workdir, table, temp):
     parameters = corner.simulate(header, netlist, workdir, table)
     with ThreadPoolExecutor(max_workers=3) as pool:
         grid = sheets.grid(header, netlist, workdir, parameters.sweep, pool)
+        ota_nominal, ota_jobs = second_runs.ota_offsets(header, netlist, workdir / "ota", pool)
+        levels = pool.submit(second_runs.levels, header, netlist, workdir, parameters.idle)
         nominal, found = samples.ratio_samples(header, netlist, workdir / "samples", pool, SAMPLE_TEMPS)
+        ota_nominal.result()
+        levels = levels.result()
+        ota_offsets = np.array([job.result() for job in ota_jobs])
     errors = mismatch.front_errors(SAMPLE_TEMPS, [f["error_pct"] for f in found], [f["dv"] for f in found],
                                    [f["vbe"] for f in found],
                                    {"ratio_pct": nominal["error_pct"], "dv": nominal["dv"], "vbe": nominal["vbe"]},
                                    temp)
-    return Runs(parameters, grid, errors, temp)
+    return Runs(parameters, grid, errors, temp, levels, ota_offsets)
 
 
 def population(runs, config=CONFIG):
@@ -75,6 +84,50 @@ def population(runs, config=CONFIG):
     spread = {name: process.chip_front(runs.grid, rdp, high_po, front["dv_shift"], front["vbe_shift"])
               for name, front in runs.parameters.fronts.items()}
     return drawn, spread, rdp, high_po
+
+
+def second_order(runs, population_chips, spread, table):
+    """Error after each mode's trim, each mode's noise, and the first-order error after a fine trim."""
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    parameters, levels = runs.parameters, runs.levels
+    threshold = parameters.threshold
+    if levels["source"] == "placeholder":
+        print(f"second-order modes: {second_runs.PLACEHOLDER_NOTE}")
+    offset_sigma = mismatch.sigma(runs.ota_offsets)
+    print(f"ota offset sigma {offset_sigma * 1e3:.3f} mV ({len(runs.ota_offsets)} mismatch samples in unity gain), "
+          f"taken for both otas of every chip")
+    print("second-order levels (mV) at " + ", ".join(f"{t:g}" for t in levels["temp"]) + " C: " + "; ".join(
+        f"{name} " + ", ".join(f"{v * 1e3:.3f}" for v in levels[name]) for name in ("start", "step", "start2", "step2")))
+    # integrator2 has the first integrator's switches on the same Cint, so it takes the same bound
+    drift_sigma = row_bound(CONFIG, "integrator_mismatch", "fC") / mismatch.INTEGRATOR_CINT
+    drawn = second.draw(CHIPS, SECOND_SEED, offset_sigma, drift_sigma)
+    figures, report = {}, {"levels_source": levels["source"], "ota_offset_sigma": offset_sigma}
+    trims = {}
+    for mode in ("fast", "fine"):
+        mode_table = subranges.load_mode(mode)
+        worst, per_range, trims[mode] = second.error_after_trim(population_chips, drawn, spread, mode_table, levels,
+                                                                threshold, READ_TEMPS, mode)
+        noise_r, noise_c = second.noise(parameters.fronts["M"], table["M"], mode_table, levels, threshold, mode)
+        print(f"{mode}: worst error after its trim {worst.max():.3f} C (" + ", ".join(
+            f"{name} {value:.3f}" for name, value in per_range.items()) + f"), trim from {second.TRIM_READINGS[mode]} "
+              f"reading{'s' if second.TRIM_READINGS[mode] > 1 else ''} at 27 C; kT/C noise {noise_r:.3f} R rms, "
+              f"{noise_c:.4f} C rms in M at 27 C")
+        figures[f"temp_error_{mode}_c"] = float(worst.max())
+        figures[f"noise_{mode}_r"] = noise_r
+        figures[f"noise_{mode}_c"] = noise_c
+        report[mode] = {"worst_per_chip": worst.tolist(), "per_range": per_range, "noise_r": noise_r,
+                        "noise_c": noise_c, "trim": trims[mode].tolist()}
+    worst, per_range = chips.error_after_trim(population_chips, spread, table, parameters.idle, threshold, READ_TEMPS,
+                                              trim=trims["fine"])
+    print(f"first-order mode trimmed from one fine reading at 27 C: worst error {worst.max():.3f} C (" + ", ".join(
+        f"{name} {value:.3f}" for name, value in per_range.items()) + ")")
+    figures["temp_error_fine_trim_c"] = float(worst.max())
+    figures["ota_offset_sigma_mv"] = offset_sigma * 1e3
+    figures["second_order_placeholders"] = float(levels["source"] == "placeholder")
+    report["fine_trim"] = {"worst_per_chip": worst.tolist(), "per_range": per_range}
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    return {"figures": figures, "report": report, "cpu_minutes": cpu}
 
 
 def main():
@@ -141,9 +194,12 @@ def main():
     print(f"error after trim {plain.max():.3f} C without process spread, {worst.max():.3f} C with it; "
           f"the spread adds {100 * share:.0f} % of the worst (chip {worst_chip}: sw_rdp "
           f"{rdp[worst_chip]:.1f}, res_high_po {high_po[worst_chip]:.1f})")
+    modes = second_order(runs, population_chips, spread, table)
+
     own = resource.getrusage(resource.RUSAGE_SELF)
     minutes = {group: seconds / 60 for group, seconds in sorted(CPU_SECONDS.items())}
-    minutes["model arithmetic"] = (own.ru_utime + own.ru_stime) / 60
+    minutes["model arithmetic"] = (own.ru_utime + own.ru_stime) / 60 - modes["cpu_minutes"]
+    minutes["second-order arithmetic"] = modes["cpu_minutes"]
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
 
@@ -153,7 +209,8 @@ def main():
         "sw_rdp": rdp.tolist(), "res_high_po": high_po.tolist(), "is_scaling": ratios.tolist(),
         "mismatch_simulated": simulated, "mismatch_pelgrom": pelgrom, "mismatch_lines": lines,
         "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),
-        "threshold": threshold.tolist(), "mirror_gm_over_id": gm_over_id, "cpu_minutes": minutes}, indent=1))
+        "threshold": threshold.tolist(), "mirror_gm_over_id": gm_over_id, "cpu_minutes": minutes,
+        "second_order": modes["report"]}, indent=1))
     flat = [d for pair in densities.values() for d in pair]
     print(f"temp_error_c = {worst.max():.4f}")
     print(f"temp_error_no_spread_c = {plain.max():.4f}")
@@ -165,6 +222,8 @@ def main():
     print(f"vbe_sigma_pelgrom_pct = {100 * pelgrom['vbe_shift']:.4f}")
     print(f"density_low = {min(flat):.4f}")
     print(f"density_high = {max(flat):.4f}")
+    for name, value in modes["figures"].items():
+        print(f"{name} = {value:.4f}")
     print(f"cpu_min = {sum(minutes.values()):.2f}")
 
 

@@ -179,3 +179,13 @@ def test_nominal_r_for_the_conversion_bench(setup):
     assert second.nominal_r(parameters, levels, 1, subrange, 20.0, second_offset=10e-3) > plain + 3
     with pytest.raises(ValueError):
         second.nominal_r(parameters, levels, 0, subrange, 20.0)
+
+
+@pytest.mark.parametrize("mode, value", [(1, 300), (2, 4000), ("fine", 1942)])
+def test_reading_of_the_project_constants(mode, value):
+    table = subranges.load_mode(second.mode_name(mode))
+    expected = decode.reading_code_r(value, table.fixed["M"], -3)
+    assert second.controller_reading(value, mode, "M", trim=-3) == expected
+    # the core limits decode to the core temperatures
+    assert decode.reading_code_r(table["M"].core_low, table.fixed["M"]) / 16 == pytest.approx(6.0, abs=0.15)
+    assert decode.reading_code_r(table["M"].core_high, table.fixed["M"]) / 16 == pytest.approx(35.0, abs=0.15)

@@ -44,7 +44,7 @@ def check_netlist(netlist, top_level=ROOT / "spice/thermo_analog.spice", control
         raise SimulationError("bench/runners/decks.py drives no EN2")
 
 
-def idle_modulator2(header, netlist, workdir, temp, cycles=6):
+def idle_modulator2(header, netlist, workdir, temp, cycles=4):
     """Reset levels and drifts a cycle of both integrators with EN2 high and no group switching.
 
     As the first-order idle run, with EN2 raised together with EN. OUT1 and OUT2 are read against
