@@ -1,16 +1,4 @@
-"""Second-order incremental loop of the fast and fine modes, cycle by cycle.
-
-x1 is the first integrator (OUT1 - VCM) and moves as in the first-order mode. C21 samples x1 at
-the end of P2 and dumps it onto Cint2 in the next P1, so x2 (OUT2 - VCM) gains feed x1 plus its own
-drift once a cycle, one cycle behind x1. The comparator decides on x1 + feed x2 at the end of P2,
-and the decision sets the first integrator's packet of the next cycle. The controller adds the
-running count of ones into R once a cycle:
-
-    R = sum over k = 1..N of (sum over j = 1..k of d_j)
-
-The first cycle's packet follows the cleared decision, and the last decision is counted but never
-fed back, so R is the fed-back sum of N + 1 cycles and lies close to (N + 1) (N + 2) / 2 D.
-"""
+"""Second-order incremental loop of the fast and fine modes, cycle by cycle."""
 import numpy as np
 
 CYCLES = {"fast": 32, "fine": 128}
@@ -21,7 +9,12 @@ BOLTZMANN = 1.380649e-23
 
 
 def weight(cycles):
-    """R per unit of density: (N + 1) (N + 2) / 2."""
+    """R per unit of density: (N + 1) (N + 2) / 2.
+
+    The controller adds the running count of ones into R once a cycle. The first cycle's packet
+    follows the cleared decision, and the last decision is counted but never fed back, so R is the
+    fed-back sum of N + 1 cycles, not N (N + 1) / 2 D.
+    """
     return (cycles + 1) * (cycles + 2) / 2
 
 
@@ -29,6 +22,9 @@ def accumulate(after_zero, after_one, start, limit, cycles, start2=0.0, step2=0.
                noise=None, rng=None):
     """R of every element of the broadcast inputs.
 
+    x1 moves as in the first-order mode. C21 samples x1 at the end of P2 and dumps it onto Cint2 in
+    the next P1, so x2 gains feed x1 one cycle late, plus step2. The comparator decides on
+    x1 + feed x2 at the end of P2, and the decision sets x1's packet of the next cycle.
     after_zero and after_one are x1's change in a cycle after a decision of 0 and of 1 (drift
     included), start and start2 the integrators' levels after the reset, step2 x2's own change a
     cycle, limit the comparator's threshold on x1 + feed x2. noise is a pair of rms sizes, of x1's
@@ -68,8 +64,8 @@ def mean_r(density, feedback, cycles, step=0.0, start=0.0, step2=0.0, start2=0.0
     """R without quantization, from the loop's charge balance.
 
     feedback is x1's step between a decision of 0 and of 1, (a0 - a1) Cu dV / Cint. The reset levels
-    and x2's drift enter once a cycle through x2, which the loop holds near 2 threshold / feed over
-    its mean (x1 + feed x2 averages the threshold while x1 averages -step2 / feed).
+    and x2's drift enter through x2. On average x1 sits at -step2 / feed, so that x2 stops drifting,
+    and x1 + feed x2 at the threshold, so x2 ends near threshold / feed + step2 / feed^2.
     """
     balanced = np.asarray(density) + np.asarray(step) / feedback
     held = threshold / feed + step2 / feed ** 2
