@@ -100,7 +100,7 @@ def second_order(runs, population_chips, spread, table):
         f"{name} " + ", ".join(f"{v * 1e3:.3f}" for v in levels[name]) for name in ("start", "step", "start2", "step2")))
     # integrator2 has the first integrator's switches on the same Cint, so it takes the same bound
     drift_sigma = row_bound(CONFIG, "integrator_mismatch", "fC") / mismatch.INTEGRATOR_CINT
-    drawn = second.draw(CHIPS, SECOND_SEED, offset_sigma, drift_sigma)
+    drawn = second.draw(len(population_chips.cint), SECOND_SEED, offset_sigma, drift_sigma)
     figures, report = {}, {"levels_source": levels["source"], "ota_offset_sigma": offset_sigma}
     trims = {}
     for mode in ("fast", "fine"):
