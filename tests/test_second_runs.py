@@ -66,3 +66,20 @@ def test_ota_deck_measures_the_follower():
     deck = second.ota_deck(CASES / "cells.spice", CASES / "cells.spice")
     assert "Xota vdda 0 en input out out ibias ota" in deck
     assert "Ibias ibias 0 2.5e-07" in deck and "set num_threads=1" in deck
+
+
+def test_idle_deck_drives_en2_once(monkeypatch, tmp_path):
+    from runners import decks
+
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.8\n.param vddd=1.8\n.temp 27\n")
+    merged = decks.top_level()
+    merged = [line.replace(" comp thermo_analog", " comp en2 thermo_analog") for line in merged]
+    merged += ["Xbuffer_en2 en2_drive 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2", "Ven2 en2_drive 0 0"]
+    monkeypatch.setattr(decks, "CONTROLS", CONTROLS)
+    monkeypatch.setattr(decks, "top_level", lambda: merged)
+    deck = second.idle2_deck(header, CASES / "cells.spice", 27.0, 4).splitlines()
+    sources = [line for line in deck if line.lower().startswith("ven2 ")]
+    assert sources == ["Ven2 en2_drive 0 pwl(0 0 1u 0 1.005u {vddd})"]
+    assert "Vdv5 dv5_drive 0 0" in deck and any("v(xanalog.out2)" in line for line in deck)
+    assert "tran 10n 9.1e-05 0 20n" in deck

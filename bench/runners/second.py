@@ -47,16 +47,28 @@ def check_netlist(netlist, top_level=ROOT / "spice/thermo_analog.spice", control
 def idle_modulator2(header, netlist, workdir, temp, cycles=4):
     """Reset levels and drifts a cycle of both integrators with EN2 high and no group switching.
 
-    As the first-order idle run, with EN2 raised together with EN. OUT1 and OUT2 are read against
-    VCM at each clock fall. x2 holds feed times the sum of x1 over the cycles before, which is taken
-    out before its line is fitted.
+    As the first-order idle run, with EN2 raised together with EN as the controller raises it for a
+    second-order reading. OUT1 and OUT2 are read against VCM at each clock fall. x2 holds feed times
+    the sum of x1 over the cycles before, which is taken out before its line is fitted.
     """
     check_netlist(netlist)
+    run(idle2_deck(header, netlist, temp, cycles), workdir, "idle2", "second-order idle runs")
+    columns = read_columns(f"{workdir}/idle2.dat", ["clk", "out", "out2", "vcm"])
+    reset_end = decks.PERIOD / 2 + 4 * decks.PERIOD
+    falls = reset_end + decks.PERIOD / 2 + decks.PERIOD * np.arange(cycles) - 20e-9
+    first = np.interp(falls, columns["x"], columns["out"] - columns["vcm"])
+    second = np.interp(falls, columns["x"], columns["out2"] - columns["vcm"])
+    return fit_levels(first, second)
+
+
+def idle2_deck(header, netlist, temp, cycles):
     period = decks.PERIOD
     reset_start = decks.PERIOD / 2 + 3 * period
     reset_end = reset_start + period
     stop = reset_end + (cycles + 0.6) * period
-    lines = decks.preamble("both integrators with no input", header, netlist, temp) + decks.top_level()
+    # the top level may hold EN2 low for the first-order decks, so its own EN2 source is replaced
+    top = [line for line in decks.top_level() if not line.lower().startswith("ven2 ")]
+    lines = decks.preamble("both integrators with no input", header, netlist, temp) + top
     lines += [
         ".options trtol=1",
         "Ven en_drive 0 pwl(0 0 1u 0 1.005u {vddd})",
@@ -67,13 +79,7 @@ def idle_modulator2(header, netlist, workdir, temp, cycles=4):
         lines.append(f"V{name} {name}_drive 0 pwl(0 0 1u 0 1.005u {{vddd}})" if name == "en2"
                      else f"V{name} {name}_drive 0 0")
     saves = ["v(clk)", "v(xanalog.out)", "v(xanalog.out2)", "v(xanalog.vcm)"]
-    lines += decks.control(f"tran 10n {stop:.9g} 0 20n", saves, "idle2.dat")
-    run("\n".join(lines), workdir, "idle2", "second-order idle runs")
-    columns = read_columns(f"{workdir}/idle2.dat", ["clk", "out", "out2", "vcm"])
-    falls = reset_end + period / 2 + period * np.arange(cycles) - 20e-9
-    first = np.interp(falls, columns["x"], columns["out"] - columns["vcm"])
-    second = np.interp(falls, columns["x"], columns["out2"] - columns["vcm"])
-    return fit_levels(first, second)
+    return "\n".join(lines + decks.control(f"tran 10n {stop:.9g} 0 20n", saves, "idle2.dat"))
 
 
 def fit_levels(first, second, feed=loop2.FEED):
