@@ -266,6 +266,20 @@ Model
   sigma of the delta-VBE error is 117 uV at -25 C and 123 uV at 60 C, where a PTAT error would
   grow by 34 %). Fix: each sample's errors are fitted by a line in temperature about 27 C, and
   the chips draw the four line coefficients with the samples' covariance.
+* **Second-order thresholds would sit N D low.** The plan takes R as close to N (N + 1) / 2 times
+  the density. With the controller's count the first cycle's packet follows the cleared decision,
+  and the last decision is counted but never fed back, so R is the fed-back sum of N + 1 cycles and
+  follows (N + 1) (N + 2) / 2 D, which is 561 D in the fast mode and 8385 D in the fine mode.
+  Thresholds placed at N (N + 1) / 2 D would sit 32 D and 128 D low. Fix: ``make params`` takes
+  each mode's thresholds and decode from the model's mean R, with the reset levels and both
+  integrators' drift. Against that line the ideal loop's peak error over densities 0.1 to 0.9 is
+  2.58 R units in the fast mode and 2.66 in the fine mode (model test), where the plan allows 2.5.
+  The review's 2.48 is that of R over 31 cycles, which holds 32 fed-back decisions.
+* **Fine mode over its 0.5 C after trim.** ``signoff sim signoff/thermo.toml model`` on commit
+  fb2aaef, model with the placeholder levels of integrator2, gave 0.75, 0.81 and 0.75 C at tt,
+  ss_cold and ff_hot (worst of 1000 chips, in L), where the first-order mode gave 0.94 C in the same
+  runs. The fine mode's quantization is 0.02 C, so the front end's process spread and mismatch,
+  which every mode shares, set what is left. Fix: open.
 
 Planted faults
 --------------
