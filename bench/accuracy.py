@@ -38,6 +38,7 @@ class Runs:
     temp: float            # the corner's temperature
     levels: dict           # loop levels of the second-order modes
     ota_offsets: np.ndarray  # the ota's offset in each mismatch sample
+    ota_nominal: float     # and with no mismatch
 
 
 def row_bound(config, name, unit):
@@ -65,14 +66,14 @@ def simulate(header, netlist, workdir, table, temp):
         ota_nominal, ota_jobs = second_runs.ota_offsets(header, netlist, workdir / "ota", pool)
         levels = pool.submit(second_runs.levels, header, netlist, workdir, parameters.idle)
         nominal, found = samples.ratio_samples(header, netlist, workdir / "samples", pool, SAMPLE_TEMPS)
-        ota_nominal.result()
+        ota_nominal = ota_nominal.result()
         levels = levels.result()
         ota_offsets = np.array([job.result() for job in ota_jobs])
     errors = mismatch.front_errors(SAMPLE_TEMPS, [f["error_pct"] for f in found], [f["dv"] for f in found],
                                    [f["vbe"] for f in found],
                                    {"ratio_pct": nominal["error_pct"], "dv": nominal["dv"], "vbe": nominal["vbe"]},
                                    temp)
-    return Runs(parameters, grid, errors, temp, levels, ota_offsets)
+    return Runs(parameters, grid, errors, temp, levels, ota_offsets, ota_nominal)
 
 
 def population(runs, config=CONFIG):
@@ -94,8 +95,8 @@ def second_order(runs, population_chips, spread, table):
     if levels["source"] == "placeholder":
         print(f"second-order modes: {second_runs.PLACEHOLDER_NOTE}")
     offset_sigma = mismatch.sigma(runs.ota_offsets)
-    print(f"ota offset sigma {offset_sigma * 1e3:.3f} mV ({len(runs.ota_offsets)} mismatch samples in unity gain), "
-          f"taken for both otas of every chip")
+    print(f"ota offset {runs.ota_nominal * 1e3:.3f} mV with no mismatch, sigma {offset_sigma * 1e3:.3f} mV "
+          f"({len(runs.ota_offsets)} mismatch samples in unity gain), taken for both otas of every chip")
     print("second-order levels (mV) at " + ", ".join(f"{t:g}" for t in levels["temp"]) + " C: " + "; ".join(
         f"{name} " + ", ".join(f"{v * 1e3:.3f}" for v in levels[name]) for name in ("start", "step", "start2", "step2")))
     # integrator2 has the first integrator's switches on the same Cint, so it takes the same bound

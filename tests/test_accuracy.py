@@ -43,7 +43,7 @@ def synthetic_runs(ota_offsets):
     idle = {"temp": np.array([-20.0, 27.0, 60.0]), "start": np.full(3, 2.7e-3), "step": np.full(3, -0.7e-3)}
     parameters = SimpleNamespace(fronts={name: front for name in "LMH"}, idle=idle, threshold=np.full(3, -3e-3))
     return SimpleNamespace(parameters=parameters, levels=second_runs.placeholder_levels(idle),
-                           ota_offsets=np.asarray(ota_offsets, float))
+                           ota_offsets=np.asarray(ota_offsets, float), ota_nominal=0.2e-3)
 
 
 def test_second_order_figures():
