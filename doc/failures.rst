@@ -273,8 +273,9 @@ Model
   Thresholds placed at N (N + 1) / 2 D would sit 32 D and 128 D low. Fix: ``make params`` takes
   each mode's thresholds and decode from the model's mean R, with the reset levels and both
   integrators' drift. Against that line the ideal loop's peak error over densities 0.1 to 0.9 is
-  2.58 R units in the fast mode and 2.66 in the fine mode (model test), where the plan allows 2.5.
-  The review's 2.48 is that of R over 31 cycles, which holds 32 fed-back decisions.
+  2.58 R units in the fast mode and 2.66 in the fine mode (model test), where the plan allows 2.5,
+  and 2.20 and 2.37 over the densities 0.19 to 0.87 that the guarded spans reach. The review's 2.48
+  is that of R over 31 cycles, which holds 32 fed-back decisions.
 * **Fine mode over its 0.5 C after trim.** ``signoff sim signoff/thermo.toml model`` on commit
   fb2aaef, model with the placeholder levels of integrator2, gave 0.75, 0.81 and 0.75 C at tt,
   ss_cold and ff_hot (worst of 1000 chips, in L), where the first-order mode gave 0.94 C in the same

@@ -22,6 +22,9 @@ def test_quantization_of_the_ideal_loop(cycles, peak):
     error = ideal(DENSITIES, cycles) - loop2.weight(cycles) * DENSITIES
     assert np.max(np.abs(error)) == pytest.approx(peak, abs=0.02)
     assert abs(np.mean(error)) < 0.02
+    # the guarded spans reach densities 0.19 to 0.87 at every corner, where the peak stays within 2.5
+    used = (DENSITIES >= 0.19) & (DENSITIES <= 0.87)
+    assert np.max(np.abs(error[used])) <= 2.5
 
 
 def test_the_review_loop_of_32_fed_back_cycles_stays_within_2_5():
