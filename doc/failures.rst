@@ -276,11 +276,11 @@ Model
   2.58 R units in the fast mode and 2.66 in the fine mode (model test), where the plan allows 2.5,
   and 2.20 and 2.37 over the densities 0.19 to 0.87 that the guarded spans reach. The review's 2.48
   is that of R over 31 cycles, which holds 32 fed-back decisions.
-* **Fine mode over its 0.5 C after trim.** ``signoff sim signoff/thermo.toml model`` on commit
-  fb2aaef, model with the placeholder levels of integrator2, gave 0.75, 0.81 and 0.75 C at tt,
-  ss_cold and ff_hot (worst of 1000 chips, in L), where the first-order mode gave 0.94 C in the same
-  runs. The fine mode's quantization is 0.02 C, so the front end's process spread and mismatch,
-  which every mode shares, set what is left. Fix: open.
+* **Fine mode over its 0.5 C after trim.** ``signoff sim signoff/thermo.toml model`` on commits
+  fb2aaef (tt) and 435de7f (ss_cold, ff_hot), model with the placeholder levels of integrator2,
+  gave 0.75, 0.81 and 0.75 C at tt, ss_cold and ff_hot (worst of 1000 chips, in L), where the
+  first-order mode gave 0.94 C in the same runs. The fine mode's quantization is 0.02 C, so the
+  front end's process spread and mismatch, which every mode shares, set what is left. Fix: open.
 
 Planted faults
 --------------
