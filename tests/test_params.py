@@ -53,3 +53,23 @@ def test_toml_loads_back_for_each_mode(tmp_path):
 @pytest.mark.parametrize("constant, literal", [(5, "(48'sd5)"), (-5, "(-48'sd5)"), (0, "(48'sd0)")])
 def test_signed_literals(constant, literal):
     assert params.signed(48, constant) == literal
+
+
+def test_first_order_constants_are_kept_from_the_committed_file(tmp_path):
+    path = tmp_path / "thresholds.toml"
+    entries = []
+    for index, name in enumerate(("L", "M", "H")):
+        entries.append(f"[{name}]\ncore_low = {30 + index}\ncore_high = {100 + index}\n"
+                       f"guarded_counts = [20.5, 110.25]\ndecode = [-4.5, 0.33, 0.0005]\n"
+                       f"decode_fixed = [{-1000 - index}, 2000, 3]\n")
+    path.write_text("\n".join(entries) + "\n[fast]\nwindow_low = 50\n")
+    kept = params.kept_first_order(path)
+    assert kept["H"]["core_low"] == 32 and kept["H"]["decode_fixed"] == [-1002, 2000, 3]
+    assert kept["L"]["core_high"] == 100 and kept["M"]["guarded_counts"] == [20.5, 110.25]
+
+
+def test_first_order_constants_missing_from_the_file_fail(tmp_path):
+    path = tmp_path / "thresholds.toml"
+    path.write_text("[L]\ncore_low = 30\n")
+    with pytest.raises(ValueError):
+        params.kept_first_order(path)

@@ -1,9 +1,12 @@
 """Controller thresholds and decode constants from the model at the typical corner.
 
 Writes model/thresholds.toml, rtl/thermo_subranges.svh and the controller testbench's
-bench/logic/frontend_fit.svh. Run from the project root as `make params`.
+bench/logic/frontend_fit.svh. Run from the project root as `make params`. The first-order mode's
+constants are kept as signed off, and only the fast and fine modes' are refitted, unless
+--first-order asks for all of them.
 """
 import argparse
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -77,9 +80,24 @@ def write_fit(path, front, step):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def kept_first_order(path=subranges.THRESHOLDS):
+    """Mode 0's thresholds and decode constants as the committed file holds them."""
+    data = tomllib.loads(Path(path).read_text())
+    kept = {}
+    for name in subranges.NAMES:
+        entry = data.get(name, {})
+        missing = [key for key in ("core_low", "core_high", "guarded_counts", "decode", "decode_fixed") if key not in entry]
+        if missing:
+            raise ValueError(f"{path}: [{name}] lacks {', '.join(missing)}; run with --first-order")
+        kept[name] = {key: entry[key] for key in ("core_low", "core_high", "guarded_counts", "decode", "decode_fixed")}
+    return kept
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--workdir", default=str(ROOT / "build/params"))
+    parser.add_argument("--first-order", action="store_true",
+                        help="refit the first-order mode's constants as well")
     args = parser.parse_args()
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -88,13 +106,20 @@ def main():
     parameters = corner.simulate(header, netlist, workdir, table)
     fronts = parameters.fronts
     step = float(np.interp(27.0, parameters.idle["temp"], parameters.idle["step"]))
-    result = decode.thresholds(table, fronts, step)
+    refitted = decode.thresholds(table, fronts, step)
+    result = refitted if args.first_order else kept_first_order()
     found = second.levels(header, netlist, workdir, parameters.idle)
     levels = second.at_temp(found, parameters.threshold, 27.0)
     modes = {mode: decode.thresholds_r(table, fronts, cycles, levels) for mode, cycles in loop2.CYCLES.items()}
     write_toml(subranges.THRESHOLDS, table, result, modes)
     write_header(ROOT / "rtl/thermo_subranges.svh", table, result, modes)
-    write_fit(ROOT / "bench/logic/frontend_fit.svh", fronts["M"], step)
+    if args.first_order:
+        write_fit(ROOT / "bench/logic/frontend_fit.svh", fronts["M"], step)
+    else:
+        for name in subranges.NAMES:
+            moved = [new - old for new, old in zip(refitted[name]["decode_fixed"], result[name]["decode_fixed"])]
+            print(f"{name}: kept the first-order constants; a refit would move them by {moved} "
+                  f"and the core to {refitted[name]['core_low']} to {refitted[name]['core_high']}")
     print(f"drift {step * 1e3:.3f} mV a cycle at 27 C")
     for name, entry in result.items():
         print(f"{name}: core {entry['core_low']} to {entry['core_high']} counts, "
