@@ -24,7 +24,8 @@ rinp INPSRC INP 20k
 xcout INP 0 sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * DEVICE
-xdut VDDC 0 EN INP INM STROBE Q comparator
+* The second pair sits on INM with EN2 low, as in the first-order mode.
+xdut VDDC 0 EN INP INM STROBE Q INM INM 0 comparator
 
 * CONTROLLER INPUT
 xloadp QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -6,7 +6,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vclock clock_source 0 pulse(0 {vddd} 5u 5n 5n 4.995u 10u)
 Rclock clock_source clk 1k
-Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp thermo_analog
+Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp en2 thermo_analog
 
 * CONTROLS
 * INT_RST covers the cycle from the CLK rise at 15 us, 14 us after EN and after the bias has woken,
@@ -24,6 +24,7 @@ Xbuffer_dv1 low 0 0 vddd vddd dv1 sky130_fd_sc_hd__buf_2
 Xbuffer_dv0 low 0 0 vddd vddd dv0 sky130_fd_sc_hd__buf_2
 Xbuffer_vb1 low 0 0 vddd vddd vb1 sky130_fd_sc_hd__buf_2
 Xbuffer_vb0 low 0 0 vddd vddd vb0 sky130_fd_sc_hd__buf_2
+Xbuffer_en2 low 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2
 
 * The default truncation error lets the solver step across the slow P2E edge in one step, which
 * moved the figure by about 1 fC. Tighter control keeps the step short on every phase edge.

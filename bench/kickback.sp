@@ -8,21 +8,23 @@ Vclock clock_source 0 pulse(0 {vddd} 5u 5n 5n 4.995u 10u)
 Rclock clock_source clk 1k
 
 * ANALOG TOP LEVEL
-* The blocks and wire loads of thermo_analog, except that the comparator's EN has its own kit
-* buffer, so that its latch can be held in reset for some cycles while the rest runs on.
-Xbias vdda 0 en iref ibias vcm bias
+* The blocks and wire loads of thermo_analog with EN2 low, except that the comparator's EN has its
+* own kit buffer, so that its latch can be held in reset for some cycles while the rest runs on.
+Xbias vdda 0 en iref ibias vcm en2 ibias2 bias
 Xfrontend vdda 0 en iref veh vel vbe frontend
 Xphasegen vdda 0 en clk p1 p1b p1e p1eb p2 p2b p2e p2eb strobe phasegen
 Xsampler vdda 0 veh vel vbe vg p1 p2 dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 sampler
 Xota vdda 0 en vcm vg out ibias ota
 Xintegrator vdda 0 vg out p1e p1eb p2e p2eb int_rst integrator
-Xcomparator vdda 0 en_comparator out vcm strobe comp comparator
+Xintegrator2 vdda 0 en2 out out2 vcm p1 p1e p2 p2e int_rst ibias2 p1eb p2eb integrator2
+Xcomparator vdda 0 en_comparator out vcm strobe comp out2 vcm en2 comparator
 Cvg vg 0 20f
 Cveh veh 0 15f
 Cvel vel 0 15f
 Cvbe vbe 0 10f
 Cvcm vcm 0 15f
 Cout out 0 10f
+Cout2 out2 0 10f
 
 * CONTROLLER INPUT
 Xload comp 0 0 vddd vddd comp_load sky130_fd_sc_hd__buf_2
@@ -50,6 +52,7 @@ Xbuffer_dv1 dv1_drive 0 0 vddd vddd dv1 sky130_fd_sc_hd__buf_2
 Xbuffer_dv0 dv0_drive 0 0 vddd vddd dv0 sky130_fd_sc_hd__buf_2
 Xbuffer_vb1 off 0 0 vddd vddd vb1 sky130_fd_sc_hd__buf_2
 Xbuffer_vb0 vb0_drive 0 0 vddd vddd vb0 sky130_fd_sc_hd__buf_2
+Xbuffer_en2 off 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2
 
 * As in the integrator bench, a tight truncation tolerance keeps the steps short on the phase edges.
 * The default reltol still leaves about 0.1 mV of error on a step across the P2E opening, as large as

@@ -54,7 +54,7 @@ xphase VDDP 0 EN CLK P1 P1B P1E P1EB P2 P2B P2E P2EB STROBE phasegen
 xsample VDDS 0 VEH VEL VBE TOP P1 P2 DV5 DV4 DV3 DV2 DV1 DV0 VB1 VB0 sampler
 vcmp CMPM 0 {vcm}
 vcmpp CMPP CMPM 0.01
-xcompare VDD 0 EN CMPP CMPM STROBE Q comparator
+xcompare VDD 0 EN CMPP CMPM STROBE Q CMPM CMPM 0 comparator
 
 * INTEGRATOR SWITCHES
 * Three transmission gates stand for the integrator's P1E and P2E switches.

@@ -6,7 +6,7 @@ Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vclock clock_source 0 pulse(0 {vddd} 5u 5n 5n 4.995u 10u)
 Rclock clock_source clk 1k
-Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp thermo_analog
+Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp en2 thermo_analog
 
 * CONTROLS
 * Wake-up for three cycles, one reset cycle, then a0 = 29 and a1 = 21 units in turn, the
@@ -26,6 +26,7 @@ Xbuffer_dv1 low 0 0 vddd vddd dv1 sky130_fd_sc_hd__buf_2
 Xbuffer_dv0 high 0 0 vddd vddd dv0 sky130_fd_sc_hd__buf_2
 Xbuffer_vb1 high 0 0 vddd vddd vb1 sky130_fd_sc_hd__buf_2
 Xbuffer_vb0 low 0 0 vddd vddd vb0 sky130_fd_sc_hd__buf_2
+Xbuffer_en2 low 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ Ren endrive en 1k
 * BIAS AND FRONT END
 * The bias block is not drawn, so its schematic feeds IREF to the extracted core.
 .include $ROOT/spice/bias.spice
-xbias vdd 0 en iref ibias vcm bias
+xbias vdd 0 en iref ibias vcm 0 vdd bias
 xfe vdd 0 en iref veh vel vbe frontend
 
 * OUTPUT AMMETERS

@@ -5,7 +5,7 @@ Vdd vdd 0 pwl(0 0 100u {vdd})
 Vota vdd vddota 0
 
 * BIAS AND FRONT END
-xbias vdd 0 vdd iref ibias vcm bias
+xbias vdd 0 vdd iref ibias vcm 0 vdd bias
 xfe vdd 0 vdd iref veh vel vbe frontend
 
 * LOADS

@@ -26,7 +26,7 @@ def deck(header, netlist, supplies=(LOW, HIGH)):
              "Vdda vdda 0 {vdd}",
              "Venable enable 0 {vdd}",
              "Renable enable en 1k",
-             "Xbias vdda 0 en bias_iref ibias vcm bias",
+             "Xbias vdda 0 en bias_iref ibias vcm 0 vdda bias",
              "Viref iref bias_iref 0",
              "Xfrontend vdda 0 en iref veh vel vbe frontend",
              "Xota vdda 0 en vcm out out ibias ota",

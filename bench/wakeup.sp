@@ -9,7 +9,7 @@ Ven endrive 0 pulse(0 {vdd} 50u 5n 5n 1 2)
 Ren endrive en 1k
 
 * BIAS AND FRONT END
-xbias vddbias 0 en iref ibias vcm bias
+xbias vddbias 0 en iref ibias vcm 0 vdd bias
 xfe vddfe 0 en iref veh vel vbe frontend
 
 * LOADS

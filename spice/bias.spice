@@ -1,4 +1,4 @@
-.subckt bias VDDA VSS EN IREF IBIAS VCM
+.subckt bias VDDA VSS EN IREF IBIAS VCM EN2 IBIAS2
 
 * ENABLE COMPLEMENT
 xmeninvp ENB EN VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic, L=0.5 against leakage
@@ -63,6 +63,19 @@ xmiref2c IREF VNC XI2 VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.5
 xmiref2 XI2 NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmref
 xmibiasc IBIAS VNC XB VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as xmiref1c
 xmibias XB NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; matches xmref
+
+* SECOND OTA SINK
+* The second ota has a sink of its own, so the two otas share no reference diode, and its power-down
+* clamp on IBIAS2 never reaches IBIAS. The sink copies the VCM diode, and its gate joins VCM only
+* while EN2 is high. A copy of NR slowed the wake-up from 11.3 to 14.3 us at tt, and a gate left on
+* VCM moved the first integrator's drift by 0.02 fC a cycle. When EN2 rises after EN, the gate takes
+* about 80 mV from VCM, which its 2 pF recovers within a few us, inside the reset cycle.
+xmen2invp EN2B EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic, L=0.5 against leakage
+xmen2invn EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic, L=0.5 against leakage
+xmvcm2n VCM EN2 VCM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, its junction is all that VCM sees with EN2 low
+xmvcm2p VCM EN2B VCM2 VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmvcm2n
+xmoffvcm2 VCM2 EN2B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic, L=0.5 against leakage
+xmibias2 IBIAS2 VCM2 VSS VSS sky130_fd_pr__nfet_01v8 w=9.2 l=16 ad=2.668 as=2.668 pd=18.98 ps=18.98 ; one unit from ss_cold to ff_hot: xmvcm carries 1.09 units, and IBIAS2 sits above VCM
 
 * COMMON-MODE REFERENCE
 xmvcm VCM VCM VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; VGS about 0.55 V at one unit

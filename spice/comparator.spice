@@ -1,4 +1,4 @@
-.subckt comparator VDDA VSS EN INP INM STROBE Q
+.subckt comparator VDDA VSS EN INP INM STROBE Q INP2 INM2 EN2
 
 * LATCH CLOCK
 * RESET is high while STROBE or EN is low. Every device is L=0.5 or longer to
@@ -18,8 +18,23 @@ xcrossp2 OUTP OUTN NM VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=
 xcrossn1 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xcrossn2 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
+* SECOND PAIR
+* Half the width of the first pair and of its tail, so its share of the current difference counts
+* one half. It has a latch clock of its own, held in reset while EN2 is low, and its drains then leave
+* NP and NM, because the pair's overlap there kicked VCM and moved the first integrator's drift.
+xclk2pa RESET2 STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, the load on STROBE
+xclk2pb RESET2 EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclk2na RESET2 STROBE RESET2_STACK VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xclk2nb RESET2_STACK EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail2 TAIL2 RESET2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xtail
+xinp2 NP2 INP2 TAIL2 VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xinp
+xinm2 NM2 INM2 TAIL2 VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; half of xinm
+xnp2 NP EN2 NP2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, its junction is all that NP sees in the first-order mode
+xnm2 NM EN2 NM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xnp2
+
 * RESET SWITCHES
 xrsttail TAIL RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears TAIL, so a decision does not depend on the last one
+xrsttail2 TAIL2 RESET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xrsttail
 xrstnp NP RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstnm NM RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstoutn OUTN RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model import kit
-from runners import blocks, sheets
+from runners import blocks, decks, sheets
 from runners.ngspice import SimulationError, log_failures
 
 CASES = Path(__file__).resolve().parent / "cases/sheets"
@@ -217,3 +217,22 @@ def test_timestep_too_small_fails():
 
 def test_no_error_line_passes():
     assert log_failures("No error in circuit\nCircuit: conversion\n") == []
+
+
+# TOP LEVEL OF THE DECKS
+
+def test_first_order_decks_hold_en2_low_through_its_buffer():
+    lines = decks.top_level()
+    assert decks.CONTROLS[-1] == "en2" and decks.CONTROLS[2:8] == ["dv5", "dv4", "dv3", "dv2", "dv1", "dv0"]
+    assert decks.CONTROLS[8:10] == ["vb1", "vb0"]
+    analog = [line for line in lines if line.startswith("Xanalog ")]
+    assert analog == ["Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp en2 thermo_analog"]
+    assert "Xbuffer_en2 en2_drive 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2" in lines
+    assert [line for line in lines if line.startswith("Ven2 ")] == ["Ven2 en2_drive 0 0"]
+
+
+def test_deck_that_drives_en2_gets_no_second_source():
+    lines = decks.top_level(en2=None)
+    assert not any(line.startswith("Ven2 ") for line in lines)
+    assert "Xbuffer_en2 en2_drive 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2" in lines
+    assert any(line.startswith("Ven2 ") and line.endswith("{vddd}") for line in decks.top_level(en2="{vddd}"))

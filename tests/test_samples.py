@@ -37,7 +37,7 @@ def test_ratio_deck_takes_the_cells_from_the_netlist():
     assert lines[0] == "Front-end 1:8 current ratio"
     assert not any("spice/bias.spice" in line for line in lines)
     assert f".include {(CASES / 'cells.spice').resolve()}" in lines
-    assert lines.index(f".include {(CASES / 'cells.spice').resolve()}") < lines.index("xbias vdd 0 en iref ibias vcm bias")
+    assert lines.index(f".include {(CASES / 'cells.spice').resolve()}") < lines.index("xbias vdd 0 en iref ibias vcm 0 vdd bias")
 
 
 def test_deck_that_runs_on_every_thread_fails():

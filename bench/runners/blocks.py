@@ -13,7 +13,7 @@ def frontend_sweep(header, netlist, workdir, name, temps, group=None):
         "Vdda vdda 0 {vdd}",
         "Venable enable 0 {vdd}",
         "Renable enable en 1k",
-        "Xbias vdda 0 en iref ibias vcm bias",
+        "Xbias vdda 0 en iref ibias vcm 0 vdda bias",
         "Xfrontend vdda 0 en iref veh vel vbe frontend",
         "Xota vdda 0 en vcm out out ibias ota",
         # one mirror unit copied twice at the same gate, one 1 mV stronger, for its gm/ID
@@ -130,7 +130,7 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
         f"Vint_rst int_rst_drive 0 pwl(0 0 {reset_start + 20e-9} 0 {reset_start + 25e-9} {{vddd}}"
         f" {reset_end + 20e-9} {{vddd}} {reset_end + 25e-9} 0)",
     ]
-    for name in decks.CONTROLS[2:]:
+    for name in decks.CONTROLS[2:10]:
         lines.append(f"V{name} {name}_drive 0 0")
     saves = ["v(clk)", "v(xanalog.out)", "v(xanalog.vcm)"]
     lines += decks.control(f"tran 10n {stop:.9g} 0 20n", saves, "idle.dat")
@@ -159,7 +159,7 @@ def comparator_threshold(header, netlist, workdir, temp, span=40e-3, strobes=400
         "Rinp inp_source inp 10k",
         f"Vstrobe strobe_source 0 pulse(0 {{vdd}} {strobe_period / 2} 5n 5n {strobe_period / 2 - 5e-9} {strobe_period})",
         "Rstrobe strobe_source strobe 1k",
-        "Xcomparator vdda 0 en inp inm strobe q comparator",
+        "Xcomparator vdda 0 en inp inm strobe q inm inm 0 comparator",
     ]
     saves = ["v(inp)", "v(inm)", "v(q)"]
     # Only the first decision of one is read, so the run stops four strobes after Q first rises.

@@ -129,7 +129,7 @@ def corner_header(path, process="tt", res="typical", cap="typical", vdd=1.8, tem
 
 
 EXTRACTED_FRONTEND = ROOT / "build/extracted/frontend.spice"
-CELLS = ("bias", "frontend", "ota", "sampler", "integrator", "comparator", "phasegen")
+CELLS = ("bias", "frontend", "ota", "sampler", "integrator", "integrator2", "comparator", "phasegen")
 
 
 def cells_netlist(path):
