@@ -85,7 +85,7 @@ def reading_at_valid(waves, vdd):
 
 
 def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid, mode="first"):
-    lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level()
+    lines = decks.preamble(f"conversion at {temp} C", header, netlist, temp) + decks.top_level(en2=None)
     half = vddd / 2
     lines += [
         # as in the model's idle run: slow phase edges need the tight truncation tolerance
@@ -280,7 +280,14 @@ def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
         if len(swaps):
             swapped.append(f"{temp} C ({len(swaps)})")
 
-    report = {"mode": mode, "corner": corner_name, "readings": readings, "loop_levels": levels["source"]}
+    # the model's R of a nominal chip in every sub-range, for the datasheet's figure
+    curves = {}
+    for subrange in table.ranges:
+        values = second.residues(chips.nominal(), second.nominal(), parameters.fronts[subrange.name], subrange,
+                                 CURVE_TEMPS, levels, parameters.threshold, MODE_CYCLES[mode])[0]
+        curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "r": values.tolist()}
+    report = {"mode": mode, "corner": corner_name, "readings": readings, "loop_levels": levels["source"],
+              "model": curves}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
     if not errors:
         sys.exit("no conversion had a model R inside the window")
