@@ -19,23 +19,21 @@ xcrossn1 OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2
 xcrossn2 OUTP OUTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * SECOND PAIR
-* It has a latch clock of its own, held in reset while EN2 is low, and its drains then leave NP and
-* NM, because the pair's overlap there kicked VCM and moved the first integrator's drift. The drain
-* switches take most of its drive, so the pair is larger than the first one, and it counts 0.49 of
-* it at tt (20 mV on it moved the threshold by 9.9 mV).
-xclk2pa RESET2 STROBE VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xclkpa, so both tails start together
-xclk2pb RESET2 EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclk2na RESET2 STROBE RESET2_STACK VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xclk2nb RESET2_STACK EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtail2 TAIL2 RESET2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; sets the weight with the pair
-xinp2 NP2 INP2 TAIL2 VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; weight 0.49 with the drain switches
-xinm2 NM2 INM2 TAIL2 VDDA sky130_fd_pr__pfet_01v8 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98
-xnp2 NP EN2 NP2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 0.42 wide left a weight of 0.27
-xnm2 NM EN2 NM2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.5 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* The pair shares the first pair's tail, so its weight follows the widths at every corner (0.5
+* against 0.31 to 0.74 with a tail and clock of its own). With EN2 low its source and drains are
+* open, because the pair's overlap on NP and NM kicked VCM and moved the first integrator's drift.
+xen2invp EN2B EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xen2invn EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsource2 TAIL EN2B SOURCE2 VDDA sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; wide, TAIL near VDDA gives it full drive
+xinp2 NP2 INP2 SOURCE2 VDDA sky130_fd_pr__pfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 ; weight 0.5 with the switches
+xinm2 NM2 INM2 SOURCE2 VDDA sky130_fd_pr__pfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+xnp2n NP EN2 NP2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; transmission gate, even drive as NP rises
+xnp2p NP EN2B NP2 VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xnm2n NM EN2 NM2 VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xnm2p NM EN2B NM2 VDDA sky130_fd_pr__pfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * RESET SWITCHES
 xrsttail TAIL RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clears TAIL, so a decision does not depend on the last one
-xrsttail2 TAIL2 RESET2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xrsttail
 xrstnp NP RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstnm NM RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrstoutn OUTN RESET VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
