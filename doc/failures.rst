@@ -224,6 +224,43 @@ Whole converter
   ``density_high`` failed the sign-off run, because a goal only sees the figures of rows. Fix:
   the goals were dropped; the model bench prints both figures at every corner.
 
+Second-order blocks
+-------------------
+
+Figures in this section come from ``signoff sim signoff/thermo.toml BENCH --corner tt`` (``--samples
+0`` for the integrator and comparator benches), schematic blocks with the extracted front end, with
+EN2 low unless a figure is of the second ota. The first-order figures before any of these changes
+were a drift of -0.150 fC a cycle, a comparator threshold of -3.27 mV and a wake-up of 11.25 us.
+
+* **Second ota's sink on NR slowed the wake-up.** A copy of the IBIAS sink (w=8, l=16 on NR) added
+  a fifth to the gate area on NR, and the wake-up went from 11.25 to 14.26 us. A copy of the VCM
+  diode with a cascode still gave 11.58 us, through the cascode's gate on VNC. Without the cascode
+  and with its gate always on VCM, the copy moved the first integrator's drift to -0.172 fC a
+  cycle. Fix: the sink copies VCM without a cascode, and its gate joins VCM through a switch only
+  while EN2 is high (11.25 us, and the drift as without the sink).
+* **Second ota's tail 3 % low at ss_cold.** The VCM branch carries 1.09 units, and the copy scaled
+  by that alone (w=9) left the second tail 2.95, 1.20 and 0.55 % below one ota on its own bias at
+  ss_cold, tt and ff_hot (``tails``), because IBIAS2 sits above VCM by an amount that grows with the
+  supply. Fix: w=9.2.
+* **Second comparator pair moved the first-order mode.** With its drains on NP and NM and only its
+  tail switched off, the drift went from -0.150 to -0.077 fC a cycle (0.8 count over a conversion
+  in M) and the threshold from -3.27 to -3.09 mV. The pair's overlap coupled the rise of NP and NM
+  onto VCM. Transmission gates 0.84 wide in its drains brought the drift back to -0.143 fC. Fix:
+  switches in its drains and its source that open with EN2 low.
+* **Second comparator pair's weight moved with the corner.** With a tail and a latch clock of its
+  own, the weight of the second pair (the threshold's shift over the difference on its inputs, 20
+  mV in a copy of the comparator bench with EN2 high) was 0.23 at tt for half the first pair's
+  width. Wider pairs, switches and clocks brought tt to 0.49, but that design read 0.31 at ss_cold
+  and 0.74 at ff_hot, so its own tail and drain switches, not the widths, set its share.
+  Fix: the pair shares the first pair's tail through a pMOS switch, with transmission gates in
+  its drains, which gives 0.51, 0.56 and 0.51 at tt, ss_cold and ff_hot. Their junctions leave the
+  first-order threshold at -2.97 mV and the drift at -0.146 fC a cycle.
+* **Wire on OUT1.** The C21 switch with 5 fF of wire on OUT1 moved the drift by 0.009 fC a cycle.
+  Fix: the switch sits on OUT1's run to the comparator, and the wire load was dropped.
+* **Second loop faster than the first.** With 0.9 pF on OUT2 the hold phase crossed at 0.67 MHz
+  with 83.9 deg, against 0.55 MHz for the first ota in P2 (``loop2``). Fix: 1.15 pF, which crosses
+  at 0.52 MHz with 85.3 deg.
+
 Controller
 ----------
 
