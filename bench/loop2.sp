@@ -31,7 +31,7 @@ Ldc OUT2 VG2 1e12
 
 * COMPARATOR INPUT
 * A pfet gate stands for the comparator's second input device.
-Xcomp VDDA OUT2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xcomp VDDA OUT2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * WIRE LOADS
 * Same estimates as the analog top level
