@@ -69,7 +69,8 @@ xmibias XB NR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 
 * clamp on IBIAS2 never reaches IBIAS. The sink copies the VCM diode, and its gate joins VCM only
 * while EN2 is high. A copy of NR slowed the wake-up from 11.3 to 14.3 us at tt, and a gate left on
 * VCM moved the first integrator's drift by 0.02 fC a cycle. When EN2 rises after EN, the gate takes
-* about 80 mV from VCM, which its 2 pF recovers within a few us, inside the reset cycle.
+* 75 mV from VCM, which is back within 0.1 mV 10 us later at tt, so EN2 must rise by the start of
+* the reset cycle. The second ota's tail takes about as long to wake.
 xmen2invp EN2B EN2 VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic, L=0.5 against leakage
 xmen2invn EN2B EN2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic, L=0.5 against leakage
 xmvcm2n VCM EN2 VCM2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; small, its junction is all that VCM sees with EN2 low
