@@ -239,19 +239,22 @@ def slope(table, range_name, value):
     return c1 + 2 * c2 * value
 
 
-def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
-    first_table = subranges.load()
+def submit_second_order(pool, mode, header, netlist, workdir, vddd):
+    """Futures of the mode's readings at -20 (started in L), 27 and 60 C (started in H)."""
     table = subranges.load_mode(mode)
     vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
-    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
-        transistor = {t: pool.submit(second_order_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd,
-                                     table, mode) for t in TEMPERATURES}
-        model = pool.submit(second_order_model, header, netlist, workdir / "model", first_table)
-        runs = {t: future.result() for t, future in transistor.items()}
-        parameters, levels = model.result()
-    print(f"loop levels of the {mode} mode from {levels['source']}")
+    return {t: pool.submit(second_order_run, header, netlist, workdir / f"{mode}{t}", t, vvp[t], vddd, table, mode)
+            for t in TEMPERATURES}
 
-    errors, decoded, readings, swapped = [], {}, [], []
+
+def judge_second_order(mode, runs, parameters, levels, workdir, corner_name, report_name="conversion.json"):
+    """Each R against the model, READING against the model's decode, and the report.
+
+    Returns the figures and the faults that must fail the bench once every figure is printed.
+    """
+    table = subranges.load_mode(mode)
+    print(f"{mode} mode: loop levels from {levels['source']}")
+    errors, decoded, readings, problems = [], {}, [], []
     for temp in TEMPERATURES:
         found, code, count, swaps, held = runs[temp]
         rows = []
@@ -265,20 +268,22 @@ def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
             error_c = difference * slope(table, subrange.name, expected)
             rows.append({"range": subrange.name, "r": conversion["r"], "model": expected, "compared": compared,
                          "error_c": error_c, "decisions": conversion["decisions"]})
-            print(f"{temp:>4} C  {subrange.name}  R {conversion['r']:>5}  model {expected:>5}  "
+            print(f"{temp:>4} C  {mode}  {subrange.name}  R {conversion['r']:>5}  model {expected:>5}  "
                   f"{difference:+d} R = {error_c:+.3f} C  {'compared' if compared else 'outside the window'}")
         final = rows[-1]
         if count != final["r"]:
-            sys.exit(f"{temp} C: COUNT {count} at VALID, but the decisions of the last conversion give R {final['r']}")
+            problems.append(f"{mode} at {temp} C: COUNT {count} at VALID, but the decisions give R {final['r']}")
         decoded[temp] = float(second.readings(final["r"], final["range"], table))
         readings.append({"temp": temp, "conversions": rows, "decoded_c": decoded[temp],
                          "reading_c": code * READING_STEP, "decision_swaps_s": swaps.tolist(), **held})
-        print(f"{temp:>4} C  READING {code} = {code * READING_STEP:.4f} C from the controller, "
+        print(f"{temp:>4} C  {mode}  READING {code} = {code * READING_STEP:.4f} C from the controller, "
               f"model decode {decoded[temp]:.4f} C")
-        print(f"{temp:>4} C  OUT2 moved at most {held['out2_strobe_mv']:.3f} mV within STROBE; "
+        print(f"{temp:>4} C  {mode}  OUT2 moved at most {held['out2_strobe_mv']:.3f} mV within STROBE; "
               f"largest OUT - VCM {held['out1_swing_mv']:.1f} mV, OUT2 - VCM {held['out2_swing_mv']:.1f} mV")
+        if code * READING_STEP != decoded[temp]:
+            problems.append(f"{mode} READING differs from the model's decode at {temp} C")
         if len(swaps):
-            swapped.append(f"{temp} C ({len(swaps)})")
+            problems.append(f"the comparator reversed {len(swaps)} {mode} decisions before its reset at {temp} C")
 
     # the model's R of a nominal chip in every sub-range, for the datasheet's figure
     curves = {}
@@ -288,19 +293,28 @@ def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
         curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "r": values.tolist()}
     report = {"mode": mode, "corner": corner_name, "readings": readings, "loop_levels": levels["source"],
               "model": curves}
-    (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
+    (workdir / report_name).write_text(json.dumps(report, indent=1))
     if not errors:
-        sys.exit("no conversion had a model R inside the window")
+        problems.append(f"no {mode} conversion had a model R inside the window")
+        return {}, problems
     in_order = [decoded[t] for t in TEMPERATURES]
-    print(f"r_error = {max(errors)}")
-    print(f"increasing = {int(all(b > a for a, b in zip(in_order, in_order[1:])))}")
-    print(f"out2_strobe_mv = {max(r['out2_strobe_mv'] for r in readings):.4f}")
-    print(f"out2_swing_mv = {max(r['out2_swing_mv'] for r in readings):.2f}")
-    differing = [r["temp"] for r in readings if r["reading_c"] != r["decoded_c"]]
-    if differing:
-        sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
-    if swapped:
-        sys.exit("the comparator reversed decisions before its reset at " + ", ".join(swapped))
+    figures = {"r_error": max(errors), "increasing": int(all(b > a for a, b in zip(in_order, in_order[1:]))),
+               "out2_strobe_mv": max(r["out2_strobe_mv"] for r in readings),
+               "out2_swing_mv": max(r["out2_swing_mv"] for r in readings)}
+    return figures, problems
+
+
+def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
+        transistor = submit_second_order(pool, mode, header, netlist, workdir, vddd)
+        model = pool.submit(second_order_model, header, netlist, workdir / "model", subranges.load())
+        runs = {t: future.result() for t, future in transistor.items()}
+        parameters, levels = model.result()
+    figures, problems = judge_second_order(mode, runs, parameters, levels, workdir, corner_name)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    if problems:
+        sys.exit("; ".join(problems))
 
 
 # OTA MISMATCH
@@ -383,6 +397,8 @@ def main():
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
     parser = argparse.ArgumentParser(description="Conversions on transistors against the model")
     parser.add_argument("--mode", choices=sorted(MODES), default="first")
+    parser.add_argument("--fast-at", default="", metavar="CORNERS",
+                        help="at these corners, with commas between them, run the fast readings too")
     parser.add_argument("--mismatch", type=int, metavar="SEED",
                         help="one fast conversion with the kit's mismatch from SEED against the model")
     arguments = parser.parse_args()
@@ -397,18 +413,26 @@ def main():
     table = subranges.load()
     vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
 
-    # four ngspice runs, and the model's block runs one at a time on a fifth thread
-    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2) as pool:
+    fast = corner_name in [c for c in arguments.fast_at.split(",") if c]
+
+    # four ngspice runs, and the model's block runs one at a time on a fifth thread; with the fast
+    # readings three more runs, which share the model's block runs
+    with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2 + (len(TEMPERATURES) if fast else 0)) as pool:
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
                                vvp[27.0], vddd, table)
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
+        fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd) if fast else {}
+        parameters = model.result()
+        fast_levels = pool.submit(second_runs.levels, header, netlist, workdir / "model", parameters.idle) \
+            if fast else None
         measured, reading, swaps, waves = {}, {}, {}, {}
         for t, future in transistor.items():
             measured[t], reading[t], swaps[t], waves[t] = future.result()
         overload_found, overload_swaps, overload_waves = overload.result()
-        parameters = model.result()
+        fast_runs = {t: future.result() for t, future in fast_runs.items()}
+        fast_levels = fast_levels.result() if fast else None
 
     # RECOVERY FROM THE OVERLOAD
     for temp, name in NEIGHBOURS.items():
@@ -481,15 +505,23 @@ def main():
     in_order = [decoded[t] for t in TEMPERATURES]
     print(f"count_error = {max(errors)}")
     print(f"increasing = {int(all(b > a for a, b in zip(in_order, in_order[1:])))}")
+    problems = []
+    if fast:
+        figures, problems = judge_second_order("fast", fast_runs, parameters, fast_levels, workdir, corner_name,
+                                               "fast.json")
+        for name, value in figures.items():
+            print(f"fast_{name} = {value:.4g}" if isinstance(value, float) else f"fast_{name} = {value}")
     differing = [t for t in TEMPERATURES if reading[t] * READING_STEP != decoded[t]]
     if differing:
-        sys.exit(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
+        problems.append(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
     # a reversed decision is made up by the loop, so the counts alone would not show it
     swapped = [f"{t} C ({len(swaps[t])})" for t in TEMPERATURES if len(swaps[t])]
     if len(overload_swaps):
         swapped.append(f"{overloaded} C in the overload run ({len(overload_swaps)})")
     if swapped:
-        sys.exit("the comparator reversed decisions before its reset at " + ", ".join(swapped))
+        problems.append("the comparator reversed decisions before its reset at " + ", ".join(swapped))
+    if problems:
+        sys.exit("; ".join(problems))
 
 
 if __name__ == "__main__":
