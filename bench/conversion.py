@@ -112,11 +112,36 @@ def transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid, 
         f"[{' '.join(DIGITAL_OUT[len(CONTROL_OUT):])}] to_analog",
         f".model to_analog dac_bridge(out_low=0 out_high={vddd} t_rise=1n t_fall=1n)",
     ]
+    if mode != "first":
+        lines += decision_breakpoints(stop)
     stop_when = f"v(valid) > {half}" if until_valid else None
     # A 500 ns maximum step left every decision and the charge balance of a tt reading as they were
     # with 50 ns, in a fifth less CPU time. The steps near the phase edges are the truncation's own.
     lines += decks.control(f"tran 10n {stop:.6g} 0 500n", saves, "conversion.dat", stop_when=stop_when)
     return "\n".join(lines)
+
+
+# DECISION WINDOWS
+# A step of about 15 ns that crosses the STROBE fall is rejected, and with the second pair on its
+# 2 ns retry could settle in the other latch state. Breakpoints keep the steps there under 5 ns.
+DECISION_WINDOW = 160e-9        # past the STROBE fall at ss_cold (130 ns)
+DECISION_STEP = 5e-9
+
+
+def decision_times(stop, clock_delay=5e-6):
+    """The breakpoints: every DECISION_STEP from each CLK fall before `stop` to DECISION_WINDOW after it."""
+    steps = int(round(DECISION_WINDOW / DECISION_STEP))
+    falls = np.arange(clock_delay + decks.PERIOD / 2, stop, decks.PERIOD)
+    if len(falls) == 0:
+        raise ValueError(f"no CLK fall before the stop at {stop:.6g} s")
+    return (falls[:, None] + DECISION_STEP * np.arange(steps + 1)[None, :]).ravel()
+
+
+def decision_breakpoints(stop, clock_delay=5e-6):
+    """An unloaded PWL source with a corner at every decision_times point, which ngspice steps onto."""
+    points = [f"{t:.10g} {k % 2}" for k, t in enumerate(decision_times(stop, clock_delay), start=1)]
+    rows = [" ".join(points[k:k + 8]) for k in range(0, len(points), 8)]
+    return ["Vbreak break 0 pwl(0 0"] + ["+ " + row for row in rows] + ["+ )", "Rbreak break 0 1meg"]
 
 
 # SAVED NODES

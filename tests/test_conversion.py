@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import conversion
 from conversion import READING_BITS, reading_at_valid
 
 VDD = 1.8
@@ -58,3 +59,49 @@ def test_no_valid_or_a_bit_between_the_rails_fails():
     moving[READING_BITS[3]][6] = VDD / 2
     with pytest.raises(ValueError):
         reading_at_valid(moving, VDD)
+
+
+# DECISION WINDOWS
+def breakpoint_points(lines):
+    text = " ".join(line.lstrip("+ ") for line in lines if not line.startswith("Rbreak"))
+    values = text.split("pwl(", 1)[1].rsplit(")", 1)[0].split()
+    return np.array(values[0::2], float), np.array(values[1::2], float)
+
+
+def test_decision_times_cover_each_strobe():
+    # CLK falls at 10, 20 and 30 us with the bench's 5 us delay
+    times = conversion.decision_times(35e-6).reshape(3, -1)
+    assert times.shape[1] == 33
+    assert times[:, 0] == pytest.approx([10e-6, 20e-6, 30e-6], abs=1e-15)
+    assert times[:, -1] - times[:, 0] == pytest.approx([160e-9] * 3, abs=1e-15)
+    assert np.diff(times, axis=1) == pytest.approx(np.full((3, 32), 5e-9), abs=1e-15)
+
+
+def test_decision_times_follow_the_clock_delay():
+    assert conversion.decision_times(35e-6, clock_delay=2e-6)[0] == pytest.approx(7e-6, abs=1e-15)
+
+
+def test_decision_times_need_a_clock_fall():
+    with pytest.raises(ValueError):
+        conversion.decision_times(9e-6)
+
+
+def test_breakpoint_source_holds_a_corner_at_every_time():
+    lines = conversion.decision_breakpoints(25e-6)
+    assert lines[0].startswith("Vbreak break 0 pwl(")
+    times, values = breakpoint_points(lines)
+    assert times[1:] == pytest.approx(conversion.decision_times(25e-6), abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+    assert np.all(np.abs(np.diff(values)) == 1)
+
+
+def test_only_second_order_decks_get_breakpoints(monkeypatch):
+    monkeypatch.setattr(conversion.decks, "preamble", lambda *arguments: [])
+    deck = {mode: conversion.transistor_deck("header", "netlist", 27.0, "controller.vvp", 1.8, ["v(clk)"],
+                                             35e-6, True, mode) for mode in ("first", "fast")}
+    assert "Vbreak" not in deck["first"]
+    assert deck["fast"].count("Vbreak break 0 pwl(") == 1
+    # apart from the mode pins, the fast deck is the first-order one with the source added
+    rest = {mode: [line for line in text.replace("\n".join(conversion.decision_breakpoints(35e-6)) + "\n", "")
+                   .splitlines() if not line.startswith("Vmode")] for mode, text in deck.items()}
+    assert rest["fast"] == rest["first"]
