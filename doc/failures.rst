@@ -260,6 +260,41 @@ were a drift of -0.150 fC a cycle, a comparator threshold of -3.27 mV and a wake
 * **Second loop faster than the first.** With 0.9 pF on OUT2 the hold phase crossed at 0.67 MHz
   with 83.9 deg, against 0.55 MHz for the first ota in P2 (``loop2``). Fix: 1.15 pF, which crosses
   at 0.52 MHz with 85.3 deg.
+* **Fast reading reversed decided comparator decisions.** In the fast reading at tt and 60 C of the
+  conversion bench (``signoff sim signoff/thermo.toml conversion --corner tt``), 3 of 37 STROBE
+  periods held both signs of OUTP - OUTN. Each time the latch had decided a one within 5 ns and
+  held it for about 50 ns with every comparator node at its level. It then turned over within a
+  single step of 1.9 to 2.0 ns, 56 to 59 ns after the CLK fall, while OUT and OUT2 moved by under
+  3 mV and P2 was still closed. The step before was about 15 ns long each time, and OUT2 - VCM was
+  71 to 157 mV. Cause: the integration, not the circuit. The next step would have crossed the
+  STROBE fall (71 ns), so it was rejected and retried, and the short retry could settle in either
+  latch state. A deck of the comparator and the phase generator alone, with ideal sources giving
+  OUT and OUT2 the reading's levels at 34 of its STROBE rises, reversed 6 decisions with EN2 high
+  and none with EN2 low. With a maximum step of 20 ns it still reversed 3, and with 5 ns none, with
+  the same decisions. ``itl4=30`` changed nothing. The second pair's source is left at 0.17 to
+  0.55 V through the reset, because its pMOS switch can't pull it lower. A reset switch on it
+  brought the count to 3, and reset switches on its drains as well to 1, so the count follows the
+  steps rather than the sizes. A copy of the 60 C reading's deck stopped at 115 us reversed the
+  decision at 110 us again. With a maximum step of 5 ns it took the same ten decisions and
+  reversed none, in about 2.5 times the CPU time. Fix: the second-order decks hold an unloaded
+  source with a breakpoint every 5 ns from each CLK fall to 160 ns after it (past the STROBE fall
+  at ss_cold), which keeps those steps under 2.7 ns. The circuits and the first-order decks are
+  unchanged. The copy to 115 us then took the same decisions and reversed none, in 17 % more time
+  steps. The fast bench (``signoff sim signoff/thermo.toml fast --corner tt``) then reversed no
+  decision, in 25 to 27 % more time steps than the fast readings before.
+
+  =====  ================  ================  =========================
+  temp   R error           reversed          largest OUT2 - VCM (mV)
+         (before, after)   (before, after)   (before, after)
+  =====  ================  ================  =========================
+  -20 C  -3, -2            0, 0              36.6, 35.4
+  27 C   -1, -1            0, 0              32.3, 32.3
+  60 C   -1, 0             3, 0              195.5, 100.1
+  =====  ================  ================  =========================
+
+  Both runs are schematic blocks with the extracted front end, and the R errors are against the
+  model's R for the same reading. The 60 C reading took another path once its three decisions
+  stood, so OUT2 - VCM no longer reached 195.5 mV.
 
 Controller
 ----------
