@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. Each finding below names its failing case, the fix that went into the
 plan, and the test or run that covers it now. The cascoded bias was reviewed in the same way, with
-the requirements and the changed bias alone, and R16 and R17 are its findings. Runs that do not exist yet are said so in the last
+the requirements and the changed bias alone, and R16 and R17 are its findings. The plan of the
+second-order modes was reviewed with the requirements and that plan alone, and F1 to F5 are its
+findings. Runs that do not exist yet are said so in the last
 column, and stand in ``signoff/pending``.
 
 .. list-table::
@@ -201,3 +203,50 @@ column, and stand in ``signoff/pending``.
      - Row ``power``, 10.93 uW at tt in the sign-off run of commit 20e8a9a, against the 11 uW of
        the budget and the stretch 12 uW. ``signoff sim signoff/thermo.toml power`` gave 14.90 uW
        at ff_hot.
+   * - F1
+     - high
+     - The second OTA hung on the one IBIAS unit, so in the fast mode both OTAs ran at half
+       current, and in mode 0 the second OTA's power-down clamp would pull IBIAS to VDDA and stop
+       the first. C21's switches also loaded OUT in mode 0.
+     - IBIAS2, a bias unit of its own gated by EN and EN2, and C21's switches gated by EN2
+       (``spice/bias.spice``, ``spice/integrator2.spice``).
+     - Row ``ota_tails`` (``tails`` bench, both tails from a transient with EN2 low, high and low
+       again, every corner): @TAILS@ % in @RUN@. The planted fault ``second_ota_on_ibias`` reads
+       100 % there. Every first-order row runs on the top level that holds the new blocks with EN2
+       low, and every one was met in that run.
+   * - F2
+     - high
+     - A plain copy of the OTA in the second integrator sees a feedback factor near 0.5 to 0.9 and a
+       light load, a loop 5 to 19 times faster than the first OTA's with 20 to 50 degrees of margin.
+     - A load on OUT2 (1.15 pF, because 0.9 pF left the hold phase faster than the first OTA) and
+       55 degrees asked in the hold phase as well.
+     - Rows ``phase_margin2_integrating`` and ``phase_margin2_hold`` (``loop2`` bench, every
+       corner): at least @PM2@ deg in @RUN@. The conversion bench's fast readings at tt print how far
+       OUT2 moves within each STROBE pulse, at most @OUT2S@ mV in that run.
+   * - F3
+     - high
+     - 32 cycles give a step of 1/528 but a peak error of 2.48 R units, only 1.8 times better than
+       mode 0 in C.
+     - The fast mode is taken as a 0.1 C step with 0.24 C of peak quantization, and the fine mode
+       of 128 cycles added.
+     - ``tests/test_loop2.py``: the ideal loop's largest difference from its own line over
+       densities 0.1 to 0.9 is 2.58 R (fast) and 2.66 R (fine), and within 2.5 over the 0.19 to
+       0.87 that the guarded spans reach. R follows (N + 1) (N + 2) D / 2, so the test of the
+       bound against N (N + 1) D / 2 fails and stays in as a listed miss
+       (``second-order-quantization`` in ``signoff/pending``). Row ``temp_error_fast``.
+   * - F4
+     - medium
+     - Cycle k weighs k in R, so kT/C noise is about 1.45 R rms (0.14 C), and a trim from one fast
+       reading doubles it into the error after trim.
+     - Noise budget 0.14 C rms, and the fast mode trims from the mean of 8 fast readings.
+     - Row ``temp_error_fast`` (``model`` bench, every corner, that trim and seeded kT/C noise):
+       at most @ERR_FAST@ C in @RUN@, and a noise estimate of @NOISE_FAST@ C rms at tt.
+   * - F5
+     - medium
+     - OUT carries the first OTA's offset in P2, and C21 sampled against VCM, so the loop moved R by
+       about 0.6 units a millivolt, absent from mode 0.
+     - C21 dumps against OUT in P1, where OUT is the first OTA's virtual ground, and the second OTA's
+       offset and injection are modelled per chip. Each mode has its own trim.
+     - ``make modes`` runs a fast reading at tt and 27 C with the kit's mismatch from seed 1,
+       reads both OTAs' offsets from its own waveforms and gives them to the model
+       (``doc/modes.rst``): @F5@.

@@ -5,7 +5,9 @@ An on-die temperature sensor hard macro for a low-power microcontroller on SKY13
 takes the ratio of delta-VBE to VBE in 128 clock cycles at 100 kHz. Three capacitor ratios divide
 -20 to 60 C into sub-ranges L, M and H, and the converter's own count picks the sub-range of the
 next conversion. A SystemVerilog controller sequences wake-up, conversion, sub-range choice and
-power-down, and the analog part is powered down between readings.
+power-down, and the analog part is powered down between readings. MODE[1:0] picks, for each
+reading, this first-order mode or one of two second-order modes: fast (32 cycles) and fine
+(128 cycles).
 
 Every analog block is a hand-written transistor circuit, and the front-end core (the pnp array
 and its mirror row) is drawn by `layout/frontend.py`. Every bench that holds the front end
@@ -18,23 +20,25 @@ wire loads. What is still open is listed in `signoff/pending`.
             CLK ──► phasegen ──P1,P1E,P2,P2E,STROBE──► sampler, integrator, comparator
                         ▲
   bias ──IREF──► frontend ──VEH,VEL,VBE──► sampler ══VG══ integrator ◄──► ota
-    └──IBIAS,VCM──► ota, comparator                  OUT ──► comparator ──COMP──┐
+    ├──IBIAS,VCM──► ota, comparator                  OUT ──► comparator ──COMP──┐
+    └──IBIAS2──► integrator2 (own ota) ◄──OUT    OUT2 ──► comparator (weight 1/2)│
                                                                                  │
   thermo_ctrl ◄─────────────────────────────────────────────────────────────────┘
-      └──EN, INT_RST, DV[5:0], VB[1:0] (kit buffers) ──► analog
+      └──EN, EN2, INT_RST, DV[5:0], VB[1:0] (kit buffers) ──► analog
 ```
 
 | block | file | contents |
 |---|---|---|
-| bias | `spice/bias.spice` | nMOS beta multiplier in weak inversion (K = 8, 280 kOhm res_high_po) with an L=20 pMOS mirror and a cascoded M2, EN-gated start-up, cascoded sinks copying a reference branch of their own for IREF (2 units) and IBIAS (1 unit), VCM |
+| bias | `spice/bias.spice` | nMOS beta multiplier in weak inversion (K = 8, 280 kOhm res_high_po) with an L=20 pMOS mirror and a cascoded M2, EN-gated start-up, cascoded sinks copying a reference branch of their own for IREF (2 units) and IBIAS (1 unit), VCM, and IBIAS2 (1 unit, on only with EN2) |
 | frontend | `spice/frontend.spice`, drawn by `layout/frontend.py` | 3x3 pnp_05v5 array (Q_L corners, Q_H edges, Q_B centre) with 16 dummies, 12-unit stacked pfet mirror with 2 dummies, enable clamp; 37.9 x 86.5 um |
 | ota | `spice/ota.spice` | pMOS-input folded cascode, self-biased cascodes |
 | sampler | `spice/sampler.spice` | 42 cap_mim_m3_1 units in groups 1, 2, 4, 8, 8, 16 (delta-VBE) and 1, 2 (VBE), transmission-gate bottom-plate switches |
 | integrator | `spice/integrator.spice` | offset-compensated integrator switches and Cint = 8 Cu |
-| comparator | `spice/comparator.spice` | pMOS-input StrongARM latch with SR latch |
+| integrator2 | `spice/integrator2.spice` | second integrator of the second-order modes around its own ota: C21 = 4 Cu onto Cint2 = 8 Cu, 1.15 pF on OUT2, switches that run only with EN2 |
+| comparator | `spice/comparator.spice` | pMOS-input StrongARM latch with SR latch, and a second input pair of weight one half on OUT2, off with EN2 low |
 | phasegen | `spice/phasegen.spice` | non-overlapping phases with early phases and STROBE |
 | thermo_analog | `spice/thermo_analog.spice` | analog top level |
-| thermo_ctrl | `rtl/thermo_ctrl.sv` | controller, sub-range constants in `rtl/thermo_subranges.svh` |
+| thermo_ctrl | `rtl/thermo_ctrl.sv` | controller of the three modes, analog controls straight from flip-flops, sub-range constants of every mode in `rtl/thermo_subranges.svh` |
 
 ## Pins
 
@@ -45,13 +49,14 @@ wire loads. What is still open is listed in `signoff/pending`.
 | RST_N | in | asynchronous reset, active low |
 | ENABLE | in | macro enable; a rising edge makes the next reading start in M |
 | START | in | starts a reading (ignored while BUSY) |
-| COUNT[7:0] | out | ones in the last 128-cycle conversion |
+| MODE[1:0] | in | taken with START: 0 first order, 1 fast, 2 fine; 3 reads as 0 |
+| COUNT[13:0] | out | mode 0: ones in the last conversion; modes 1 and 2: R, the running count of ones summed over the cycles |
 | RANGE[1:0] | out | sub-range of COUNT (0 = L, 1 = M, 2 = H) |
 | VALID | out | a reading is ready |
 | BUSY | out | a reading is running |
-| OUT_OF_RANGE | out | the count lay outside the window 13 to 115 in L below or in H above |
+| OUT_OF_RANGE | out | the count lay outside the window (13 to 115 in mode 0, 57 to 504 fast, 852 to 7533 fine) in L below or in H above |
 | TRIM[7:0] | in | signed trim in 1/16 C, added to READING |
-| READING[11:0] | out | signed temperature in 1/16 C: a second-order decode of COUNT for RANGE, plus TRIM, saturating at -2048 and 2047 |
+| READING[11:0] | out | signed temperature in 1/16 C: a second-order polynomial of COUNT for RANGE and the mode, plus TRIM, saturating at -2048 and 2047 |
 
 ## Results
 
@@ -208,7 +213,8 @@ make test         # pytest, signoff run on every configuration in signoff/, and 
 | `make review` | the integrator, phase generator, comparator, comparator timing and kickback benches at every corner |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, written to `doc/crossings.rst` |
 | `make supply` | the reading's shift between 1.62 and 1.98 V at tt and 27 C |
-| `make params` | controller thresholds and decode constants from the typical-corner model with the extracted front end |
+| `make params` | thresholds and decode constants of the fast and fine modes from the typical-corner model with the extracted front end; mode 0's are kept as signed off unless `PYTHONPATH=bench python3 -m runners.params --first-order` |
+| `make modes` | fast readings at ss_cold and ff_hot, fine readings at tt and a fast reading with the kit's mismatch from a fixed seed, on transistors against the model, written to `doc/modes.rst` |
 | `make gds`, `make extract` | the front-end core and its extraction |
 | `make plots`, `make timing`, `make layout-png` | the datasheet's count and error plots (model at tt), timing diagram (controller RTL) and layout picture |
 | `make agreement RUN=... NAME=...` | the datasheet's figure of the conversions against the model, from a finished sign-off run |
