@@ -59,3 +59,22 @@ def test_garbled_report_fails(tmp_path, damage):
         path.write_text(json.dumps(report))
     with pytest.raises(RunError):
         load(run)
+
+
+def test_fast_readings_are_read_as_r_at_tt(tmp_path):
+    reports = load(RUN, ("tt",), "fast")
+    assert set(reports) == {"tt"}
+    assert (-20.0, "L", 169, 172, True) in reports["tt"]["points"]
+    assert (27.0, "M", 40, 38, False) in reports["tt"]["points"]
+    # -3 and +1 compared, the +2 outside the window left out
+    assert worst_difference(reports) == 3
+    draw(reports, "test run", tmp_path / "fast.png", "fast", (57, 504))
+    assert (tmp_path / "fast.png").stat().st_size > 1000
+
+
+def test_fast_report_missing_fails(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(RUN, run)
+    (run / "spec/conversion/tt/fast.json").unlink()
+    with pytest.raises(RunError, match="missing"):
+        load(run, ("tt",), "fast")

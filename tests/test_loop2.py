@@ -27,6 +27,16 @@ def test_quantization_of_the_ideal_loop(cycles, peak):
     assert np.max(np.abs(error[used])) <= 2.5
 
 
+# A listed miss (signoff/pending, second-order-quantization): the design review's bound is taken
+# against N (N + 1) D / 2, and R follows (N + 1) (N + 2) D / 2, so the difference grows to about
+# (N + 1) D. Strict, so that the test reports when the loop or the count starts to meet it.
+@pytest.mark.xfail(strict=True, reason="R follows (N + 1) (N + 2) D / 2; listed in signoff/pending")
+@pytest.mark.parametrize("cycles", [32, 128])
+def test_r_within_2_5_of_n_n_plus_1_d_over_2(cycles):
+    error = ideal(DENSITIES, cycles) - cycles * (cycles + 1) / 2 * DENSITIES
+    assert np.max(np.abs(error)) <= 2.5
+
+
 def test_the_review_loop_of_32_fed_back_cycles_stays_within_2_5():
     # R of N cycles holds the decisions fed back in N + 1 cycles, so 31 cycles are the review's 32
     error = ideal(DENSITIES, 31) - 32 * 33 / 2 * DENSITIES

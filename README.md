@@ -84,7 +84,16 @@ crossing of the ranges and the CI time on 2 cores, which was not measured.
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | `logic` |
 | controller setup, hold slack (ns), violations | at least 0, 0 | 5989.1, 0.0935, 0 | | | routed at its slow and fast corners | `flow` |
 
-The supply row is the project's own. Its limit and reason stand beside it in
+| fast readings: R against the model (R units) | at most 4 | @FAST_RERR@ | | | extracted front end, against the model | `conversion` (at tt) |
+| fast readings: decoded -20, 27, 60 C (C) | increasing | @FAST_DECODED@ | | | extracted front end, decoded as READING | `conversion` (at tt) |
+| error after the fast mode's trim, 1000 chips (C) | at most 1.0 | @ERRF_TT@ | @ERRF_SS@ | @ERRF_FF@ | model, as above, with kT/C noise and both otas' offsets | `model` |
+| error after the fine mode's trim, 1000 chips (C) | at most 0.5 | @ERRN_TT@ | @ERRN_SS@ | @ERRN_FF@ | model, as above | `model` |
+| second OTA phase margin, integrating and hold phases (deg) | at least 55 | @PM2_TT@ | @PM2_SS@ | @PM2_FF@ | schematic with wire loads | `loop2` |
+| both OTAs' tail currents in every mode against one OTA on its own bias (%) | at most 5 | @TAILS_TT@ | @TAILS_SS@ | @TAILS_FF@ | extracted front end, from a transient | `tails` |
+| converting power in the fast mode (uW) | at most 14 | @P_FAST@ | | | extracted front end | `power_fast` |
+
+Every row from the fast readings down is the project's own, from the second-order modes' plan,
+and the fine mode's error after trim is unmet (`signoff/pending`). The supply row is the project's own. Its limit and reason stand beside it in
 `signoff/thermo.toml`. The stretch rows of the error after trim and of the converting power were
 met at every corner where they apply.
 
@@ -96,6 +105,26 @@ tt and ss_cold and 128 at 60 C at ff_hot. OUT - VCM at the end of the reset and 
 repeat cycles lay within 0.02 mV of the run that started in L or H, and the first 8 decisions were
 the same. No comparator decision was reversed in any run. READING from the co-simulated controller
 equalled the model's decode at every corner and temperature.
+
+### Second-order modes
+
+At tt the conversion bench also runs three fast readings (32 cycles, MODE 1) at -20, 27 and 60 C,
+started in L, M and H, on the model's block runs of the first-order readings and one more idle run
+with EN2 high. @FAST_SENTENCE@ The second-order decks place a breakpoint every 5 ns through each
+decision and reset, because the solver's retry of a long step turned decided latches over
+(`doc/failures.rst`). OUT2 moved at most @OUT2S@ mV within a STROBE pulse, and OUT2 - VCM reached
+@OUT2W@ mV at a STROBE rise.
+
+`make modes` (commit @MODES_COMMIT@) runs the fast readings at ss_cold and ff_hot, the fine readings
+at tt and a fast reading with the kit's mismatch from seed 1, and writes `doc/modes.rst`. @MODES_SENTENCE@
+
+The model bench gives each mode's error after its own trim at every corner (rows above), with
+kT/C noise estimated from the capacitor sizes at @NOISE_FAST_R@ R rms (@NOISE_FAST@ C) in the fast
+mode and @NOISE_FINE_R@ R rms (@NOISE_FINE@ C) in the fine mode at tt, and both otas' offsets drawn
+with the @OTA_SIGMA@ mV sigma of 30 mismatch samples of the ota alone. A trim word taken from one
+fine reading at 27 C would leave mode 0 with @FINE_TRIM@ C at tt, against 0.94 C with its own
+trim, so mode 0 keeps its own one-point trim. The datasheet has the modes' table and each mode's
+trim procedure.
 
 The front-end core passes KLayout's and Magic's DRC with no error, matches its schematic in LVS
 (54 devices, 7 ports), and has 315 fF of extracted wiring on 3277 um2. The integrator and
