@@ -211,7 +211,7 @@ column, and stand in ``signoff/pending``.
      - IBIAS2, a bias unit of its own gated by EN and EN2, and C21's switches gated by EN2
        (``spice/bias.spice``, ``spice/integrator2.spice``).
      - Row ``ota_tails`` (``tails`` bench, both tails from a transient with EN2 low, high and low
-       again, every corner): @TAILS@ % in @RUN@. The planted fault ``second_ota_on_ibias`` reads
+       again, every corner): 0.74 to 1.67 % in the sign-off run of commit 3bd60c0. The planted fault ``second_ota_on_ibias`` reads
        100 % there. Every first-order row runs on the top level that holds the new blocks with EN2
        low, and every one was met in that run.
    * - F2
@@ -221,8 +221,8 @@ column, and stand in ``signoff/pending``.
      - A load on OUT2 (1.15 pF, because 0.9 pF left the hold phase faster than the first OTA) and
        55 degrees asked in the hold phase as well.
      - Rows ``phase_margin2_integrating`` and ``phase_margin2_hold`` (``loop2`` bench, every
-       corner): at least @PM2@ deg in @RUN@. The conversion bench's fast readings at tt print how far
-       OUT2 moves within each STROBE pulse, at most @OUT2S@ mV in that run.
+       corner): at least 84.5 deg in the sign-off run of commit 3bd60c0. The conversion bench's fast readings at tt print how far
+       OUT2 moves within each STROBE pulse, at most 0.16 mV in that run.
    * - F3
      - high
      - 32 cycles give a step of 1/528 but a peak error of 2.48 R units, only 1.8 times better than
@@ -240,7 +240,7 @@ column, and stand in ``signoff/pending``.
        reading doubles it into the error after trim.
      - Noise budget 0.14 C rms, and the fast mode trims from the mean of 8 fast readings.
      - Row ``temp_error_fast`` (``model`` bench, every corner, that trim and seeded kT/C noise):
-       at most @ERR_FAST@ C in @RUN@, and a noise estimate of @NOISE_FAST@ C rms at tt.
+       at most 0.94 C in the sign-off run of commit 3bd60c0, and a noise estimate of 0.106 C rms at tt.
    * - F5
      - medium
      - OUT carries the first OTA's offset in P2, and C21 sampled against VCM, so the loop moved R by

@@ -360,6 +360,20 @@ Model
   gave 0.75, 0.81 and 0.75 C at tt, ss_cold and ff_hot (worst of 1000 chips, in L), where the
   first-order mode gave 0.94 C in the same runs. The fine mode's quantization is 0.02 C, so the
   front end's process spread and mismatch, which every mode shares, set what is left. Fix: open.
+* **A fine-mode trim word does not serve mode 0.** The model bench of the sign-off run of commit
+  3bd60c0 gave mode 0 a worst error of 1.19, 1.50 and 0.94 C at tt, ss_cold and ff_hot when its
+  trim word came from one fine reading at 27 C, with each chip's difference between the modes
+  modelled, against 0.94, 1.00 and 0.94 C with mode 0's own trim. Cause: mode 0's decode reads a
+  nominal chip about 0.25 C higher than the fine mode's across M's core. A constant shift of the
+  fine trim word by 6 steps gave 0.875 C at tt in a one-off script, which is not a recorded run.
+  Fix: mode 0 keeps its own one-point trim, and each mode is trimmed on its own.
+* **One comparator threshold for every mode.** The model takes the comparator threshold of the
+  first-order bench, with EN2 low, in the fast and fine modes as well. With EN2 high the threshold
+  read -2.12 mV against -2.97 mV at tt in a copy of the comparator bench (not a recorded run). The
+  fast readings on transistors still lay within 2 R of the model at tt. Fix: open.
+* **kT/C noise from the capacitor sizes.** The second-order model sizes its seeded noise from kT/C
+  of the sampled capacitors, an estimate, and no .noise run of the switched-capacitor loop was
+  made. The OTAs' own noise is left out. Fix: open.
 
 Planted faults
 --------------
@@ -614,3 +628,18 @@ fifteen threads and the other benches shared the 8 cores. The aim of 180 CPU-min
 largest parts left are the conversion runs (12 readings and 3 overload runs), the model bench and
 its rerun under the planted fault ``unity_switch_wide`` (39.3 CPU-min together), and the
 integrator's 30 samples (21.6). No run on 2 cores was made on this state.
+
+* **Second-order blocks in every first-order run.** ``.ci/run`` on a clean clone of commit 3bd60c0
+  took 61.2 min of wall time and 454.2 CPU-min on 8 cores, against 30 min and 240 CPU-min. The
+  conversion bench's log gave 19.8 to 20.8 CPU-min a 128-cycle run and 6.1 to 6.4 a fast run, the
+  integrator's samples 1.5 CPU-min each. ``signoff sim signoff/thermo.toml conversion --corner tt``
+  on commit 74c73fc, beside the model bench alone, gave 10.8 to 11.5 and 3.7 to 4.0, and 12.3 to
+  13.7 at ss_cold and ff_hot with both corners running at once. Cause: the second OTA, the second
+  integrator's switches, the comparator's second pair and the bias unit add about 86 devices to
+  the 400 of every whole-macro deck, which held EN2 low costs about 14 % a run, and the CPU time of
+  every run roughly doubled when 17 to 29 processes shared the 8 cores (load average of the run),
+  against 1.2 times in the run of commit 20e8a9a. Fix: open. Nothing was moved out of CI, because
+  the first-order rows alone, on the top level with the new blocks, exceed the bound. Not tried:
+  fewer simultaneous ngspice runs in the conversion bench, the idle runs of the model at a 500 ns
+  maximum step (22 % less time and a drift 3.6 % smaller at tt in one try), and the integrator
+  deck at 500 ns (26 % less time, charge per cycle -0.154 against -0.150 fC at tt in one try).

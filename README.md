@@ -60,37 +60,40 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 ## Results
 
-The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 20e8a9a
+The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 3bd60c0
 (`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
-on the machine. Both configurations ended SIGNOFF PASS. "Extracted front end" means that the front
+on the machine. `signoff/frontend.toml` ended SIGNOFF PASS. `signoff/thermo.toml` ended SIGNOFF
+OPEN, because the fine mode's error after trim is unmet and stands in `signoff/pending`; every
+other row was met. "Extracted front end" means that the front
 end was simulated from the extraction of its drawn core and every other block from its schematic
-with wire loads. Figures of the model say so. `signoff/pending` holds the supply shift at one
-crossing of the ranges and the CI time on 2 cores, which was not measured.
+with wire loads. Figures of the model say so. `signoff/pending` also holds the supply shift at one
+crossing of the ranges, the CI time, the fast reading's energy and a listed miss of the
+second-order quantization test.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| conversion: count against the model (counts) | at most 3 | 1 | 1 | 2 | extracted front end, against the model | `conversion` |
-| conversion: decoded -20, 27, 60 C (C) | increasing | -20.00, 26.94, 60.25 | -19.62, 27.38, 60.25 | -20.38, 26.94, 59.81 | extracted front end, decoded as READING | `conversion` |
-| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 0.94 | 0.94 | model with mismatch samples and process spread, from block runs with the extracted front end | `model` |
-| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.392 | | | extracted core, bias schematic | `ratio` (both configurations) |
-| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0204 | | | extracted front end | `integrator` |
-| comparator threshold sigma, 30 samples (mV) | at most 12 | 8.80 | | | schematic | `comparator` |
+| conversion: count against the model (counts) | at most 3 | 1 | 1 | 1 | extracted front end, against the model | `conversion` |
+| conversion: decoded -20, 27, 60 C (C) | increasing | -20.00, 27.38, 60.25 | -19.62, 27.38, 60.25 | -20.00, 26.94, 59.81 | extracted front end, decoded as READING | `conversion` |
+| error after trim, 1000 chips (C) | at most 2.0 (stretch 1.0) | 0.94 | 1.00 | 0.94 | model with mismatch samples and process spread, from block runs with the extracted front end | `model` |
+| front-end ratio sigma, 30 samples (%) | at most 1.0 | 0.347 | | | extracted core, bias schematic | `ratio` (both configurations) |
+| integrator charge per cycle sigma, 30 samples (fC) | at most 0.060 | 0.0201 | | | extracted front end | `integrator` |
+| comparator threshold sigma, 30 samples (mV) | at most 12 | 9.00 | | | schematic | `comparator` |
 | OTA phase margin in P2 (deg) | at least 55 | 85.4 | 88.3 | 84.2 | schematic with wire loads | `loop` |
-| wake-up to 0.1 % (us) | at most 20 | 11.2 | 14.4 | 11.2 | extracted front end | `wakeup` |
+| wake-up to 0.1 % (us) | at most 20 | 11.3 | 14.4 | 11.2 | extracted front end | `wakeup` |
 | start-up bias after a 100 us ramp (uA) | at least 0.1 | 0.251 | 0.199 | 0.311 | extracted front end | `startup` |
-| converting power (uW) | at most 25 (stretch 12) | 10.93 | | | extracted front end | `power` |
-| power-down current (nA) | at most 100 | | | 0.47 | extracted front end | `powerdown` |
+| converting power (uW) | at most 25 (stretch 12) | 10.95 | | | extracted front end | `power` |
+| power-down current (nA) | at most 100 | | | 0.58 | extracted front end | `powerdown` |
 | reading's shift from 1.62 to 1.98 V at 27 C (C) | at most 0.15 | 0.049 | | | extracted front end, DC levels through the model's decode | `supply` |
 | controller testbench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | `logic` |
-| controller setup, hold slack (ns), violations | at least 0, 0 | 5989.1, 0.0935, 0 | | | routed at its slow and fast corners | `flow` |
+| controller setup, hold slack (ns), violations | at least 0, 0 | 5989.7, 0.0615, 0 | | | routed at its slow and fast corners | `flow` |
 
-| fast readings: R against the model (R units) | at most 4 | @FAST_RERR@ | | | extracted front end, against the model | `conversion` (at tt) |
-| fast readings: decoded -20, 27, 60 C (C) | increasing | @FAST_DECODED@ | | | extracted front end, decoded as READING | `conversion` (at tt) |
-| error after the fast mode's trim, 1000 chips (C) | at most 1.0 | @ERRF_TT@ | @ERRF_SS@ | @ERRF_FF@ | model, as above, with kT/C noise and both otas' offsets | `model` |
-| error after the fine mode's trim, 1000 chips (C) | at most 0.5 | @ERRN_TT@ | @ERRN_SS@ | @ERRN_FF@ | model, as above | `model` |
-| second OTA phase margin, integrating and hold phases (deg) | at least 55 | @PM2_TT@ | @PM2_SS@ | @PM2_FF@ | schematic with wire loads | `loop2` |
-| both OTAs' tail currents in every mode against one OTA on its own bias (%) | at most 5 | @TAILS_TT@ | @TAILS_SS@ | @TAILS_FF@ | extracted front end, from a transient | `tails` |
-| converting power in the fast mode (uW) | at most 14 | @P_FAST@ | | | extracted front end | `power_fast` |
+| fast readings: R against the model (R units) | at most 4 | 2 | | | extracted front end, against the model | `conversion` (at tt) |
+| fast readings: decoded -20, 27, 60 C (C) | increasing | -20.00, 26.81, 59.81 | | | extracted front end, decoded as READING | `conversion` (at tt) |
+| error after the fast mode's trim, 1000 chips (C) | at most 1.0 | 0.88 | 0.94 | 0.88 | model, as above, with kT/C noise and both otas' offsets | `model` |
+| error after the fine mode's trim, 1000 chips (C) | at most 0.5 | 0.75 | 0.81 | 0.75 | model, as above | `model` |
+| second OTA phase margin, integrating and hold phases (deg) | at least 55 | 86.9, 85.3 | 87.4, 85.9 | 86.3, 84.5 | schematic with wire loads | `loop2` |
+| both OTAs' tail currents in every mode against one OTA on its own bias (%) | at most 5 | 1.01 | 0.74 | 1.67 | extracted front end, from a transient | `tails` |
+| converting power in the fast mode (uW) | at most 14 | 13.92 | | | extracted front end | `power_fast` |
 
 Every row from the fast readings down is the project's own, from the second-order modes' plan,
 and the fine mode's error after trim is unmet (`signoff/pending`). The supply row is the project's own. Its limit and reason stand beside it in
@@ -102,7 +105,7 @@ than one 128-cycle conversion. The readings at -20 and 60 C start in L and H, wh
 co-simulation wrapper sets the controller's sub-range, and a fourth run converts the overloaded
 first conversion in M, resets and stops 8 cycles into the repeat. In that run M read 0 at -20 C at
 tt and ss_cold and 128 at 60 C at ff_hot. OUT - VCM at the end of the reset and in the first 8
-repeat cycles lay within 0.02 mV of the run that started in L or H, and the first 8 decisions were
+repeat cycles lay within 0.03 mV of the run that started in L or H, and the first 8 decisions were
 the same. No comparator decision was reversed in any run. READING from the co-simulated controller
 equalled the model's decode at every corner and temperature.
 
@@ -110,19 +113,19 @@ equalled the model's decode at every corner and temperature.
 
 At tt the conversion bench also runs three fast readings (32 cycles, MODE 1) at -20, 27 and 60 C,
 started in L, M and H, on the model's block runs of the first-order readings and one more idle run
-with EN2 high. @FAST_SENTENCE@ The second-order decks place a breakpoint every 5 ns through each
+with EN2 high. In the sign-off run of commit 3bd60c0 their R read 170, 375 and 466 against the model's 172, 376 and 466, and READING from the co-simulated controller equalled the model's decode at each (-20.00, 26.81 and 59.81 C). No comparator decision was reversed. The second-order decks place a breakpoint every 5 ns through each
 decision and reset, because the solver's retry of a long step turned decided latches over
-(`doc/failures.rst`). OUT2 moved at most @OUT2S@ mV within a STROBE pulse, and OUT2 - VCM reached
-@OUT2W@ mV at a STROBE rise.
+(`doc/failures.rst`). OUT2 moved at most 0.16 mV within a STROBE pulse, and OUT2 - VCM reached
+100.1 mV at a STROBE rise.
 
-`make modes` (commit @MODES_COMMIT@) runs the fast readings at ss_cold and ff_hot, the fine readings
+`make modes` (commit 3bd60c0) runs the fast readings at ss_cold and ff_hot, the fine readings
 at tt and a fast reading with the kit's mismatch from seed 1, and writes `doc/modes.rst`. @MODES_SENTENCE@
 
 The model bench gives each mode's error after its own trim at every corner (rows above), with
-kT/C noise estimated from the capacitor sizes at @NOISE_FAST_R@ R rms (@NOISE_FAST@ C) in the fast
-mode and @NOISE_FINE_R@ R rms (@NOISE_FINE@ C) in the fine mode at tt, and both otas' offsets drawn
-with the @OTA_SIGMA@ mV sigma of 30 mismatch samples of the ota alone. A trim word taken from one
-fine reading at 27 C would leave mode 0 with @FINE_TRIM@ C at tt, against 0.94 C with its own
+kT/C noise estimated from the capacitor sizes at 1.13 R rms (0.106 C) in the fast
+mode and 7.92 R rms (0.050 C) in the fine mode at tt, and both otas' offsets drawn
+with the 3.52 mV sigma of 30 mismatch samples of the ota alone. A trim word taken from one
+fine reading at 27 C would leave mode 0 with 1.19 C at tt, against 0.94 C with its own
 trim, so mode 0 keeps its own one-point trim. The datasheet has the modes' table and each mode's
 trim procedure.
 
@@ -131,54 +134,61 @@ The front-end core passes KLayout's and Magic's DRC with no error, matches its s
 comparator rows bound the sigma of 30 fixed-seed mismatch samples at tt, and the comment beside
 each row in `signoff/thermo.toml` derives its bound from the error budget.
 
-The model bench printed a VBE spread of 1.84, 2.15 and 1.64 % of VT at tt, ss_cold and ff_hot
+The model bench printed a VBE spread of 1.92, 2.24 and 1.70 % of VT at tt, ss_cold and ff_hot
 (sigma of 30 front-end samples, model with the extracted front end). Before the bias had its
 cascodes, its own sink reference and its L=20 mirror, `signoff sim signoff/thermo.toml model` on
-commit d15ba95 gave 6.40 % at tt and 7.55 % at ss_cold, and the worst error after trim at ss_cold
-sat in L and H at 1.06 and 1.00 C. In the run above the worst of each sub-range at ss_cold was
-L 0.94, M 0.69 and H 0.94 C. The error after trim comes in steps of 1/16 C, the resolution of
-READING and TRIM, so 0.94 C is 15 such steps at every corner. Without process spread it is 0.88,
-0.94 and 0.75 C.
+commit d15ba95 gave 6.40 % at tt and 7.55 % at ss_cold. In the run above the worst of each
+sub-range at ss_cold was L 0.94, M 0.69 and H 1.00 C, where the run of commit 20e8a9a, before the
+second-order blocks, gave 0.94 C in H. The error after trim comes in steps of 1/16 C, the
+resolution of READING and TRIM, so 1.00 C is 16 such steps. Without process spread it is 0.81,
+1.00 and 0.81 C.
 
-The three planted faults of `signoff/thermo.toml` and the one of `signoff/frontend.toml` were each
+The four planted faults of `signoff/thermo.toml` and the one of `signoff/frontend.toml` were each
 caught in that run:
 
 | fault | slip | caught by |
 |---|---|---|
-| `startup_open` | the start-up kick device's drain on a net of its own | `startup` row, 1.5e-6 uA at ss_cold |
-| `unity_switch_wide` | the unity-gain switch's nMOS 4.2 um wide in place of 0.42 um | `temp_error` (the model's figure), 4.7 to 21.6 C |
-| `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row, 91 failures |
+| `startup_open` | the start-up kick device's drain on a net of its own | `startup` row, at most 6.2e-6 uA |
+| `unity_switch_wide` | the unity-gain switch's nMOS 4.2 um wide in place of 0.42 um | `temp_error` (the model's figure), 4.8 to 21.3 C |
+| `guard_band_direction` | a count in the upper guard band moves the next reading down | `logic_bench` row, 108 failures |
+| `second_ota_on_ibias` | the second ota biased from IBIAS in place of IBIAS2 | `ota_tails` row, 100 % at every corner |
 | `vel_bars_on_veh` | via2 drawn for via3 in the VEL route, shorting it to VEH | LVS of the drawn core |
 
 ### CI time
 
-That `.ci/run` took 29.4 min of wall time and 216.3 CPU-min (12837 s user and 141 s system,
-`/usr/bin/time -v`) on 8 cores. The thermo configuration's rows ended 25.3 min in (signoff's
-1518 s for its spec check) and its planted faults took the last 3.9 min. The CPU time by bench
+That `.ci/run` took 61.2 min of wall time and 454.2 CPU-min (27025.8 s user and 227.1 s system,
+`/usr/bin/time -v`) on 8 cores, against the 30 min and 240 CPU-min that CI must keep, so the CI
+time stands unmet in `signoff/pending`. The thermo configuration's rows ended 53.4 min in
+(signoff's 3201 s for its spec check) and its planted faults took 442 s. The CPU time by bench
 comes from `bench/ci_cpu.py`, which watched every process under the clone five times a second
 during that run:
 
 | bench | CPU-min | share |
 |---|---|---|
-| `conversion`, 12 readings and 3 overload runs with the model's block runs | 136.4 | 63 % |
-| `model` | 22.6 | 10 % |
-| `integrator`, 30 samples and the nominal run | 21.6 | 10 % |
-| `unity_switch_wide` fault, the model bench again | 16.7 | 8 % |
-| `comparator`, 30 samples and the nominal run | 9.5 | 4 % |
-| flow, logic bench, pytest, builds and the command benches' own Python | 6.3 | 3 % |
-| `power`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `supply`, layout checks and the other faults | 1.9 | 1 % |
-| processes shorter than the watcher's interval | 1.3 | 1 % |
+| `conversion`, 12 first-order readings, 3 overload runs, 3 fast readings at tt, block runs | 297.5 | 65 % |
+| `integrator`, 30 samples and the nominal run | 45.2 | 10 % |
+| `model` | 40.8 | 9 % |
+| `unity_switch_wide` fault, the model bench again | 29.7 | 7 % |
+| `comparator`, 30 samples and the nominal run | 15.5 | 3 % |
+| flow, logic bench, pytest, builds and the command benches' own Python | 14.9 | 3 % |
+| `tails`, its fault, `power`, `power_fast`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `loop2`, `supply`, layout checks and the other faults | 9.1 | 2 % |
+| processes shorter than the watcher's interval | 1.5 | 0 % |
 
-The conversion bench's own log gave 9.4 to 10.2 CPU-min for each ngspice run and 5.8 to 6.2 for its
-model runs at each corner, under the load of the whole run. The aim of 180 CPU-min was not reached.
-The same clone was not run on 2 cores. At 216 CPU-min it needs at least 108 min there, against the
-120 min that CI allows, so that figure stays in `signoff/pending`. The run before these changes, on
-commit d15ba95, took 41.5 min and 297 CPU-min on 8 cores and 134 min on 2. What each change saved,
-and the changes not taken, are in `doc/failures.rst` (CI time).
+The conversion bench's own log gave 19.8 to 20.8 CPU-min for each 128-cycle run and 6.1 to 6.4
+for each fast run. The same bench at tt alone with the model bench (`signoff sim` on commit
+74c73fc, about ten ngspice processes on the machine) gave 10.8 to 11.5 and 3.7 to 4.0, and the
+run before the second-order blocks (commit 20e8a9a) gave 9.4 to 10.2 in CI. The new blocks, held
+in every first-order deck with EN2 low, add about 14 % to a run. The rest is the cost of sharing
+the 8 cores among 17 to 29 runnable processes (load average), which doubled the CPU time of every
+run here, the integrator's samples too (1.5 CPU-min against 0.7). The run was not repeated on 2
+cores, where 454 CPU-min needs at least 227 min against the 120 min that CI allows. What was
+tried and what was not is in `doc/failures.rst` (CI time).
 
 ### Recorded runs
 
-Runs that no row calls come from `make review` (commit ebcce95), `make corner-mismatch` (commit
+These runs were made before the second-order blocks joined the bias, the comparator and the top
+level, and were not repeated on commit 3bd60c0. Runs that no
+row calls come from `make review` (commit ebcce95), `make corner-mismatch` (commit
 ebcce95) and `make crossings` (commit 20e8a9a's configuration, run on ebcce95), whose circuits and
 block decks are those of 20e8a9a. The phase generator's figures come from `signoff sim
 signoff/thermo.toml phasegen` on 20e8a9a, because the output of `make review` cut their lines short.
