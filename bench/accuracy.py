@@ -92,8 +92,6 @@ def second_order(runs, population_chips, spread, table):
     before = resource.getrusage(resource.RUSAGE_SELF)
     parameters, levels = runs.parameters, runs.levels
     threshold = parameters.threshold
-    if levels["source"] == "placeholder":
-        print(f"second-order modes: {second_runs.PLACEHOLDER_NOTE}")
     offset_sigma = mismatch.sigma(runs.ota_offsets)
     print(f"ota offset {runs.ota_nominal * 1e3:.3f} mV with no mismatch, sigma {offset_sigma * 1e3:.3f} mV "
           f"({len(runs.ota_offsets)} mismatch samples in unity gain), taken for both otas of every chip")
@@ -124,7 +122,6 @@ def second_order(runs, population_chips, spread, table):
         f"{name} {value:.3f}" for name, value in per_range.items()) + ")")
     figures["temp_error_fine_trim_c"] = float(worst.max())
     figures["ota_offset_sigma_mv"] = offset_sigma * 1e3
-    figures["second_order_placeholders"] = float(levels["source"] == "placeholder")
     report["fine_trim"] = {"worst_per_chip": worst.tolist(), "per_range": per_range}
     after = resource.getrusage(resource.RUSAGE_SELF)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60

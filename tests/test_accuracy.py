@@ -34,15 +34,15 @@ def synthetic_runs(ota_offsets):
     import numpy as np
     from types import SimpleNamespace
 
-    from runners import second as second_runs
-
     temps = np.arange(-25.0, 66.0, 1.0)
     kelvin = temps + 273.15
     front = {"temp": temps, "dv": 8.617e-5 * kelvin * np.log(8) * 0.9994,
              "vbe": 1.2216 - 1.97e-3 * kelvin - 7e-7 * (temps - 27) ** 2}
     idle = {"temp": np.array([-20.0, 27.0, 60.0]), "start": np.full(3, 2.7e-3), "step": np.full(3, -0.7e-3)}
     parameters = SimpleNamespace(fronts={name: front for name in "LMH"}, idle=idle, threshold=np.full(3, -3e-3))
-    return SimpleNamespace(parameters=parameters, levels=second_runs.placeholder_levels(idle),
+    levels = {"temp": idle["temp"], "start": idle["start"], "step": idle["step"], "start2": idle["start"],
+              "step2": idle["step"], "source": "block runs"}
+    return SimpleNamespace(parameters=parameters, levels=levels,
                            ota_offsets=np.asarray(ota_offsets, float), ota_nominal=0.2e-3)
 
 
@@ -57,7 +57,6 @@ def test_second_order_figures():
     table = subranges.load()
     found = second_order(runs, population, runs.parameters.fronts, table)
     figures = found["figures"]
-    assert figures["second_order_placeholders"] == 1.0
     assert figures["ota_offset_sigma_mv"] == pytest.approx(1e3 * np.std(np.linspace(-3e-3, 3e-3, 30), ddof=1))
     assert 0 < figures["temp_error_fine_c"] < 2 and 0 < figures["temp_error_fast_c"] < 2
     assert 0 < figures["temp_error_fine_trim_c"] < 3

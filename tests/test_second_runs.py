@@ -33,15 +33,6 @@ def test_garbled_idle_levels_fail(first, second_levels):
         second.fit_levels(first, second_levels)
 
 
-def test_placeholders_are_the_first_integrator_levels():
-    idle = {"temp": np.array([-20.0, 27.0, 60.0]), "start": np.array([1e-3, 2e-3, 3e-3]),
-            "step": np.array([-0.6e-3, -0.7e-3, -0.8e-3])}
-    levels = second.placeholder_levels(idle)
-    assert levels["source"] == "placeholder"
-    assert np.all(levels["start2"] == idle["start"]) and np.all(levels["step2"] == idle["step"])
-    assert np.all(levels["step"] == idle["step"])
-
-
 def test_netlist_with_integrator2_passes():
     second.check_netlist(CASES / "cells.spice", CASES / "thermo_analog.spice", CONTROLS)
 

@@ -9,26 +9,8 @@ from model import loop2
 from . import decks, samples
 from .ngspice import ROOT, SimulationError, read_columns, run
 
-INTEGRATOR2 = ROOT / "spice/integrator2.spice"
 OTA_CURRENT = 0.25e-6              # one bias unit at 27 C, sunk from the ota's IBIAS
 OTA_INPUT = 0.55                   # VCM
-
-# PLACEHOLDERS
-# Until integrator2 is in the project, its reset level and drift a cycle are taken as the first
-# integrator's at the same temperature, because it holds the same 8 Cu behind the same ota and
-# switch sizes, and x1 keeps its levels of the first-order mode. The block runs replace them.
-PLACEHOLDER_NOTE = "integrator2 levels are the first integrator's (placeholders until spice/integrator2.spice exists)"
-
-
-def landed():
-    return INTEGRATOR2.exists()
-
-
-def placeholder_levels(idle):
-    return {"temp": np.asarray(idle["temp"], float), "start": np.asarray(idle["start"], float),
-            "step": np.asarray(idle["step"], float), "start2": np.asarray(idle["start"], float),
-            "step2": np.asarray(idle["step"], float), "source": "placeholder"}
-
 
 def check_netlist(netlist, top_level=ROOT / "spice/thermo_analog.spice", controls=None):
     """Fail plainly where the netlist or the analog top level lacks the second integrator."""
@@ -127,13 +109,10 @@ def ota_offsets(header, netlist, workdir, pool, seeds=samples.SEEDS):
 def levels(header, netlist, workdir, idle, temp=27.0):
     """The loop levels of the second-order modes at idle's temperatures.
 
-    With integrator2 in the project its block run gives them, and it fails where the netlist lacks
-    it. Otherwise they are the placeholders. One run at `temp` keeps the cost near a CPU-minute, so
-    x1 follows the first-order levels in temperature with the run's difference at `temp`, and x2's
-    levels are taken as constant.
+    One run at `temp` keeps the cost near a CPU-minute, so x1 follows the first-order levels in
+    temperature with the run's difference at `temp`, and x2's levels are taken as constant. It
+    fails where the netlist lacks integrator2.
     """
-    if not landed():
-        return placeholder_levels(idle)
     check_netlist(netlist)
     found = idle_modulator2(header, netlist, Path(workdir) / "idle2", temp)
     temps = np.asarray(idle["temp"], float)
