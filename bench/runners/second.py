@@ -12,6 +12,7 @@ from .ngspice import ROOT, SimulationError, read_columns, run
 OTA_CURRENT = 0.25e-6              # one bias unit at 27 C, sunk from the ota's IBIAS
 OTA_INPUT = 0.55                   # VCM
 
+
 def check_netlist(netlist, top_level=ROOT / "spice/thermo_analog.spice", controls=None):
     """Fail plainly where the netlist or the analog top level lacks the second integrator."""
     if not re.search(r"^\.subckt\s+integrator2\b", Path(netlist).read_text(), re.M | re.I):
