@@ -97,10 +97,12 @@ supply: setup extract
 # Fast readings at the other two corners, fine readings at tt and one fast reading with the kit's
 # mismatch from a fixed seed. Each run keeps its status, and the table lists misses and failures too.
 MODE_RUNS := fast.ss_cold fast.ff_hot fine.tt fast_mismatch.tt
+MODES_NOTE := Runs of make modes, schematic blocks with the extracted front end, each against the model's block runs at its own corner. The mismatch run draws the kit's device mismatch from seed 1 and gives the model both otas' offsets read from its own waveforms (OUT - VCM at the end of each P1, OUT2 - VCM at the end of the reset), relative to the nominal run's.
 modes:
 	rm -rf build/modes
 	$(MAKE) --no-print-directory -j 2 mode-runs
-	$(PYTHON) bench/modes.py $(foreach run,$(MODE_RUNS),--run $(run)=build/modes/$(run)) --output doc/modes.rst
+	$(PYTHON) bench/modes.py $(foreach run,$(MODE_RUNS),--run $(run)=build/modes/$(run)) --output doc/modes.rst \
+		--note "$(MODES_NOTE)"
 
 mode-runs: $(foreach run,$(MODE_RUNS),build/modes/$(run).status)
 

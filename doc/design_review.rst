@@ -249,4 +249,5 @@ column, and stand in ``signoff/pending``.
        offset and injection are modelled per chip. Each mode has its own trim.
      - ``make modes`` runs a fast reading at tt and 27 C with the kit's mismatch from seed 1,
        reads both OTAs' offsets from its own waveforms and gives them to the model
-       (``doc/modes.rst``): @F5@.
+       (``doc/modes.rst``): on commit 3bd60c0 the seeded run read R 374 against the model's 377, given the 1.42 and
+       1.95 mV of offset that its waveforms showed, and the nominal run 375 against 376.

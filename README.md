@@ -119,7 +119,13 @@ decision and reset, because the solver's retry of a long step turned decided lat
 100.1 mV at a STROBE rise.
 
 `make modes` (commit 3bd60c0) runs the fast readings at ss_cold and ff_hot, the fine readings
-at tt and a fast reading with the kit's mismatch from seed 1, and writes `doc/modes.rst`. @MODES_SENTENCE@
+at tt and a fast reading with the kit's mismatch from seed 1, and writes `doc/modes.rst`. The fast readings lay within 2 R of the model at ss_cold and
+within 6 R at ff_hot, where the -20 C reading in L read 170 against 176 (0.51 C), more than the 4 R
+that the row allows at tt (`signoff/pending`). The fine readings at tt read -34, -4 and 0 R from
+the model (-0.19, -0.03 and 0.00 C). READING equalled the model's decode in every reading. The
+mismatch run read R 374 against the model's 377, given the offsets of 1.42 and 1.95 mV that its
+own waveforms showed, and the nominal run 375 against 376. No comparator decision was reversed in
+any of these runs.
 
 The model bench gives each mode's error after its own trim at every corner (rows above), with
 kT/C noise estimated from the capacitor sizes at 1.13 R rms (0.106 C) in the fast
