@@ -64,9 +64,9 @@ def compile_controller(workdir, start_range=None):
     return vvp
 
 
-def reading_at_valid(waves, vdd):
-    """READING as a signed count of 1/16 C, from its bits at the first sample with VALID high."""
-    needed = ["time", "valid"] + READING_BITS
+def bits_at_valid(waves, vdd, names, label):
+    """The unsigned value of the named bits, MSB first, at the first sample with VALID high."""
+    needed = ["time", "valid"] + names
     missing = [name for name in needed if name not in waves]
     if missing:
         raise ValueError(f"missing waveforms: {', '.join(missing)}")
@@ -77,10 +77,15 @@ def reading_at_valid(waves, vdd):
     high = np.flatnonzero(np.asarray(waves["valid"]) > vdd / 2)
     if len(high) == 0:
         raise ValueError("VALID never rises")
-    levels = [float(waves[name][high[0]]) for name in READING_BITS]
+    levels = [float(waves[name][high[0]]) for name in names]
     if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
-        raise ValueError(f"READING bits between the rails at {time[high[0]]:.6g} s")
-    code = int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+        raise ValueError(f"{label} bits between the rails at {time[high[0]]:.6g} s")
+    return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+
+
+def reading_at_valid(waves, vdd):
+    """READING as a signed count of 1/16 C, from its bits at the first sample with VALID high."""
+    code = bits_at_valid(waves, vdd, READING_BITS, "READING")
     return code - 4096 if code >= 2048 else code
 
 
@@ -209,14 +214,7 @@ def second_order_stop(mode):
 
 def count_at_valid(waves, vdd):
     """COUNT[13:0] at the first sample with VALID high."""
-    time = np.asarray(waves["time"], float)
-    high = np.flatnonzero(np.asarray(waves["valid"]) > vdd / 2)
-    if len(high) == 0:
-        raise ValueError("VALID never rises")
-    levels = [float(waves[name][high[0]]) for name in COUNT_BITS]
-    if any(0.1 * vdd < level < 0.9 * vdd for level in levels):
-        raise ValueError(f"COUNT bits between the rails at {time[high[0]]:.6g} s")
-    return int("".join("1" if level > vdd / 2 else "0" for level in levels), 2)
+    return bits_at_valid(waves, vdd, COUNT_BITS, "COUNT")
 
 
 def strobe_levels(waves, vdd, start, stop):
@@ -264,10 +262,14 @@ def slope(table, range_name, value):
     return c1 + 2 * c2 * value
 
 
-def submit_second_order(pool, mode, header, netlist, workdir, vddd):
+def compile_controllers(workdir):
+    """The controller of each temperature's reading: -20 C started in L, 27 C in M, 60 C in H."""
+    return {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
+
+
+def submit_second_order(pool, mode, header, netlist, workdir, vddd, vvp):
     """Futures of the mode's readings at -20 (started in L), 27 and 60 C (started in H)."""
     table = subranges.load_mode(mode)
-    vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
     return {t: pool.submit(second_order_run, header, netlist, workdir / f"{mode}{t}", t, vvp[t], vddd, table, mode)
             for t in TEMPERATURES}
 
@@ -331,7 +333,8 @@ def judge_second_order(mode, runs, parameters, levels, workdir, corner_name, rep
 
 def second_order_main(mode, header, netlist, workdir, vddd, corner_name):
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 1) as pool:
-        transistor = submit_second_order(pool, mode, header, netlist, workdir, vddd)
+        transistor = submit_second_order(pool, mode, header, netlist, workdir, vddd,
+                                         compile_controllers(workdir))
         model = pool.submit(second_order_model, header, netlist, workdir / "model", subranges.load())
         runs = {t: future.result() for t, future in transistor.items()}
         parameters, levels = model.result()
@@ -436,7 +439,7 @@ def main():
         sys.exit(f"no overloaded end is set for the corner {corner_name!r}")
     overloaded = OVERLOADS[corner_name]
     table = subranges.load()
-    vvp = {t: compile_controller(workdir, NEIGHBOURS.get(t)) for t in TEMPERATURES}
+    vvp = compile_controllers(workdir)
 
     fast = corner_name in [c for c in arguments.fast_at.split(",") if c]
 
@@ -448,7 +451,7 @@ def main():
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
                                vvp[27.0], vddd, table)
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
-        fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd) if fast else {}
+        fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd, vvp) if fast else {}
         parameters = model.result()
         fast_levels = pool.submit(second_runs.levels, header, netlist, workdir / "model", parameters.idle) \
             if fast else None

@@ -105,3 +105,16 @@ def test_only_second_order_decks_get_breakpoints(monkeypatch):
     rest = {mode: [line for line in text.replace("\n".join(conversion.decision_breakpoints(35e-6)) + "\n", "")
                    .splitlines() if not line.startswith("Vmode")] for mode, text in deck.items()}
     assert rest["fast"] == rest["first"]
+
+
+def test_count_is_read_unsigned_at_valid_and_fails_without_its_bits():
+    time = np.arange(8) * 1e-6
+    waves = {"time": time, "valid": np.where(np.arange(8) >= 5, VDD, 0.0)}
+    # 5605 = 0b01010111100101 on COUNT[13:0]; 8256 sets bit 13 and bit 6
+    for value in (5605, 8256):
+        for position, name in enumerate(conversion.COUNT_BITS):
+            waves[name] = np.full(8, VDD if value & (1 << (13 - position)) else 0.0)
+        assert conversion.count_at_valid(waves, VDD) == value
+    del waves[conversion.COUNT_BITS[0]]
+    with pytest.raises(ValueError):
+        conversion.count_at_valid(waves, VDD)
