@@ -12,7 +12,7 @@ CROSSING_RUNS := $(foreach pair,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS
 empty :=
 comma := ,
 
-.PHONY: setup gmid rtl params modes mode-runs gds extract layout-png plots timing agreement typical test pytest signoff release review corner-mismatch crossings crossing-runs supply pending clean
+.PHONY: setup gmid rtl params modes mode-runs overloads overload-runs gds extract layout-png plots timing agreement typical test pytest signoff release review corner-mismatch crossings crossing-runs supply pending clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -110,6 +110,25 @@ build/modes/%.status:
 	@mkdir -p $(@D)
 	signoff sim signoff/thermo.toml $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
 		--out build/modes/$* > build/modes/$*.log 2>&1; echo $$? > $@
+
+# FIRST-ORDER OVERLOAD RUNS OUTSIDE CI
+# The conversion bench with its overloaded first conversion in M at ss_cold and ff_hot; CI runs it at
+# tt only, for its time. Each log ends with its status; the target fails if either run failed.
+OVERLOAD_CORNERS := ss_cold ff_hot
+overloads:
+	rm -rf build/overloads
+	$(MAKE) --no-print-directory -j 2 overload-runs
+	@status=0; for corner in $(OVERLOAD_CORNERS); do echo "$$corner: exit $$(cat build/overloads/$$corner.status)"; \
+		grep -E "overload run|after M|after wake-up|first decisions|decision_swaps|count_error|^ *-?[0-9.]+ C  (L|M|H) " \
+			build/overloads/$$corner/spec/overloads/$$corner/command.log || status=1; \
+		[ "$$(cat build/overloads/$$corner.status)" = 0 ] || status=1; done; exit $$status
+
+overload-runs: $(foreach corner,$(OVERLOAD_CORNERS),build/overloads/$(corner).status)
+
+build/overloads/%.status:
+	@mkdir -p $(@D)
+	signoff sim signoff/thermo.toml overloads --corner $* --out build/overloads/$* > build/overloads/$*.log 2>&1; \
+		echo $$? > $@
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -20,7 +20,7 @@ from counts import (CYCLES, conversions, crossings, decision_swaps, levels_after
 from model import chips, controller, second, subranges   # noqa: E402
 from runners import corner, decks                    # noqa: E402
 from runners import second as second_runs            # noqa: E402
-from runners.ngspice import CPU_SECONDS, read_columns, run   # noqa: E402
+from runners.ngspice import CPU_SECONDS, REUSED, read_columns, run   # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
 NEIGHBOURS = {-20.0: "L", 60.0: "H"}     # where a first reading in M overloads
@@ -158,7 +158,9 @@ LEVEL_SAVES = ["v(xanalog.out)", "v(xanalog.vcm)"]
 
 def simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid, mode="first"):
     deck = transistor_deck(header, netlist, temp, vvp, vddd, saves, stop, until_valid, mode)
-    run(deck, workdir, "conversion", group=f"conversion {Path(workdir).name}")
+    # the long runs take the machine's cores first, so that none of them starts last
+    run(deck, workdir, "conversion", group=f"conversion {Path(workdir).name}",
+        priority=2 if MODE_CYCLES[mode] == CYCLES else 1)
     names = [s[2:-1].split(".")[-1] for s in saves]
     columns = read_columns(Path(workdir) / "conversion.dat", names)
     columns["time"] = columns.pop("x")
@@ -417,6 +419,16 @@ def mismatch_main(seed, header, netlist, workdir, vddd, corner_name, temp=27.0):
     print(f"r_error = {max(errors)}")
 
 
+def corner_lists(**options):
+    """The corners of each --NAME-at option, from its text with commas between them."""
+    listed = {name: [c for c in value.split(",") if c] for name, value in options.items()}
+    for name, corners in listed.items():
+        unknown = [c for c in corners if c not in OVERLOADS]
+        if unknown:
+            sys.exit(f"--{name}-at names unknown corners: {', '.join(unknown)}")
+    return listed
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -427,6 +439,8 @@ def main():
     parser.add_argument("--mode", choices=sorted(MODES), default="first")
     parser.add_argument("--fast-at", default="", metavar="CORNERS",
                         help="at these corners, with commas between them, run the fast readings too")
+    parser.add_argument("--overload-at", default="", metavar="CORNERS",
+                        help="at these corners, with commas between them, run the overloaded first conversion too")
     parser.add_argument("--mismatch", type=int, metavar="SEED",
                         help="one fast conversion with the kit's mismatch from SEED against the model")
     arguments = parser.parse_args()
@@ -437,19 +451,21 @@ def main():
         return second_order_main(mode, header, netlist, workdir, vddd, corner_name)
     if corner_name not in OVERLOADS:
         sys.exit(f"no overloaded end is set for the corner {corner_name!r}")
-    overloaded = OVERLOADS[corner_name]
+    listed = corner_lists(fast=arguments.fast_at, overload=arguments.overload_at)
+    # without the overload run, the readings at both ends start in L and H only
+    overloaded = OVERLOADS[corner_name] if corner_name in listed["overload"] else None
     table = subranges.load()
     vvp = compile_controllers(workdir)
 
-    fast = corner_name in [c for c in arguments.fast_at.split(",") if c]
+    fast = corner_name in listed["fast"]
 
-    # four ngspice runs, and the model's block runs one at a time on a fifth thread; with the fast
-    # readings three more runs, which share the model's block runs
+    # three or four ngspice runs, and the model's block runs one at a time on another thread; with
+    # the fast readings three more runs, which share the model's block runs
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2 + (len(TEMPERATURES) if fast else 0)) as pool:
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
-                               vvp[27.0], vddd, table)
+                               vvp[27.0], vddd, table) if overloaded is not None else None
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
         fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd, vvp) if fast else {}
         parameters = model.result()
@@ -458,7 +474,8 @@ def main():
         measured, reading, swaps, waves = {}, {}, {}, {}
         for t, future in transistor.items():
             measured[t], reading[t], swaps[t], waves[t] = future.result()
-        overload_found, overload_swaps, overload_waves = overload.result()
+        if overload is not None:
+            overload_found, overload_swaps, overload_waves = overload.result()
         fast_runs = {t: future.result() for t, future in fast_runs.items()}
         fast_levels = fast_levels.result() if fast else None
 
@@ -466,18 +483,21 @@ def main():
     for temp, name in NEIGHBOURS.items():
         if measured[temp][0]["range"] != name:
             sys.exit(f"the reading at {temp} C started in {measured[temp][0]['range']}, not in {name}")
-    shown = recovery(overload_found, overload_waves, measured[overloaded], waves[overloaded], table,
-                     NEIGHBOURS[overloaded])
-    first = shown["first"]
-    print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}")
-    print(f"{overloaded:>4} C  OUT - VCM (mV) at the end of the reset and of P2 in the first "
-          f"{REPEAT_CYCLES} cycles of {shown['repeat']['range']}")
-    print("        after M       " + " ".join(f"{v:7.2f}" for v in shown["levels_after_overload_mv"]))
-    print("        after wake-up " + " ".join(f"{v:7.2f}" for v in shown["levels_after_wakeup_mv"]))
-    print(f"{overloaded:>4} C  first decisions of {shown['repeat']['range']}: "
-          f"after M {shown['decisions_after_overload']}, after wake-up {shown['decisions_after_wakeup']}")
-    print(f"{overloaded:>4} C  decision_swaps in the overload run = {len(overload_swaps)}")
-    measured[overloaded] = [first] + measured[overloaded]
+    if overloaded is None:
+        print(f"no overload run at {corner_name}: the readings at both ends started in L and H")
+    else:
+        shown = recovery(overload_found, overload_waves, measured[overloaded], waves[overloaded], table,
+                         NEIGHBOURS[overloaded])
+        first = shown["first"]
+        print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}")
+        print(f"{overloaded:>4} C  OUT - VCM (mV) at the end of the reset and of P2 in the first "
+              f"{REPEAT_CYCLES} cycles of {shown['repeat']['range']}")
+        print("        after M       " + " ".join(f"{v:7.2f}" for v in shown["levels_after_overload_mv"]))
+        print("        after wake-up " + " ".join(f"{v:7.2f}" for v in shown["levels_after_wakeup_mv"]))
+        print(f"{overloaded:>4} C  first decisions of {shown['repeat']['range']}: "
+              f"after M {shown['decisions_after_overload']}, after wake-up {shown['decisions_after_wakeup']}")
+        print(f"{overloaded:>4} C  decision_swaps in the overload run = {len(overload_swaps)}")
+        measured[overloaded] = [first] + measured[overloaded]
 
     errors = []
     decoded = {}
@@ -515,16 +535,19 @@ def main():
         counts = chips.counts(chips.nominal(), parameters.fronts[subrange.name], subrange, CURVE_TEMPS,
                               parameters.idle, parameters.threshold)[0]
         curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "count": counts.tolist()}
-    overload_report = {"temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"],
-                       "levels_after_overload_mv": shown["levels_after_overload_mv"],
-                       "levels_after_wakeup_mv": shown["levels_after_wakeup_mv"],
-                       "decision_swaps_s": overload_swaps.tolist()}
+    overload_report = None if overloaded is None else {
+        "temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"],
+        "levels_after_overload_mv": shown["levels_after_overload_mv"],
+        "levels_after_wakeup_mv": shown["levels_after_wakeup_mv"],
+        "decision_swaps_s": overload_swaps.tolist()}
     minutes = {group: seconds / 60 for group, seconds in sorted(CPU_SECONDS.items())
                if group.startswith("conversion")}
     minutes["model block runs"] = sum(seconds for group, seconds in CPU_SECONDS.items()
                                       if not group.startswith("conversion")) / 60
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
+    print("runs copied from another bench of this sign-off run: "
+          + (", ".join(f"{group} {count}" for group, count in sorted(REUSED.items())) or "none"))
     report = {"corner": corner_name, "readings": readings, "overload": overload_report, "model": curves,
               "cpu_minutes": minutes}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))
@@ -544,7 +567,7 @@ def main():
         problems.append(f"READING differs from the model's decode at {', '.join(f'{t} C' for t in differing)}")
     # a reversed decision is made up by the loop, so the counts alone would not show it
     swapped = [f"{t} C ({len(swaps[t])})" for t in TEMPERATURES if len(swaps[t])]
-    if len(overload_swaps):
+    if overloaded is not None and len(overload_swaps):
         swapped.append(f"{overloaded} C in the overload run ({len(overload_swaps)})")
     if swapped:
         problems.append("the comparator reversed decisions before its reset at " + ", ".join(swapped))

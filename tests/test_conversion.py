@@ -118,3 +118,24 @@ def test_count_is_read_unsigned_at_valid_and_fails_without_its_bits():
     del waves[conversion.COUNT_BITS[0]]
     with pytest.raises(ValueError):
         conversion.count_at_valid(waves, VDD)
+
+
+def test_corner_lists_split_at_commas():
+    listed = conversion.corner_lists(fast="tt", overload="ss_cold,ff_hot")
+    assert listed == {"fast": ["tt"], "overload": ["ss_cold", "ff_hot"]}
+    assert conversion.corner_lists(overload="") == {"overload": []}
+
+
+def test_an_unknown_corner_in_a_list_fails():
+    with pytest.raises(SystemExit, match="nocorner"):
+        conversion.corner_lists(overload="tt,nocorner")
+
+
+def test_long_runs_come_before_the_short_ones(monkeypatch, tmp_path):
+    asked = []
+    monkeypatch.setattr(conversion, "transistor_deck", lambda *a, **k: "* deck")
+    monkeypatch.setattr(conversion, "run", lambda deck, workdir, name, group, priority: asked.append(priority))
+    monkeypatch.setattr(conversion, "read_columns", lambda path, names: {"x": np.zeros(2)})
+    for mode in ("first", "fine", "fast"):
+        conversion.simulate("h", "n", tmp_path, 27.0, "v", 1.8, [], 1e-3, True, mode)
+    assert asked == [2, 2, 1]
