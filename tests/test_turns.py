@@ -142,6 +142,18 @@ def test_a_patch_changes_the_key_of_the_decks_that_reach_it(monkeypatch, tmp_pat
     assert (keys[0] != keys[1]) == changes
 
 
+def test_a_netlist_outside_the_project_copy_is_read_too(monkeypatch, tmp_path):
+    # a planted fault's benches run from a copy of the project, with the netlist in the run's folder
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path / "copy")
+    keys = []
+    for width in ("0.42k", "4.2k"):
+        cells = tmp_path / "build" / width / "cells.spice"
+        cells.parent.mkdir(parents=True)
+        cells.write_text(CELLS.format(width=width))
+        keys.append(ngspice.deck_key(f"* deck\n.include {cells}\nV1 a 0 1\nXdut a 0 front\n.end\n"))
+    assert keys[0] == keys[1]
+
+
 def test_continued_lines_are_read_whole(monkeypatch, tmp_path):
     monkeypatch.setattr(ngspice, "ROOT", tmp_path)
     cells = tmp_path / "cells.spice"

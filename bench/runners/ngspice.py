@@ -121,8 +121,12 @@ def _statements(text):
 
 
 def _project_file(word):
+    """A file that a deck names and that is not the kit's: a planted fault's run reads the project
+    from a copy elsewhere, and its netlist from the sign-off run's folder."""
     path = Path(word.strip("\"'[]"))
-    return path if path.is_absolute() and path.is_file() and ROOT in path.resolve().parents else None
+    if not path.is_absolute() or not path.is_file():
+        return None
+    return None if KIT.resolve() in path.resolve().parents else path
 
 
 def deck_key(deck_text, init=()):
