@@ -643,3 +643,60 @@ integrator's 30 samples (21.6). No run on 2 cores was made on this state.
   fewer simultaneous ngspice runs in the conversion bench, the idle runs of the model at a 500 ns
   maximum step (22 % less time and a drift 3.6 % smaller at tt in one try), and the integrator
   deck at 500 ns (26 % less time, charge per cycle -0.154 against -0.150 fC at tt in one try).
+
+The next tries followed that run. The deck tries are the conversion bench's 27 C deck at tt from
+the sign-off run of 3bd60c0, cut to 250 us (about 20 conversion cycles), with OUT and VCM saved;
+each variant ran beside the unchanged deck, eight ngspice processes at a time on the 8 cores, and
+was read for its decisions and OUT - VCM 20 ns ahead of each of the 24 clock falls.
+
+* **As many runs as cores.** Copies of the unchanged 250 us deck took 86.5 to 103.5 s of user time
+  each with 8 at once (most near 87 s, 89 s of wall time for all 8), and 126.8 to 134.4 s each with
+  16 at once (262 s of wall time for all 16): a third less throughput once the runs outnumber the
+  cores. One copy alone took 109 s, and 4 at once 95 to 98 s. Fix: every ngspice run of the
+  project's benches waits for a turn (``bench/runners/turns.py``) until fewer tasks are runnable
+  on the machine than it has cores, and the 128-cycle conversions go first, then the fast ones,
+  then the rest, in order of arrival. Taken.
+* **Tolerances** (250 us). ``reltol=2e-3``: 75 s against 89 s, 8 of 24 decisions differ and OUT -
+  VCM moves by up to 55 mV. ``chgtol=1e-13``: 53 s, 14 decisions differ. ``maxord=1``: 330 s, 2
+  differ. ``reltol=5e-4``: 110 s, 0.25 mV. ``vntol=1e-5``, ``abstol=1e-11`` and ``gmin=1e-11``:
+  no gain (the last moves OUT - VCM by 1.0 mV). Not taken.
+* **Where the steps sit.** Of 632 time points a clock period (cycles 6 to 24), about 250 lie within
+  250 ns after the CLK rise and 350 after the CLK fall, in clusters of 45 to 85 points at 0, 20
+  and 70 ns after the rise and 0, 70, 120 to 130 and 190 ns after the fall: the phase generator's
+  non-overlap edges, which the truncation error resolves. No option above thins them without
+  moving decisions.
+* **Fewer output bridges** (250 us, only VALID and READING converted back to analog). 105 s against
+  102 s, no gain. Not taken.
+* **Integrator deck at a 500 ns maximum step.** ``signoff sim signoff/thermo.toml integrator
+  --corner tt --samples 30 -j 8``: 1028 s of user time against 1405 s for the unchanged deck
+  (27 % less), and a sigma of 0.0219 fC against 0.0201 fC. Not taken: the signed-off figure moves
+  by 9 %.
+* **Block runs shared between benches.** The conversion bench ran the same idle, sampled,
+  comparator and front-end decks at its corner as the model bench, in its own folder. A run now
+  keeps its outputs under a key of the deck's own lines and the subcircuits that it reaches, and
+  the other bench copies them (``bench/runners/ngspice.py``). In ``signoff sim signoff/thermo.toml
+  conversion model --corner tt`` on the working tree after these two changes the conversion bench
+  copied all 10 of its first-order block runs and spent 0.78 CPU-min on its block runs, the
+  whole in 69.1 CPU-min and 12.0 min, with every figure as in the sign-off run of 3bd60c0. Taken.
+* **Overload runs of ss_cold and ff_hot outside CI.** Each is a fourth 128-cycle run at its
+  corner. They are now ``make overloads`` (bench ``overloads``), and CI keeps the one at tt. On
+  commit 6d20cd1 it read M 0 and then L at -20 C at ss_cold and M 128 and then H at 60 C at
+  ff_hot, OUT - VCM in the first 8 cycles after the reset within 0.02 and 0.03 mV of the run that
+  started in L or H, the same first 8 decisions, no reversed decision, and count_error 1 at both
+  corners, in 52.7 and 54.8 CPU-min. Taken.
+* **CI on commit 6d20cd1** (the changes above). 33.8 min of wall time and 243.4 CPU-min on a clean
+  clone, exit 0, with the same verdicts as the run of 3bd60c0. Every 128-cycle run took 10.6 to
+  13.6 CPU-min, against 19.8 to 20.8. The spec check took 27.4 min and the faults 5.9 min. The
+  runs at ss_cold started 15.4 min in: signoff holds one of its 8 slots for each command bench
+  while it waits, and gave the conversion bench at ss_cold its slot only then, so those three runs
+  ended the spec check. The planted fault ``unity_switch_wide`` shared none of the model bench's
+  runs, because its benches read the project from a copy in another folder. Fix: a netlist
+  outside the copy is read for its subcircuits as well (commit f7e44b7), so the fault's
+  comparator, front-end and sheet runs are copied.
+* **CI on commit f7e44b7.** 28.6 min of wall time and 203.9 CPU-min on a clean clone, exit 0, with
+  every figure of the run of 3bd60c0. Each 128-cycle run took 9.8 to 10.5 CPU-min, the fault
+  ``unity_switch_wide`` copied the comparator, front-end and sheet runs at each corner and took
+  19.8 CPU-min against 23.8, the spec check 1375 s and the faults 311 s. The conversions at
+  ss_cold started 11.7 min in, for the cause given above. The run is within both bounds, with
+  1.4 min and 36 CPU-min to spare, less than the difference between this run and the one before.
+  Not measured: a run on 2 cores.

@@ -62,12 +62,13 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 3bd60c0
 (`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
-on the machine. `signoff/frontend.toml` ended SIGNOFF PASS. `signoff/thermo.toml` ended SIGNOFF
+on the machine. The run of commit f7e44b7 (CI time, below) printed the same figure in every row and
+every conversion, except that it made the overload run at tt only. `signoff/frontend.toml` ended SIGNOFF PASS. `signoff/thermo.toml` ended SIGNOFF
 OPEN, because the fine mode's error after trim is unmet and stands in `signoff/pending`; every
 other row was met. "Extracted front end" means that the front
 end was simulated from the extraction of its drawn core and every other block from its schematic
 with wire loads. Figures of the model say so. `signoff/pending` also holds the supply shift at one
-crossing of the ranges, the CI time, the fast reading's energy and a listed miss of the
+crossing of the ranges, CI on 2 cores, the fast reading's energy and a listed miss of the
 second-order quantization test.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
@@ -100,14 +101,16 @@ and the fine mode's error after trim is unmet (`signoff/pending`). The supply ro
 `signoff/thermo.toml`. The stretch rows of the error after trim and of the converting power were
 met at every corner where they apply.
 
-The conversion bench runs four readings a corner, each on one ngspice thread and none holding more
+The conversion bench runs three readings a corner, each on one ngspice thread and none holding more
 than one 128-cycle conversion. The readings at -20 and 60 C start in L and H, where the bench's
-co-simulation wrapper sets the controller's sub-range, and a fourth run converts the overloaded
-first conversion in M, resets and stops 8 cycles into the repeat. In that run M read 0 at -20 C at
-tt and ss_cold and 128 at 60 C at ff_hot. OUT - VCM at the end of the reset and in the first 8
-repeat cycles lay within 0.03 mV of the run that started in L or H, and the first 8 decisions were
-the same. No comparator decision was reversed in any run. READING from the co-simulated controller
-equalled the model's decode at every corner and temperature.
+co-simulation wrapper sets the controller's sub-range. At tt a fourth run converts the overloaded
+first conversion in M, resets and stops 8 cycles into the repeat; `make overloads` makes the same
+run at ss_cold and ff_hot, outside CI for its time. In the sign-off run M read 0 at -20 C at tt,
+and in `make overloads` on commit 6d20cd1 it read 0 at -20 C at ss_cold and 128 at 60 C at
+ff_hot. OUT - VCM at the end of the reset and in the first 8 repeat cycles lay within 0.03 mV of
+the run that started in L or H, and the first 8 decisions were the same, in all three. No
+comparator decision was reversed in any run. READING from the co-simulated controller equalled
+the model's decode at every corner and temperature.
 
 ### Second-order modes
 
@@ -162,33 +165,48 @@ caught in that run:
 
 ### CI time
 
-That `.ci/run` took 61.2 min of wall time and 454.2 CPU-min (27025.8 s user and 227.1 s system,
-`/usr/bin/time -v`) on 8 cores, against the 30 min and 240 CPU-min that CI must keep, so the CI
-time stands unmet in `signoff/pending`. The thermo configuration's rows ended 53.4 min in
-(signoff's 3201 s for its spec check) and its planted faults took 442 s. The CPU time by bench
-comes from `bench/ci_cpu.py`, which watched every process under the clone five times a second
-during that run:
+`.ci/run` on a clean clone of commit f7e44b7, with nothing else on the machine and an empty HOME,
+took 28.6 min of wall time and 203.9 CPU-min (12078.0 s user and 154.7 s system,
+`/usr/bin/time -v`) on 8 cores, within the 30 min and 240 CPU-min that CI must keep. It exited 0
+with SIGNOFF PASS frontend and SIGNOFF OPEN thermo (26 of 27 rows, `temp_error_fine` pending), the
+5 planted faults caught, and every figure of the tables above as in the run of 3bd60c0. The
+thermo configuration's spec check took 1375 s and its planted faults 311 s. The CPU time by bench
+comes from `bench/ci_cpu.py`, which watched every process under the clone five times a second:
 
 | bench | CPU-min | share |
 |---|---|---|
-| `conversion`, 12 first-order readings, 3 overload runs, 3 fast readings at tt, block runs | 297.5 | 65 % |
-| `integrator`, 30 samples and the nominal run | 45.2 | 10 % |
-| `model` | 40.8 | 9 % |
-| `unity_switch_wide` fault, the model bench again | 29.7 | 7 % |
-| `comparator`, 30 samples and the nominal run | 15.5 | 3 % |
-| flow, logic bench, pytest, builds and the command benches' own Python | 14.9 | 3 % |
-| `tails`, its fault, `power`, `power_fast`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `loop2`, `supply`, layout checks and the other faults | 9.1 | 2 % |
-| processes shorter than the watcher's interval | 1.5 | 0 % |
+| `conversion`, 9 first-order readings, the overload run and 3 fast readings at tt | 111.1 | 54 % |
+| `model`, with the block runs that the conversion bench copies | 21.6 | 11 % |
+| `integrator`, 30 samples and the nominal run | 21.2 | 10 % |
+| `unity_switch_wide` fault, the model bench again | 19.8 | 10 % |
+| `comparator`, 30 samples and the nominal run | 12.2 | 6 % |
+| flow, logic bench, pytest, builds and the command benches' own Python | 10.8 | 5 % |
+| `tails`, its fault, `power`, `power_fast`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `loop2`, `supply`, layout checks and the other faults | 5.1 | 3 % |
+| processes shorter than the watcher's interval | 2.1 | 1 % |
 
-The conversion bench's own log gave 19.8 to 20.8 CPU-min for each 128-cycle run and 6.1 to 6.4
-for each fast run. The same bench at tt alone with the model bench (`signoff sim` on commit
-74c73fc, about ten ngspice processes on the machine) gave 10.8 to 11.5 and 3.7 to 4.0, and the
-run before the second-order blocks (commit 20e8a9a) gave 9.4 to 10.2 in CI. The new blocks, held
-in every first-order deck with EN2 low, add about 14 % to a run. The rest is the cost of sharing
-the 8 cores among 17 to 29 runnable processes (load average), which doubled the CPU time of every
-run here, the integrator's samples too (1.5 CPU-min against 0.7). The run was not repeated on 2
-cores, where 454 CPU-min needs at least 227 min against the 120 min that CI allows. What was
-tried and what was not is in `doc/failures.rst` (CI time).
+Each 128-cycle run took 9.8 to 10.5 CPU-min and each fast run 3.1 to 3.3. Three changes made this
+(`doc/failures.rst`, CI time):
+
+* Every ngspice run of the project's benches waits for a turn on the machine's cores
+  (`bench/runners/turns.py`): it starts only while fewer tasks are runnable than there are cores,
+  the 128-cycle conversions first. Before, 17 to 29 runnable processes shared the 8 cores and every
+  run took about twice its CPU time (19.8 to 20.8 CPU-min a 128-cycle run in the run of 3bd60c0,
+  61.2 min and 454.2 CPU-min in all).
+* A block run whose deck and reached subcircuits match a run already made in the same sign-off
+  run is copied, not repeated: the conversion bench copies the model bench's idle, sampled,
+  comparator and front-end runs, and the planted fault's model bench those of its runs that do not
+  reach the patched integrator.
+* The overload runs of ss_cold and ff_hot are `make overloads`, outside CI; CI keeps the one at
+  tt. Each costs about 10 CPU-min.
+
+The conversions at ss_cold started 11.7 min in, once signoff's deck runs left cores free, and
+ended the spec check. The run before, on commit 6d20cd1, which lacked only the fault's shared runs
+(19.8 against 23.8 CPU-min for that fault), took 33.8 min and 243.4 CPU-min: its 128-cycle runs
+took 10.6 to 13.6 CPU-min each and its conversions at ss_cold started 15.4 min in. The same decks
+thus vary by a fifth in CPU time from one run to the next, and the bounds are met with little to
+spare. No run on 2 cores was made: 203.9 CPU-min on 2 cores
+needs at least 102 min of the 120 min that CI allows there (`signoff/pending`). A change that adds
+simulation says what it costs against these figures.
 
 ### Recorded runs
 
@@ -259,6 +277,7 @@ make test         # pytest, signoff run on every configuration in signoff/, and 
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, written to `doc/crossings.rst` |
 | `make supply` | the reading's shift between 1.62 and 1.98 V at tt and 27 C |
 | `make params` | thresholds and decode constants of the fast and fine modes from the typical-corner model with the extracted front end; mode 0's are kept as signed off unless `PYTHONPATH=bench python3 -m runners.params --first-order` |
+| `make overloads` | the conversion bench with its overloaded first conversion in M at ss_cold and ff_hot, which CI runs at tt only |
 | `make modes` | fast readings at ss_cold and ff_hot, fine readings at tt and a fast reading with the kit's mismatch from a fixed seed, on transistors against the model, written to `doc/modes.rst` |
 | `make gds`, `make extract` | the front-end core and its extraction |
 | `make plots`, `make timing`, `make layout-png` | the datasheet's count and error plots (model at tt), timing diagram (controller RTL) and layout picture |
