@@ -20,7 +20,7 @@ from counts import (CYCLES, conversions, crossings, decision_swaps, levels_after
 from model import chips, controller, second, subranges   # noqa: E402
 from runners import corner, decks                    # noqa: E402
 from runners import second as second_runs            # noqa: E402
-from runners.ngspice import CPU_SECONDS, REUSED, read_columns, run   # noqa: E402
+from runners.ngspice import CPU_SECONDS, reused_line, read_columns, run   # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
 NEIGHBOURS = {-20.0: "L", 60.0: "H"}     # where a first reading in M overloads
@@ -546,8 +546,7 @@ def main():
                                       if not group.startswith("conversion")) / 60
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
-    print("runs copied from another bench of this sign-off run: "
-          + (", ".join(f"{group} {count}" for group, count in sorted(REUSED.items())) or "none"))
+    print(reused_line())
     report = {"corner": corner_name, "readings": readings, "overload": overload_report, "model": curves,
               "cpu_minutes": minutes}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))

@@ -208,3 +208,15 @@ def test_a_failed_run_is_not_shared(monkeypatch, tmp_path):
 def test_outside_a_sign_off_run_nothing_is_shared(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert ngspice.shared_store() is None
+
+
+def test_runs_of_one_deck_under_two_names_keep_their_own_logs(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "ROOT", tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "spec" / "model" / "tt"))
+    ngspice.REUSED.clear()
+    deck = "* one deck\nV1 a 0 1\nR1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n"
+    ngspice.run(deck, tmp_path / "spec/model/tt/run", "first", shared=True)
+    ngspice.run(deck, tmp_path / "spec/conversion/tt/run", "second", shared=True)
+    assert (tmp_path / "spec/conversion/tt/run/second.log").exists()
+    assert ngspice.REUSED["second"] == 0
+    assert ngspice.reused_line() == "runs copied from another bench of this sign-off run: none"

@@ -62,7 +62,8 @@ def run(deck_text, workdir, name, group=None, init=(), priority=0, shared=False)
     store = shared_store() if shared else None
     if store is None:
         return _run(deck, log, group or name, priority)
-    key = deck_key(deck_text, init)
+    # the run's name is part of the entry: its log and deck are named after it
+    key = f"{name}-{deck_key(deck_text, init)}"
     entry = store / key
     store.mkdir(parents=True, exist_ok=True)
     with open(store / f"{key}.lock", "w") as lock:
@@ -85,6 +86,12 @@ def run(deck_text, workdir, name, group=None, init=(), priority=0, shared=False)
 
 
 REUSED = Counter()                # runs copied from another bench's run, by group
+
+
+def reused_line():
+    """The bench's line on the runs that it copied from another bench of its sign-off run."""
+    return ("runs copied from another bench of this sign-off run: "
+            + (", ".join(f"{group} {count}" for group, count in sorted(REUSED.items())) or "none"))
 
 
 def shared_store():
