@@ -83,8 +83,8 @@ column, and stand in ``signoff/pending``.
        L and H, where the co-simulation wrapper sets the controller's sub-range, and a fourth run
        converts the overloaded first conversion in M, resets and stops 8 cycles into the repeat,
        at -20 C at tt in CI, and at -20 C at ss_cold and 60 C at ff_hot in ``make overloads``.
-       Every run waits for a free core, the 128-cycle conversions first; CI on commit f7e44b7
-       took 28.6 min on 8 cores.
+       Every run waits for a free core, the 128-cycle conversions first; CI on commit 2401fbf
+       took 27.9 min on 8 cores.
      - The conversion bench prints the CPU time of each run and, for the overload, OUT - VCM and
        the first decisions of the repeat beside those of the run that started in L or H. It
        fails if the overload does not run M outside the window and then the neighbour.

@@ -700,3 +700,7 @@ was read for its decisions and OUT - VCM 20 ns ahead of each of the 24 clock fal
   ss_cold started 11.7 min in, for the cause given above. The run is within both bounds, with
   1.4 min and 36 CPU-min to spare, less than the difference between this run and the one before.
   Not measured: a run on 2 cores.
+* **CI on commit 2401fbf** (a shared run's entry also keyed by the run's name). 27.9 min and
+  199.4 CPU-min on a clean clone, exit 0, with every figure of the run of 3bd60c0; the
+  conversions at ss_cold started 0.5 min in this time, the spec check took 1349 s and the faults
+  298 s.

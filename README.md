@@ -62,7 +62,7 @@ wire loads. What is still open is listed in `signoff/pending`.
 
 The rows come from the sign-off run that `.ci/run` made on a clean clone of commit 3bd60c0
 (`signoff run` on `signoff/thermo.toml` and `signoff/frontend.toml`), with nothing else running
-on the machine. The run of commit f7e44b7 (CI time, below) printed the same figure in every row and
+on the machine. The runs of commits f7e44b7 and 2401fbf (CI time, below) printed the same figure in every row and
 every conversion, except that it made the overload run at tt only. `signoff/frontend.toml` ended SIGNOFF PASS. `signoff/thermo.toml` ended SIGNOFF
 OPEN, because the fine mode's error after trim is unmet and stands in `signoff/pending`; every
 other row was met. "Extracted front end" means that the front
@@ -165,26 +165,27 @@ caught in that run:
 
 ### CI time
 
-`.ci/run` on a clean clone of commit f7e44b7, with nothing else on the machine and an empty HOME,
-took 28.6 min of wall time and 203.9 CPU-min (12078.0 s user and 154.7 s system,
-`/usr/bin/time -v`) on 8 cores, within the 30 min and 240 CPU-min that CI must keep. It exited 0
-with SIGNOFF PASS frontend and SIGNOFF OPEN thermo (26 of 27 rows, `temp_error_fine` pending), the
-5 planted faults caught, and every figure of the tables above as in the run of 3bd60c0. The
-thermo configuration's spec check took 1375 s and its planted faults 311 s. The CPU time by bench
-comes from `bench/ci_cpu.py`, which watched every process under the clone five times a second:
+`.ci/run` on a clean clone of commit 2401fbf, beside the project, with nothing else on the machine
+and an empty HOME, took 27.9 min of wall time and 199.4 CPU-min (11815.7 s user and 147.5 s
+system, `/usr/bin/time -v`) on 8 cores, within the 30 min and 240 CPU-min that CI must keep. It
+exited 0 with SIGNOFF PASS frontend and SIGNOFF OPEN thermo (26 of 27 rows, `temp_error_fine`
+pending), the 5 planted faults caught, and every figure of the tables above as in the run of
+3bd60c0. The thermo configuration's spec check took 1349 s and its planted faults 298 s. The CPU
+time by bench comes from `bench/ci_cpu.py`, which watched every process under the clone five times
+a second:
 
 | bench | CPU-min | share |
 |---|---|---|
-| `conversion`, 9 first-order readings, the overload run and 3 fast readings at tt | 111.1 | 54 % |
+| `conversion`, 9 first-order readings, the overload run and 3 fast readings at tt | 108.2 | 54 % |
 | `model`, with the block runs that the conversion bench copies | 21.6 | 11 % |
-| `integrator`, 30 samples and the nominal run | 21.2 | 10 % |
-| `unity_switch_wide` fault, the model bench again | 19.8 | 10 % |
+| `integrator`, 30 samples and the nominal run | 20.8 | 10 % |
+| `unity_switch_wide` fault, the model bench again | 19.0 | 10 % |
 | `comparator`, 30 samples and the nominal run | 12.2 | 6 % |
-| flow, logic bench, pytest, builds and the command benches' own Python | 10.8 | 5 % |
-| `tails`, its fault, `power`, `power_fast`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `loop2`, `supply`, layout checks and the other faults | 5.1 | 3 % |
+| flow, logic bench, pytest, builds and the command benches' own Python | 10.4 | 5 % |
+| `tails`, its fault, `power`, `power_fast`, `ratio`, `powerdown`, `wakeup`, `startup`, `loop`, `loop2`, `supply`, layout checks and the other faults | 5.0 | 3 % |
 | processes shorter than the watcher's interval | 2.1 | 1 % |
 
-Each 128-cycle run took 9.8 to 10.5 CPU-min and each fast run 3.1 to 3.3. Three changes made this
+Each 128-cycle run took 9.4 to 10.2 CPU-min and each fast run 3.0 to 3.1. Three changes made this
 (`doc/failures.rst`, CI time):
 
 * Every ngspice run of the project's benches waits for a turn on the machine's cores
@@ -192,21 +193,20 @@ Each 128-cycle run took 9.8 to 10.5 CPU-min and each fast run 3.1 to 3.3. Three 
   the 128-cycle conversions first. Before, 17 to 29 runnable processes shared the 8 cores and every
   run took about twice its CPU time (19.8 to 20.8 CPU-min a 128-cycle run in the run of 3bd60c0,
   61.2 min and 454.2 CPU-min in all).
-* A block run whose deck and reached subcircuits match a run already made in the same sign-off
-  run is copied, not repeated: the conversion bench copies the model bench's idle, sampled,
-  comparator and front-end runs, and the planted fault's model bench those of its runs that do not
-  reach the patched integrator.
+* A block run whose deck, name and reached subcircuits match a run already made in the same
+  sign-off run is copied, not repeated: the conversion bench copies the model bench's idle,
+  sampled, comparator and front-end runs, and the planted fault's model bench those of its runs
+  that do not reach the patched integrator.
 * The overload runs of ss_cold and ff_hot are `make overloads`, outside CI; CI keeps the one at
   tt. Each costs about 10 CPU-min.
 
-The conversions at ss_cold started 11.7 min in, once signoff's deck runs left cores free, and
-ended the spec check. The run before, on commit 6d20cd1, which lacked only the fault's shared runs
-(19.8 against 23.8 CPU-min for that fault), took 33.8 min and 243.4 CPU-min: its 128-cycle runs
-took 10.6 to 13.6 CPU-min each and its conversions at ss_cold started 15.4 min in. The same decks
-thus vary by a fifth in CPU time from one run to the next, and the bounds are met with little to
-spare. No run on 2 cores was made: 203.9 CPU-min on 2 cores
-needs at least 102 min of the 120 min that CI allows there (`signoff/pending`). A change that adds
-simulation says what it costs against these figures.
+Two earlier runs of these changes took 33.8 min and 243.4 CPU-min (commit 6d20cd1, before the
+fault shared its runs) and 28.6 min and 203.9 CPU-min (commit f7e44b7). In both, the conversions
+at ss_cold waited 15.4 and 11.7 min for a core while signoff's own deck runs took every core that
+came free; in the run of 2401fbf they started 0.5 min in. The same decks vary by up to a fifth in
+CPU time from one run to the next, so the bounds are met with little to spare. No run on 2 cores
+was made: 199.4 CPU-min on 2 cores needs at least 100 min of the 120 min that CI allows there
+(`signoff/pending`). A change that adds simulation says what it costs against these figures.
 
 ### Recorded runs
 
