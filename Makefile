@@ -30,9 +30,11 @@ params: setup extract
 
 gds:
 	$(PYTHON) layout/frontend.py
+	$(PYTHON) layout/sampler.py
 
 extract: gds
 	signoff extract signoff/frontend.toml frontend
+	signoff extract signoff/sampler.toml sampler
 
 layout-png: gds
 	$(PYTHON) doc/layout_png.py

@@ -704,3 +704,23 @@ was read for its decisions and OUT - VCM 20 ns ahead of each of the 24 clock fal
   199.4 CPU-min on a clean clone, exit 0, with every figure of the run of 3bd60c0; the
   conversions at ss_cold started 0.5 min in this time, the spec check took 1349 s and the faults
   298 s.
+
+Sampler layout
+--------------
+
+* **met4 over a MIM unit reads as capacitance to its bottom plate.** Before the array was drawn,
+  one cap_mim_m3_1 unit (3.5 x 3.5 um, met3 plate 0.14 um beyond capm, 2 x 2 via3) was extracted
+  by ``signoff extract`` twice, with capacitance only. With met4 over the whole unit and its plate
+  (4.06 um square), Magic added 1.351 fF from TOP to the bottom plate and 0.922 fF from TOP to the
+  substrate. With met4 only over the vias (1.2 um square, and the same strap off the unit), it
+  added 0.564 fF and 0.556 fF. The bottom plate's 0.938 fF to the substrate did not move. The
+  difference, 0.786 fF from TOP to the bottom plate (about 52 aF/um2 of met4, 3 % of a unit),
+  is coupling through the capm plane that silicon does not have. Fix: every unit and dummy has
+  the same met4 (the kit cell's plate 0.195 um inside capm, and a 1 um strap stub 0.3 um past
+  capm on both sides), and TOP's fingers and trunk lie off the units.
+* **Charge from a held source's current.** The first charge bench held TOP with a voltage source
+  and integrated its current over the solver's points. Over quiet stretches of P2 the running sum
+  wandered by up to 0.5 fC, and the schematic's DV1 read 23.7 fF a unit against 26.6 fF for the
+  others. Fix: an ideal amplifier holds TOP at VCM and integrates the charge on 1 pF, and the
+  bench reads its output at the ends of each window. The schematic's groups then agree to 0.01 %
+  a unit.

@@ -196,8 +196,4 @@ xvb0t2n BOT_VB0 SECOND_VB0 VBE VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12
 xvb0t2p BOT_VB0 SECONDB_VB0 VBE VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcvb0_0 TOP BOT_VB0 sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
-* WIRE LOADS
-* TOP runs over all 42 units, about 150 um of metal3 at 0.1 fF/um
-cwtop TOP VSS 15f
-
 .ends sampler
