@@ -14,13 +14,20 @@ LAYERS = [((64, 20), "n-well", "#c8e6c9"), ((65, 20), "diffusion", "#a5d6a7"),
           ((65, 44), "tap", "#ffcc80"), ((66, 20), "poly", "#e57373"),
           ((67, 20), "li1", "#ce93d8"), ((68, 20), "met1", "#64b5f6"),
           ((69, 20), "met2", "#ba68c8"), ((70, 20), "met3", "#4db6ac"),
-          ((71, 20), "met4", "#ffb74d")]
+          ((71, 20), "met4", "#ffb74d"), ((89, 44), "capm", "#90a4ae")]
 
 
-def main():
-    top = gdstk.read_gds(str(ROOT / "build/gds/frontend.gds")).top_level()[0]
+# layout, size of the figure (in), title after the size, picture
+DRAWINGS = [("frontend", (4.6, 8.0), "mirror row (top),\npnp array, 3x3 core in 16 dummies (bottom)",
+             "frontend_layout.png"),
+            ("sampler", (8.0, 6.0), "switch cells (left),\n42 MIM units in a ring of 30 dummies (right)",
+             "sampler_layout.png")]
+
+
+def draw(name, size, caption, picture):
+    top = gdstk.read_gds(str(ROOT / f"build/gds/{name}.gds")).top_level()[0]
     flat = top.copy("flat").flatten()
-    figure, axes = plt.subplots(figsize=(4.6, 8.0), dpi=90)
+    figure, axes = plt.subplots(figsize=size, dpi=90)
     for (layer, datatype), _, colour in LAYERS:
         for polygon in flat.polygons:
             if (polygon.layer, polygon.datatype) == (layer, datatype):
@@ -36,14 +43,19 @@ def main():
     axes.set_aspect("equal")
     axes.set_xlabel("x (um)")
     axes.set_ylabel("y (um)")
-    axes.set_title(f"frontend, {x1 - x0:.1f} x {y1 - y0:.1f} um: mirror row (top),\n"
-                   "pnp array, 3x3 core in 16 dummies (bottom)", fontsize=9)
-    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for _, n, c in LAYERS],
+    axes.set_title(f"{name}, {x1 - x0:.1f} x {y1 - y0:.1f} um: {caption}", fontsize=9)
+    drawn = {(polygon.layer, polygon.datatype) for polygon in flat.polygons}
+    axes.legend(handles=[Patch(color=c, alpha=0.55, label=n) for key, n, c in LAYERS if key in drawn],
                 fontsize=6, loc="upper left", bbox_to_anchor=(1.0, 1.0), frameon=False)
     figure.tight_layout()
-    out = ROOT / "doc/img/frontend_layout.png"
+    out = ROOT / "doc/img" / picture
     figure.savefig(out)
     print(f"wrote {out.relative_to(ROOT)}")
+
+
+def main():
+    for drawing in DRAWINGS:
+        draw(*drawing)
 
 
 if __name__ == "__main__":
