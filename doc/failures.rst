@@ -724,3 +724,10 @@ Sampler layout
   others. Fix: an ideal amplifier holds TOP at VCM and integrates the charge on 1 pF, and the
   bench reads its output at the ends of each window. The schematic's groups then agree to 0.01 %
   a unit.
+* **Groups differ by 0.16 % after extraction.** With every unit's met4 the same, the extraction
+  still gives TOP 1.296 fF a unit of wiring to DV5's plates and 1.338 fF to VB0's (``signoff
+  extract signoff/sampler.toml sampler``, commit 88af048), and the charge bench reads every group
+  4.14 to 5.95 % above the schematic, DV5 lowest and VB0 highest at every corner. DV5 holds most
+  of the units at the ends of the rows and next to the dummy rows, where a unit has fewer TOP
+  neighbours. The model turns the spread into 0.0098 to 0.0137 C, within the row's 0.05 C, so the
+  array was left as drawn. Not tried: a second ring of dummies, or TOP's fingers on both sides.
