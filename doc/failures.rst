@@ -731,3 +731,12 @@ Sampler layout
   of the units at the ends of the rows and next to the dummy rows, where a unit has fewer TOP
   neighbours. The model turns the spread into 0.0098 to 0.0137 C, within the row's 0.05 C, so the
   array was left as drawn. Not tried: a second ring of dummies, or TOP's fingers on both sides.
+* **Thermo benches on the extracted sampler.** With the sampler's layout in ``signoff/thermo.toml``
+  and TOP's 15 fF estimate dropped from the top level, ``signoff sim signoff/thermo.toml power
+  --corner tt`` read 11.071 uW against 10.947 uW on the schematic with its wire load, and
+  ``signoff sim signoff/thermo.toml integrator --corner tt --samples 0`` read a charge of
+  -0.1378 fC a cycle against -0.1444 fC and a reset level 2.094 mV from VCM against 2.090 mV.
+  Each command took 171.9 s and 184.8 s of CPU time against 153.7 s and 148.4 s (``/usr/bin/time``,
+  one run each, with the other pair running beside it), 12 % and 25 % more. The extraction adds
+  about 700 coupling capacitors and no new nets. If a 128-cycle conversion grows as the integrator
+  run did, CI's 199.4 CPU-min gains about 27 CPU-min.
