@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from model import chips, mismatch, process, second, subranges   # noqa: E402
 from runners import corner, samples, sheets                    # noqa: E402
 from runners import second as second_runs                      # noqa: E402
-from runners.ngspice import CPU_SECONDS, reused_line                # noqa: E402
+from runners.ngspice import CPU_SECONDS                         # noqa: E402
 
 CHIPS = 1000
 SEED = 20261221
@@ -200,7 +200,6 @@ def main():
     minutes["second-order arithmetic"] = modes["cpu_minutes"]
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
-    print(reused_line())
 
     (workdir / "accuracy.json").write_text(json.dumps({
         "worst_per_chip": worst.tolist(), "worst_per_chip_no_spread": plain.tolist(),

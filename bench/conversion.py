@@ -20,7 +20,7 @@ from counts import (CYCLES, conversions, crossings, decision_swaps, levels_after
 from model import chips, controller, second, subranges   # noqa: E402
 from runners import corner, decks                    # noqa: E402
 from runners import second as second_runs            # noqa: E402
-from runners.ngspice import CPU_SECONDS, reused_line, read_columns, run   # noqa: E402
+from runners.ngspice import CPU_SECONDS, read_columns, run   # noqa: E402
 
 TEMPERATURES = (-20.0, 27.0, 60.0)
 NEIGHBOURS = {-20.0: "L", 60.0: "H"}     # where a first reading in M overloads
@@ -460,7 +460,7 @@ def main():
     fast = corner_name in listed["fast"]
 
     # three or four ngspice runs, and the model's block runs one at a time on another thread; with
-    # the fast readings three more runs, which share the model's block runs
+    # the fast readings three more runs on the same block runs
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2 + (len(TEMPERATURES) if fast else 0)) as pool:
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
@@ -546,7 +546,6 @@ def main():
                                       if not group.startswith("conversion")) / 60
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
-    print(reused_line())
     report = {"corner": corner_name, "readings": readings, "overload": overload_report, "model": curves,
               "cpu_minutes": minutes}
     (workdir / "conversion.json").write_text(json.dumps(report, indent=1))

@@ -26,7 +26,7 @@ def frontend_sweep(header, netlist, workdir, name, temps, group=None):
     data = f"frontend_{name}.dat"
     saves = ["v(veh)", "v(vel)", "v(vbe)", "i(vcopy)", "i(vstepped_copy)"]
     lines += decks.control(analysis, saves, data)
-    run("\n".join(lines), workdir, f"frontend_{name}", group, shared=True)
+    run("\n".join(lines), workdir, f"frontend_{name}", group)
     columns = read_columns(f"{workdir}/{data}", ["veh", "vel", "vbe", "copy", "stepped"])
     if len(columns["x"]) != len(temps) or np.max(np.abs(columns["x"] - temps)) > 1e-6:
         raise SimulationError("front-end sweep did not cover the temperatures asked for")
@@ -68,7 +68,7 @@ def sampled_levels(header, netlist, workdir, subrange, temp, cycles=8):
               f"Vvb0 vb0_drive 0 {'{vddd}' if subrange.b & 1 else '0'}"]
     saves = ["v(xanalog.veh)", "v(xanalog.vel)", "v(xanalog.vbe)"]
     lines += decks.control(f"tran 10n {stop:.9g} 0 100n", saves, "sampled.dat")
-    run("\n".join(lines), workdir, "sampled", shared=True)
+    run("\n".join(lines), workdir, "sampled")
     columns = read_columns(f"{workdir}/sampled.dat", ["veh", "vel", "vbe"])
     rises = convert + period * np.arange(1, cycles + 1) - 20e-9
     falls = convert + period * np.arange(cycles) + period / 2 - 20e-9
@@ -134,7 +134,7 @@ def idle_modulator(header, netlist, workdir, temp, cycles=8):
         lines.append(f"V{name} {name}_drive 0 0")
     saves = ["v(clk)", "v(xanalog.out)", "v(xanalog.vcm)"]
     lines += decks.control(f"tran 10n {stop:.9g} 0 20n", saves, "idle.dat")
-    run("\n".join(lines), workdir, "idle", shared=True)
+    run("\n".join(lines), workdir, "idle")
     columns = read_columns(f"{workdir}/idle.dat", ["clk", "out", "vcm"])
     falls = reset_end + period / 2 + period * np.arange(cycles)
     samples = np.interp(falls - 20e-9, columns["x"], columns["out"] - columns["vcm"])
@@ -177,7 +177,7 @@ def comparator_threshold(header, netlist, workdir, temp, span=40e-3, strobes=400
         "  resume",
         "end",
         "wrdata comparator.dat " + " ".join(saves), ".endc", ".end", ""]
-    run("\n".join(lines), workdir, "comparator", shared=True)
+    run("\n".join(lines), workdir, "comparator")
     columns = read_columns(f"{workdir}/comparator.dat", ["inp", "inm", "q"])
     return ramp_threshold(columns, strobe_period, strobes)
 

@@ -1,9 +1,6 @@
 """Running ngspice on decks made from a corner header and the cells' netlist."""
-import fcntl
-import hashlib
 import os
 import re
-import shutil
 import subprocess
 import threading
 from collections import Counter
@@ -44,13 +41,12 @@ CPU_SECONDS = Counter()           # ngspice CPU time by group of runs
 _cpu_lock = threading.Lock()
 
 
-def run(deck_text, workdir, name, group=None, init=(), priority=0, shared=False):
+def run(deck_text, workdir, name, group=None, init=(), priority=0):
     """Write the deck, run ngspice in batch mode and return its log. Any error raises.
 
     init holds lines for a .spiceinit in the run folder. The run's CPU time is added to
     CPU_SECONDS under `group` (default: the run's name). The run waits for a turn on the
-    machine's cores (runners.turns), the highest priority first. With shared, a run of the same
-    deck made by another bench of the same sign-off run is copied in place of a run of its own.
+    machine's cores (runners.turns), the highest priority first.
     """
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -59,132 +55,7 @@ def run(deck_text, workdir, name, group=None, init=(), priority=0, shared=False)
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(deck_text)
-    store = shared_store() if shared else None
-    if store is None:
-        return _run(deck, log, group or name, priority)
-    # the run's name is part of the entry: its log and deck are named after it
-    key = f"{name}-{deck_key(deck_text, init)}"
-    entry = store / key
-    store.mkdir(parents=True, exist_ok=True)
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if (entry / ".done").exists():
-            for kept in entry.iterdir():
-                if kept.name != ".done":
-                    shutil.copy2(kept, workdir / kept.name)
-            with _cpu_lock:
-                REUSED[group or name] += 1
-            return log.read_text(errors="replace")
-        before = {p.name: p.stat().st_mtime_ns for p in workdir.iterdir() if p.is_file()}
-        text = _run(deck, log, group or name, priority)
-        entry.mkdir(exist_ok=True)
-        for made in workdir.iterdir():
-            if made.is_file() and made != deck and before.get(made.name) != made.stat().st_mtime_ns:
-                shutil.copy2(made, entry / made.name)
-        (entry / ".done").touch()
-        return text
-
-
-REUSED = Counter()                # runs copied from another bench's run, by group
-
-
-def reused_line():
-    """The bench's line on the runs that it copied from another bench of its sign-off run."""
-    return ("runs copied from another bench of this sign-off run: "
-            + (", ".join(f"{group} {count}" for group, count in sorted(REUSED.items())) or "none"))
-
-
-def shared_store():
-    """The folder where the runs of one sign-off run are kept for its other benches, or None outside one.
-
-    signoff runs a bench in OUT/spec/BENCH/CORNER (or BENCH/CORNER_sample_N) and a planted fault's
-    benches in OUT/faults/NAME/run/spec/BENCH/CORNER, and empties OUT first. A fault's run shares
-    the runs whose decks reach none of the subcircuits that its patch changed.
-    """
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        return None
-    parents = Path(folder).resolve().parents
-    if len(parents) < 3 or parents[1].name != "spec":
-        return None
-    out = parents[2]
-    if out.name == "run" and out.parent.parent.name == "faults":
-        out = out.parent.parent.parent
-    return out / ".shared"
-
-
-def _statements(text):
-    """The lines of a netlist with continuations joined, without comments and blank lines."""
-    joined = []
-    for line in text.splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        if stripped.startswith("+") and joined:
-            joined[-1] += " " + stripped[1:].strip()
-        else:
-            joined.append(stripped)
-    return joined
-
-
-def _project_file(word):
-    """A file that a deck names and that is not the kit's: a planted fault's run reads the project
-    from a copy elsewhere, and its netlist from the sign-off run's folder."""
-    path = Path(word.strip("\"'[]"))
-    if not path.is_absolute() or not path.is_file():
-        return None
-    return None if KIT.resolve() in path.resolve().parents else path
-
-
-def deck_key(deck_text, init=()):
-    """A digest of what a run computes: the deck's own lines, its .spiceinit and the subcircuits that
-    it reaches, whichever file holds them. Comments leave it, so that the copies of the cells'
-    netlist that two benches hold, which differ in their title, give the same key, and so do the
-    netlists of a planted fault where the deck reaches none of the subcircuits that it changed."""
-    subcircuits, top = {}, []
-
-    def read(text):
-        current = None
-        for line in _statements(text):
-            lower = line.lower()
-            if lower.startswith(".subckt"):
-                current = lower.split()[1]
-                subcircuits[current] = [line]
-            elif current is not None:
-                subcircuits[current].append(line)
-                if lower.startswith(".ends"):
-                    current = None
-            else:
-                words = line.split()
-                included = _project_file(words[1]) if lower.startswith(".include") and len(words) > 1 else None
-                if included is not None:
-                    read(included.read_text(errors="replace"))
-                else:
-                    top.append(line)
-
-    read(deck_text)
-
-    def named(line):
-        words = [w for w in line.split() if "=" not in w]
-        return words[-1].lower() if line[0] in "xX" and len(words) > 1 else None
-
-    reached, queue = set(), [n for n in map(named, top) if n]
-    while queue:
-        name = queue.pop()
-        if name in reached or name not in subcircuits:
-            continue
-        reached.add(name)
-        queue += [n for n in map(named, subcircuits[name][1:]) if n]
-
-    def hashed(match):
-        path = _project_file(match.group(0))
-        return "file:" + hashlib.sha256(path.read_bytes()).hexdigest() if path else match.group(0)
-
-    lines = [re.sub(r"/[^\s\"'\]]+", hashed, line) for line in top]
-    for name in sorted(reached):
-        lines += subcircuits[name]
-    lines += [".spiceinit"] + list(init)
-    return hashlib.sha256("\n".join(lines).encode()).hexdigest()
+    return _run(deck, log, group or name, priority)
 
 
 def _run(deck, log, group, priority):

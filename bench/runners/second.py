@@ -35,7 +35,7 @@ def idle_modulator2(header, netlist, workdir, temp, cycles=4):
     the sum of x1 over the cycles before, which is taken out before its line is fitted.
     """
     check_netlist(netlist)
-    run(idle2_deck(header, netlist, temp, cycles), workdir, "idle2", "second-order idle runs", shared=True)
+    run(idle2_deck(header, netlist, temp, cycles), workdir, "idle2", "second-order idle runs")
     columns = read_columns(f"{workdir}/idle2.dat", ["clk", "out", "out2", "vcm"])
     reset_end = decks.PERIOD / 2 + 4 * decks.PERIOD
     falls = reset_end + decks.PERIOD / 2 + decks.PERIOD * np.arange(cycles) - 20e-9
