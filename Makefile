@@ -111,15 +111,15 @@ build/modes/%.status:
 	signoff sim signoff/thermo.toml $(firstword $(subst ., ,$*)) --corner $(lastword $(subst ., ,$*)) \
 		--out build/modes/$* > build/modes/$*.log 2>&1; echo $$? > $@
 
-# FIRST-ORDER OVERLOAD RUNS OUTSIDE CI
-# The conversion bench with its overloaded first conversion in M at ss_cold and ff_hot; CI runs it at
-# tt only, for its time. Each log ends with its status; the target fails if either run failed.
-OVERLOAD_CORNERS := ss_cold ff_hot
+# FIRST-ORDER OVERLOAD RUNS, FULL LENGTH AGAINST CUT SHORT
+# The overload run of each corner at full length and cut short, as the conversion bench runs it in
+# CI. Each log ends with its status; the target fails if any run failed.
+OVERLOAD_CORNERS := tt ss_cold ff_hot
 overloads:
 	rm -rf build/overloads
-	$(MAKE) --no-print-directory -j 2 overload-runs
+	$(MAKE) --no-print-directory -j 3 overload-runs
 	@status=0; for corner in $(OVERLOAD_CORNERS); do echo "$$corner: exit $$(cat build/overloads/$$corner.status)"; \
-		grep -E "overload run|after M|after wake-up|first decisions|decision_swaps|count_error|^ *-?[0-9.]+ C  (L|M|H) " \
+		grep -E "short run|  (full|short) |_difference_mv|cpu_share|Error|differs|reversed" \
 			build/overloads/$$corner/spec/overloads/$$corner/command.log || status=1; \
 		[ "$$(cat build/overloads/$$corner.status)" = 0 ] || status=1; done; exit $$status
 

@@ -15,8 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
-from counts import (CYCLES, conversions, crossings, decision_swaps, levels_after_reset,  # noqa: E402
-                    overload_sequence, residue)
+from counts import (CYCLES, conversions, crossings, decision_swaps, end_levels, levels_after_reset,  # noqa: E402
+                    overload_sequence, railed, residue)
 from model import chips, controller, second, subranges   # noqa: E402
 from runners import corner, decks                    # noqa: E402
 from runners import second as second_runs            # noqa: E402
@@ -51,13 +51,24 @@ STOP = VALID_TIME + 8 * decks.PERIOD     # a reading that repeats fails here
 REPEAT_CYCLES = 8                        # of the repeat after an overload
 OVERLOAD_STOP = REPEAT_START + REPEAT_CYCLES * decks.PERIOD + 1e-6
 
+# OVERLOAD CUT SHORT
+# An overload in M moves OUT by about a fifth of full scale a cycle, so the integrator has railed
+# well within the first 48 cycles. The wrapper then moves the controller's cycle count on to 124,
+# and the run simulates 52 cycles of M in place of 128 (bench/cosim_top.sv).
+OVERLOAD_SKIP = (48, 124)
+RAILED_MV = 1.0                          # largest move of OUT - VCM a cycle before the skip
 
-def compile_controller(workdir, start_range=None):
+
+def compile_controller(workdir, start_range=None, skip=None):
     """The controller for d_cosim. With start_range, the wrapper starts the reading in that sub-range
-    as the repeat of an overloaded first conversion in M."""
+    as the repeat of an overloaded first conversion in M. With skip = (first, to), it moves the
+    first conversion's cycle count from `first` to `to`."""
     # ngspice lowers the case of the path it passes to Icarus
     suffix = f"_{start_range.lower()}" if start_range else ""
     defines = [f"-DSTART_RANGE={RANGE_CODES[start_range]}"] if start_range else []
+    if skip:
+        suffix += f"_skip{skip[0]}_{skip[1]}"
+        defines += [f"-DSKIP_FROM={skip[0]}", f"-DSKIP_TO={skip[1]}"]
     vvp = (Path(workdir) / f"controller{suffix}.vvp").resolve()
     subprocess.run(["iverilog", "-g2012", *defines, "-I", str(ROOT / "rtl"), "-o", str(vvp),
                     str(ROOT / "bench/cosim_top.sv"), str(ROOT / "rtl/thermo_ctrl.sv")], check=True)
@@ -154,6 +165,7 @@ CONVERSION_SAVES = (["v(clk)", "v(comp)", "v(int_rst)"] + [f"v({n})" for n in CO
                     + ["v(xanalog.strobe)", "v(xanalog.xcomparator.outp)", "v(xanalog.xcomparator.outn)"])
 READING_SAVES = ["v(valid)"] + [f"v({n})" for n in READING_BITS]
 LEVEL_SAVES = ["v(xanalog.out)", "v(xanalog.vcm)"]
+OVERLOAD_SAVES = LEVEL_SAVES + ["v(xanalog.vg)"]
 
 
 def simulate(header, netlist, workdir, temp, vvp, vddd, saves, stop, until_valid, mode="first"):
@@ -177,11 +189,22 @@ def transistor_run(header, netlist, workdir, temp, vvp, vddd, table, levels=Fals
     return found, reading_at_valid(columns, vddd), decision_swaps(columns, vddd), columns if levels else None
 
 
-def overload_run(header, netlist, workdir, temp, vvp, vddd, table):
-    """A first conversion in M that leaves the window, its reset, and the first cycles of the repeat."""
-    columns = simulate(header, netlist, workdir, temp, vvp, vddd, CONVERSION_SAVES + LEVEL_SAVES,
-                       OVERLOAD_STOP, until_valid=False)
-    found = conversions(columns, vddd, table, cut_short=True)
+def overload_run(header, netlist, workdir, temp, vvp, vddd, table, skip=None):
+    """A first conversion in M that leaves the window, its reset, and the first cycles of the repeat.
+
+    With skip, vvp is the controller built with that skip, and the integrator must have railed
+    before it: OUT - VCM may move by at most RAILED_MV a cycle over the 4 cycles before the skip.
+    """
+    skipped = skip[1] - skip[0] if skip else 0
+    columns = simulate(header, netlist, workdir, temp, vvp, vddd, CONVERSION_SAVES + OVERLOAD_SAVES,
+                       OVERLOAD_STOP - skipped * decks.PERIOD, until_valid=False)
+    found = conversions(columns, vddd, table, cut_short=True, skip=skip)
+    if skip:
+        moved = 1e3 * railed(columns, found[0]["start"], skip[0])
+        found[0]["railed_mv"] = moved
+        if moved > RAILED_MV:
+            raise RuntimeError(f"at {temp} C OUT - VCM still moved by {moved:.2f} mV a cycle before cycle {skip[0]}, "
+                               "where the overload run skips to the end of M")
     return found, decision_swaps(columns, vddd), columns
 
 
@@ -419,6 +442,62 @@ def mismatch_main(seed, header, netlist, workdir, vddd, corner_name, temp=27.0):
     print(f"r_error = {max(errors)}")
 
 
+# OVERLOAD, FULL LENGTH AGAINST CUT SHORT
+def overload_ends(found, waves, table, neighbour):
+    """What the cut must leave as it was: M's count, OUT - VCM and VG - VCM at the end of M (mV), and
+    the repeat's sub-range, first decisions and OUT - VCM after its reset (mV)."""
+    first, repeat = overload_sequence(found, table, neighbour)
+    out, vg = end_levels(waves, first["end"])
+    return {"count": first["count"], "out_end_mv": 1e3 * out, "vg_end_mv": 1e3 * vg, "repeat": repeat["range"],
+            "decisions": repeat["decisions"][:REPEAT_CYCLES],
+            "levels_mv": (1e3 * levels_after_reset(waves, repeat["start"], REPEAT_CYCLES)).tolist()}
+
+
+def compare_overloads(full, short):
+    """The largest differences of the short run from the full one (mV), and what differs outright."""
+    if not full["levels_mv"] or len(short["levels_mv"]) != len(full["levels_mv"]):
+        raise ValueError("the two runs hold different numbers of levels after the reset")
+    differences = {"out_end_mv": abs(short["out_end_mv"] - full["out_end_mv"]),
+                   "vg_end_mv": abs(short["vg_end_mv"] - full["vg_end_mv"]),
+                   "levels_mv": max(abs(a - b) for a, b in zip(short["levels_mv"], full["levels_mv"]))}
+    differing = [name for name in ("count", "repeat", "decisions") if short[name] != full[name]]
+    return differences, differing
+
+
+def overload_comparison_main(header, netlist, workdir, vddd, corner_name):
+    """The overload run of the corner at full length and cut short, one after the other."""
+    temp = OVERLOADS[corner_name]
+    table = subranges.load()
+    runs = {"full": (compile_controller(workdir), None),
+            "short": (compile_controller(workdir, skip=OVERLOAD_SKIP), OVERLOAD_SKIP)}
+    ends, cpu, swaps = {}, {}, {}
+    for name, (vvp, skip) in runs.items():
+        found, swaps[name], waves = overload_run(header, netlist, workdir / f"overload_{name}", temp, vvp, vddd,
+                                                 table, skip)
+        ends[name] = overload_ends(found, waves, table, NEIGHBOURS[temp])
+        cpu[name] = CPU_SECONDS[f"conversion overload_{name}"] / 60
+        if skip:
+            print(f"{temp:>4} C  short run: cycles {skip[0]} to {skip[1]} of M skipped, OUT - VCM moved at most "
+                  f"{found[0]['railed_mv']:.3f} mV a cycle before the skip")
+    for name, end in ends.items():
+        print(f"{temp:>4} C  {name:<5} M {end['count']}, end of M: OUT - VCM {end['out_end_mv']:.2f} mV, "
+              f"VG - VCM {end['vg_end_mv']:.3f} mV; {end['repeat']} first decisions {end['decisions']}; "
+              f"CPU {cpu[name]:.2f} min")
+        print(f"{temp:>4} C  {name:<5} OUT - VCM after the reset and in {REPEAT_CYCLES} cycles of {end['repeat']} (mV) "
+              + " ".join(f"{v:.2f}" for v in end["levels_mv"]))
+    differences, differing = compare_overloads(ends["full"], ends["short"])
+    (workdir / "overloads.json").write_text(json.dumps({"corner": corner_name, "temp": temp, "skip": OVERLOAD_SKIP,
+                                                        "runs": ends, "cpu_minutes": cpu,
+                                                        "differences_mv": differences}, indent=1))
+    for name, value in differences.items():
+        print(f"short_{name.removesuffix('_mv')}_difference_mv = {value:.4f}")
+    print(f"short_cpu_share = {cpu['short'] / cpu['full']:.3f}")
+    problems = [f"the short run's {name} differs from the full run's" for name in differing]
+    problems += [f"the comparator reversed decisions in the {name} run" for name in swaps if len(swaps[name])]
+    if problems:
+        sys.exit("; ".join(problems))
+
+
 def corner_lists(**options):
     """The corners of each --NAME-at option, from its text with commas between them."""
     listed = {name: [c for c in value.split(",") if c] for name, value in options.items()}
@@ -441,10 +520,16 @@ def main():
                         help="at these corners, with commas between them, run the fast readings too")
     parser.add_argument("--overload-at", default="", metavar="CORNERS",
                         help="at these corners, with commas between them, run the overloaded first conversion too")
+    parser.add_argument("--compare-overload", action="store_true",
+                        help="the corner's overload run at full length and cut short, compared")
     parser.add_argument("--mismatch", type=int, metavar="SEED",
                         help="one fast conversion with the kit's mismatch from SEED against the model")
     arguments = parser.parse_args()
     mode = arguments.mode
+    if arguments.compare_overload:
+        if corner_name not in OVERLOADS:
+            sys.exit(f"no overloaded end is set for the corner {corner_name!r}")
+        return overload_comparison_main(header, netlist, workdir, vddd, corner_name)
     if arguments.mismatch is not None:
         return mismatch_main(arguments.mismatch, header, netlist, workdir, vddd, corner_name)
     if mode != "first":
@@ -465,7 +550,8 @@ def main():
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
-                               vvp[27.0], vddd, table) if overloaded is not None else None
+                               compile_controller(workdir, skip=OVERLOAD_SKIP), vddd, table,
+                               OVERLOAD_SKIP) if overloaded is not None else None
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
         fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd, vvp) if fast else {}
         parameters = model.result()
@@ -489,7 +575,9 @@ def main():
         shown = recovery(overload_found, overload_waves, measured[overloaded], waves[overloaded], table,
                          NEIGHBOURS[overloaded])
         first = shown["first"]
-        print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}")
+        print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}; "
+              f"cycles {OVERLOAD_SKIP[0]} to {OVERLOAD_SKIP[1]} of M skipped once OUT - VCM moved at most "
+              f"{first['railed_mv']:.3f} mV a cycle")
         print(f"{overloaded:>4} C  OUT - VCM (mV) at the end of the reset and of P2 in the first "
               f"{REPEAT_CYCLES} cycles of {shown['repeat']['range']}")
         print("        after M       " + " ".join(f"{v:7.2f}" for v in shown["levels_after_overload_mv"]))
@@ -536,7 +624,8 @@ def main():
                               parameters.idle, parameters.threshold)[0]
         curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "count": counts.tolist()}
     overload_report = None if overloaded is None else {
-        "temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"],
+        "temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"], "skip": OVERLOAD_SKIP,
+        "railed_mv": first["railed_mv"],
         "levels_after_overload_mv": shown["levels_after_overload_mv"],
         "levels_after_wakeup_mv": shown["levels_after_wakeup_mv"],
         "decision_swaps_s": overload_swaps.tolist()}

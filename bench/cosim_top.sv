@@ -32,4 +32,28 @@ module cosim_top (
   end
 `endif
 
+`ifdef SKIP_FROM
+  // BENCH OVERLOAD CUT SHORT
+  // Once an overload has railed the integrator, every decision of the conversion repeats the last.
+  // After SKIP_FROM cycles of the first conversion the wrapper moves the cycle count on to SKIP_TO
+  // and adds the skipped cycles' ones, each the last decision, so that the controller judges the
+  // count of the whole conversion. Both registers are deposited at a clock fall, away from the
+  // edges where the controller writes them.
+  initial begin : skip
+    logic [6:0] cycle_to;
+    logic [7:0] ones_to;
+    @(posedge OUT[27]);
+    @(negedge OUT[27]);
+    repeat (`SKIP_FROM) @(posedge IN[6]);
+    @(negedge IN[6]);
+    cycle_to = 7'(`SKIP_TO);
+    ones_to  = controller.ones + (controller.decision ? 8'(`SKIP_TO - `SKIP_FROM) : 8'd0);
+    force controller.cycle = cycle_to;
+    force controller.ones = ones_to;
+    #1;
+    release controller.cycle;
+    release controller.ones;
+  end
+`endif
+
 endmodule

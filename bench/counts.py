@@ -41,14 +41,20 @@ def checked_time(waves, needed):
     return time
 
 
-def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False):
+def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False, skip=None):
     """Every complete conversion as a dict of range, count, a0, a1, b and decisions.
 
     A conversion starts at the rising clock edge where INT_RST falls. Its decisions are COMP at the
     next `cycles` rising edges, each read `guard` ahead of the edge, and its unit counts are DV and
     VB read early in each clock-high phase, where the integrator takes its charge. With cut_short,
     the last conversion may end early, and it is returned with the decisions it has.
+
+    skip = (first, to) reads the first conversion as the bench's wrapper cuts an overload short:
+    after `first` cycles the controller's cycle count moves on to `to`, so the conversion holds
+    to - first fewer edges, and its count takes each skipped cycle as a repeat of decision `first`.
     """
+    if skip is not None and not 0 < skip[0] < skip[1] <= cycles:
+        raise WaveformError(f"skip {skip} does not lie within {cycles} cycles")
     needed = ["time", "clk", "comp", "int_rst"] + [f"dv{k}" for k in range(5, -1, -1)] + ["vb1", "vb0"]
     time = checked_time(waves, needed)
     half = vdd / 2
@@ -60,10 +66,13 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False):
         raise WaveformError("no clock")
     found = []
     for index, start in enumerate(starts):
+        skipped = skip[1] - skip[0] if skip is not None and index == 0 else 0
         opening = edges[edges <= start]
-        following = edges[edges > start][:cycles]
+        following = edges[edges > start][:cycles - skipped]
         last = index == len(starts) - 1
-        if len(opening) == 0 or len(following) == 0 or (len(following) < cycles and not (cut_short and last)):
+        whole = len(following) == cycles - skipped
+        cut = cut_short and last and len(following) >= (skip[0] if skipped else 1)
+        if len(opening) == 0 or len(following) == 0 or not (whole or cut):
             raise WaveformError(f"conversion from {start:.6g} s has only {len(following)} clock edges")
         decisions = level_at(time, np.asarray(waves["comp"]), following - guard, half)
         # cycle k integrates after edge k-1 with the units that decision k-1 chose
@@ -86,10 +95,36 @@ def conversions(waves, vdd, table, cycles=CYCLES, guard=50e-9, cut_short=False):
         if name is None:
             raise WaveformError(f"conversion from {start:.6g} s has units a0={a0} a1={a1} b={b} "
                                 "that match no sub-range")
-        found.append({"start": float(start), "range": name, "count": int(decisions.sum()),
-                      "a0": int(a0), "a1": a1, "b": int(b), "cycles": len(following),
-                      "decisions": "".join("1" if one else "0" for one in decisions)})
+        count = int(decisions.sum()) + (skipped * int(decisions[skip[0] - 1]) if skipped else 0)
+        found.append({"start": float(start), "end": float(following[-1]), "range": name, "count": count,
+                      "a0": int(a0), "a1": a1, "b": int(b), "cycles": len(following) + skipped,
+                      "skipped": skipped, "decisions": "".join("1" if one else "0" for one in decisions)})
     return found
+
+
+def end_levels(waves, end, lead=20e-9):
+    """OUT - VCM and VG - VCM (V) at the end of the integrating phase of a conversion's last cycle,
+    read `lead` ahead of the clock fall before `end`, the conversion's last rising edge."""
+    needed = ["time", "clk", "out", "vg", "vcm"]
+    time = checked_time(waves, needed)
+    clock = np.asarray(waves["clk"], float)
+    falls = crossings(time, clock, (np.max(clock) + np.min(clock)) / 2, rising=False)
+    before = falls[falls < end]
+    if len(before) == 0 or before[-1] - lead < time[0]:
+        raise WaveformError(f"no clock fall before the conversion's end at {end:.6g} s")
+    when = before[-1] - lead
+    vcm = float(np.interp(when, time, np.asarray(waves["vcm"], float)))
+    return (float(np.interp(when, time, np.asarray(waves["out"], float))) - vcm,
+            float(np.interp(when, time, np.asarray(waves["vg"], float))) - vcm)
+
+
+def railed(waves, start, first, cycles=4, lead=20e-9):
+    """The largest change of OUT - VCM (V) from one cycle to the next over the `cycles` cycles that
+    end with cycle `first` of the conversion that starts at `start`, read as levels_after_reset reads."""
+    if first <= cycles:
+        raise WaveformError(f"{cycles} cycles before cycle {first} reach back into the reset")
+    levels = levels_after_reset(waves, start, first, lead)[-cycles - 1:]
+    return float(np.max(np.abs(np.diff(levels))))
 
 
 def residue(decisions):

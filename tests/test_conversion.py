@@ -139,3 +139,30 @@ def test_long_runs_come_before_the_short_ones(monkeypatch, tmp_path):
     for mode in ("first", "fine", "fast"):
         conversion.simulate("h", "n", tmp_path, 27.0, "v", 1.8, [], 1e-3, True, mode)
     assert asked == [2, 2, 1]
+
+
+def ends(count=0, out=612.0, vg=-3.5, repeat="L", decisions="00000001", levels=(0.02, 30.0, 12.0)):
+    return {"count": count, "out_end_mv": out, "vg_end_mv": vg, "repeat": repeat, "decisions": decisions,
+            "levels_mv": list(levels)}
+
+
+def test_short_overload_against_the_full_one_in_both_orders():
+    full, short = ends(), ends(out=611.2, vg=-3.0, levels=(0.03, 30.5, 11.0))
+    for first, second in ((full, short), (short, full)):
+        differences, differing = conversion.compare_overloads(first, second)
+        assert differences == pytest.approx({"out_end_mv": 0.8, "vg_end_mv": 0.5, "levels_mv": 1.0})
+        assert differing == []
+
+
+@pytest.mark.parametrize("changed", [{"count": 2}, {"repeat": "H"}, {"decisions": "00000011"}])
+def test_a_short_overload_that_ends_otherwise_differs(changed):
+    _, differing = conversion.compare_overloads(ends(), ends(**changed))
+    assert differing == list(changed)
+
+
+def test_a_short_overload_with_missing_levels_fails():
+    with pytest.raises(KeyError):
+        conversion.compare_overloads(ends(), {key: value for key, value in ends().items() if key != "vg_end_mv"})
+    for levels in [(), (0.02, 30.0)]:
+        with pytest.raises(ValueError):
+            conversion.compare_overloads(ends(), ends(levels=levels))

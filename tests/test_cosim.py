@@ -8,9 +8,11 @@ import conversion
 from conftest import ROOT
 
 
-def reading(tmp_path, ones_percent, start_range=None):
+def reading(tmp_path, ones_percent, start_range=None, skip=None):
     """Conversion starts (us, range, repeats) and VALID (us, range) of the wrapper's bench."""
     defines = [f"-DSTART_RANGE={conversion.RANGE_CODES[start_range]}"] if start_range else []
+    if skip:
+        defines += [f"-DSKIP_FROM={skip[0]}", f"-DSKIP_TO={skip[1]}"]
     vvp = tmp_path / "start.vvp"
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "rtl"), *defines, f"-DONES_PERCENT={ones_percent}",
                     "-o", str(vvp), str(ROOT / "tests/cases/cosim/start_tb.sv"),
@@ -50,3 +52,16 @@ def test_plain_wrapper_starts_in_m(tmp_path):
     starts, valid = reading(tmp_path, 40)
     assert starts == [(55, "M", 0)]
     assert valid == (1515, "M")
+
+
+@pytest.mark.parametrize("ones_percent, name, count", [(0, "L", 0), (100, "H", 128)])
+def test_a_cut_overload_is_judged_as_the_whole_conversion(tmp_path, ones_percent, name, count):
+    skipped = conversion.OVERLOAD_SKIP[1] - conversion.OVERLOAD_SKIP[0]
+    starts, _ = reading(tmp_path, ones_percent, skip=conversion.OVERLOAD_SKIP)
+    # the repeat starts the skipped cycles early, and the count of ones has them all
+    assert starts[:2] == [(55, "M", 0), (round(conversion.REPEAT_START * 1e6) - 10 * skipped, name, 1)]
+
+
+def test_a_skip_of_the_wrong_size_moves_the_repeat(tmp_path):
+    starts, _ = reading(tmp_path, 0, skip=(48, 64))
+    assert starts[1][0] == round(conversion.REPEAT_START * 1e6) - 10 * 16

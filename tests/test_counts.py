@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from counts import (CYCLES, WaveformError, conversions, crossings, decision_swaps, levels_after_reset,
-                    overload_sequence)
+from counts import (CYCLES, WaveformError, conversions, crossings, decision_swaps, end_levels,
+                    levels_after_reset, overload_sequence, railed)
 import counts
 from model import subranges
 
@@ -305,3 +305,68 @@ def test_residue_refuses_garbled_decisions():
     for bad in ("", "01x1", "0121"):
         with pytest.raises(counts.WaveformError):
             counts.residue(bad)
+
+
+@pytest.mark.parametrize("value, name", [(False, "L"), (True, "H")])
+def test_a_cut_conversion_counts_its_skipped_cycles_as_the_last_decision(table, value, name):
+    # 48 cycles before the skip and 4 after it stand for 128; the repeat follows in full
+    rng = np.random.default_rng(5)
+    first = np.r_[rng.random(40) < 0.5, np.full(12, value)]
+    second = rng.random(128) < 0.4
+    waves = synthetic_run([first, second], ["M", name], table)
+    cut, repeat = conversions(waves, VDD, table, skip=(48, 124))
+    assert (cut["cycles"], cut["skipped"], cut["decisions"]) == (CYCLES, 76, bits(first))
+    assert cut["count"] == int(first.sum()) + 76 * value
+    assert (repeat["cycles"], repeat["skipped"], repeat["count"]) == (CYCLES, 0, int(second.sum()))
+    # read without the skip, the cut conversion takes 76 edges of the next one
+    with pytest.raises(WaveformError):
+        conversions(waves, VDD, table)
+
+
+def test_a_skip_outside_the_conversion_or_a_run_cut_before_it_fails(table):
+    waves = synthetic_run([np.zeros(52, bool), np.zeros(128, bool)], ["M", "L"], table)
+    for skip in [(0, 10), (60, 50), (48, 129)]:
+        with pytest.raises(WaveformError):
+            conversions(waves, VDD, table, skip=skip)
+    keep = waves["time"] < 30 * PERIOD
+    cut = {name: value[keep] for name, value in waves.items()}
+    with pytest.raises(WaveformError):
+        conversions(cut, VDD, table, cut_short=True, skip=(48, 124))
+
+
+def end_run(out_levels, vg_levels):
+    """A clock and OUT and VG that hold known levels (above VCM at 0.9 V) late in each clock-high
+    phase and 0.5 V above VCM elsewhere."""
+    cycles = len(out_levels) + 1
+    time = np.arange(0, cycles * PERIOD, STEP / 5)
+    rises = PERIOD / 2 + PERIOD * np.arange(cycles)
+    out = np.full_like(time, 1.4)
+    vg = np.full_like(time, 1.4)
+    for rise, level, gate in zip(rises, out_levels, vg_levels):
+        late = (time >= rise + PERIOD / 2 - 200e-9) & (time < rise + PERIOD / 2)
+        out[late], vg[late] = 0.9 + level, 0.9 + gate
+    return {"time": time, "clk": square(time, [(r, r + PERIOD / 2) for r in rises]), "out": out, "vg": vg,
+            "vcm": np.full_like(time, 0.9)}, rises
+
+
+def test_end_levels_are_read_before_the_last_edge():
+    waves, rises = end_run([0.1, 0.2, 0.3, 0.4], [0.001, 0.002, 0.003, -0.004])
+    assert end_levels(waves, rises[4]) == pytest.approx((0.4, -0.004), abs=1e-9)
+    assert end_levels(waves, rises[3]) == pytest.approx((0.3, 0.003), abs=1e-9)
+    with pytest.raises(WaveformError):
+        end_levels(waves, rises[0])
+    without = {name: value for name, value in waves.items() if name != "vg"}
+    with pytest.raises(WaveformError):
+        end_levels(without, rises[4])
+
+
+def test_railed_is_the_largest_move_a_cycle_before_the_skip():
+    # reset level, then cycles 1 to 6: still moving by 30 mV, then held within 0.5 mV
+    waves, start = level_run([0.60, 0.63, 0.6302, 0.6298, 0.6300, 0.6301], 0.002)
+    assert railed(waves, start, 6) == pytest.approx(0.0004, abs=1e-9)
+    assert railed(waves, start, 5, cycles=3) == pytest.approx(0.0004, abs=1e-9)
+    assert railed(waves, start, 6, cycles=5) == pytest.approx(0.03, abs=1e-9)
+    with pytest.raises(WaveformError):
+        railed(waves, start, 3, cycles=4)
+    with pytest.raises(WaveformError):
+        railed(waves, start, 9)
