@@ -117,7 +117,7 @@ build/modes/%.status:
 OVERLOAD_CORNERS := tt ss_cold ff_hot
 overloads:
 	rm -rf build/overloads
-	$(MAKE) --no-print-directory -j 3 overload-runs
+	$(MAKE) --no-print-directory -j 2 overload-runs
 	@status=0; for corner in $(OVERLOAD_CORNERS); do echo "$$corner: exit $$(cat build/overloads/$$corner.status)"; \
 		grep -E "short run|  (full|short) |_difference_mv|cpu_share|Error|differs|reversed" \
 			build/overloads/$$corner/spec/overloads/$$corner/command.log || status=1; \

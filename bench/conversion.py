@@ -52,10 +52,11 @@ REPEAT_CYCLES = 8                        # of the repeat after an overload
 OVERLOAD_STOP = REPEAT_START + REPEAT_CYCLES * decks.PERIOD + 1e-6
 
 # OVERLOAD CUT SHORT
-# An overload in M moves OUT by about a fifth of full scale a cycle, so the integrator has railed
-# well within the first 48 cycles. The wrapper then moves the controller's cycle count on to 124,
-# and the run simulates 52 cycles of M in place of 128 (bench/cosim_top.sv).
-OVERLOAD_SKIP = (48, 124)
+# Once the integrator has railed, the wrapper moves the controller's cycle count on to 124, so the
+# run simulates the last 4 cycles of M and not the ones between (bench/cosim_top.sv). At -20 C OUT
+# moves by about 18 mV a cycle and rails 0.49 V below VCM near cycle 40. At 60 C at ff_hot it moves
+# by about 16 mV a cycle to a rail 1.33 V above VCM, reached near cycle 95, so the skip starts later.
+OVERLOAD_SKIP = {"tt": (48, 124), "ss_cold": (48, 124), "ff_hot": (104, 124)}
 RAILED_MV = 1.0                          # largest move of OUT - VCM a cycle before the skip
 
 
@@ -468,12 +469,15 @@ def overload_comparison_main(header, netlist, workdir, vddd, corner_name):
     """The overload run of the corner at full length and cut short, one after the other."""
     temp = OVERLOADS[corner_name]
     table = subranges.load()
-    runs = {"full": (compile_controller(workdir), None),
-            "short": (compile_controller(workdir, skip=OVERLOAD_SKIP), OVERLOAD_SKIP)}
+    skip = OVERLOAD_SKIP[corner_name]
+    runs = {"full": (compile_controller(workdir), None), "short": (compile_controller(workdir, skip=skip), skip)}
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = {name: pool.submit(overload_run, header, netlist, workdir / f"overload_{name}", temp, vvp, vddd,
+                                     table, cut) for name, (vvp, cut) in runs.items()}
+        results = {name: future.result() for name, future in futures.items()}
     ends, cpu, swaps = {}, {}, {}
     for name, (vvp, skip) in runs.items():
-        found, swaps[name], waves = overload_run(header, netlist, workdir / f"overload_{name}", temp, vvp, vddd,
-                                                 table, skip)
+        found, swaps[name], waves = results[name]
         ends[name] = overload_ends(found, waves, table, NEIGHBOURS[temp])
         cpu[name] = CPU_SECONDS[f"conversion overload_{name}"] / 60
         if skip:
@@ -486,7 +490,7 @@ def overload_comparison_main(header, netlist, workdir, vddd, corner_name):
         print(f"{temp:>4} C  {name:<5} OUT - VCM after the reset and in {REPEAT_CYCLES} cycles of {end['repeat']} (mV) "
               + " ".join(f"{v:.2f}" for v in end["levels_mv"]))
     differences, differing = compare_overloads(ends["full"], ends["short"])
-    (workdir / "overloads.json").write_text(json.dumps({"corner": corner_name, "temp": temp, "skip": OVERLOAD_SKIP,
+    (workdir / "overloads.json").write_text(json.dumps({"corner": corner_name, "temp": temp, "skip": runs["short"][1],
                                                         "runs": ends, "cpu_minutes": cpu,
                                                         "differences_mv": differences}, indent=1))
     for name, value in differences.items():
@@ -550,8 +554,8 @@ def main():
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
-                               compile_controller(workdir, skip=OVERLOAD_SKIP), vddd, table,
-                               OVERLOAD_SKIP) if overloaded is not None else None
+                               compile_controller(workdir, skip=OVERLOAD_SKIP[corner_name]), vddd, table,
+                               OVERLOAD_SKIP[corner_name]) if overloaded is not None else None
         model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
         fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd, vvp) if fast else {}
         parameters = model.result()
@@ -576,7 +580,7 @@ def main():
                          NEIGHBOURS[overloaded])
         first = shown["first"]
         print(f"{overloaded:>4} C  overload run: M {first['count']}, outside the window, then {shown['repeat']['range']}; "
-              f"cycles {OVERLOAD_SKIP[0]} to {OVERLOAD_SKIP[1]} of M skipped once OUT - VCM moved at most "
+              f"cycles {OVERLOAD_SKIP[corner_name][0]} to {OVERLOAD_SKIP[corner_name][1]} of M skipped once OUT - VCM moved at most "
               f"{first['railed_mv']:.3f} mV a cycle")
         print(f"{overloaded:>4} C  OUT - VCM (mV) at the end of the reset and of P2 in the first "
               f"{REPEAT_CYCLES} cycles of {shown['repeat']['range']}")
@@ -624,7 +628,7 @@ def main():
                               parameters.idle, parameters.threshold)[0]
         curves[subrange.name] = {"temp": CURVE_TEMPS.tolist(), "count": counts.tolist()}
     overload_report = None if overloaded is None else {
-        "temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"], "skip": OVERLOAD_SKIP,
+        "temp": overloaded, "count": first["count"], "repeat": shown["repeat"]["range"], "skip": OVERLOAD_SKIP[corner_name],
         "railed_mv": first["railed_mv"],
         "levels_after_overload_mv": shown["levels_after_overload_mv"],
         "levels_after_wakeup_mv": shown["levels_after_wakeup_mv"],

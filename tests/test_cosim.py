@@ -54,10 +54,11 @@ def test_plain_wrapper_starts_in_m(tmp_path):
     assert valid == (1515, "M")
 
 
-@pytest.mark.parametrize("ones_percent, name, count", [(0, "L", 0), (100, "H", 128)])
-def test_a_cut_overload_is_judged_as_the_whole_conversion(tmp_path, ones_percent, name, count):
-    skipped = conversion.OVERLOAD_SKIP[1] - conversion.OVERLOAD_SKIP[0]
-    starts, _ = reading(tmp_path, ones_percent, skip=conversion.OVERLOAD_SKIP)
+@pytest.mark.parametrize("ones_percent, name, corner", [(0, "L", "tt"), (0, "L", "ss_cold"), (100, "H", "ff_hot")])
+def test_a_cut_overload_is_judged_as_the_whole_conversion(tmp_path, ones_percent, name, corner):
+    skip = conversion.OVERLOAD_SKIP[corner]
+    skipped = skip[1] - skip[0]
+    starts, _ = reading(tmp_path, ones_percent, skip=skip)
     # the repeat starts the skipped cycles early, and the count of ones has them all
     assert starts[:2] == [(55, "M", 0), (round(conversion.REPEAT_START * 1e6) - 10 * skipped, name, 1)]
 
@@ -65,3 +66,9 @@ def test_a_cut_overload_is_judged_as_the_whole_conversion(tmp_path, ones_percent
 def test_a_skip_of_the_wrong_size_moves_the_repeat(tmp_path):
     starts, _ = reading(tmp_path, 0, skip=(48, 64))
     assert starts[1][0] == round(conversion.REPEAT_START * 1e6) - 10 * 16
+
+
+def test_every_overloaded_corner_has_its_skip():
+    assert set(conversion.OVERLOAD_SKIP) == set(conversion.OVERLOADS)
+    for first, to in conversion.OVERLOAD_SKIP.values():
+        assert 0 < first < to < conversion.CYCLES
