@@ -9,11 +9,10 @@ Rclock clock_source clk 1k
 Xanalog vdda 0 en clk int_rst dv5 dv4 dv3 dv2 dv1 dv0 vb1 vb0 comp en2 thermo_analog
 
 * CONTROLS
-* INT_RST covers the cycle from the CLK rise at 35 us, 34 us after EN, as the controller resets
-* after its 3 wake-up cycles and after the slowest corner's 14.4 us wake-up. Cycle 0 is the P2 that
-* starts at 45 us.
+* INT_RST covers the cycle from the CLK rise at 15 us, 14 us after EN and after the bias has woken,
+* so cycle 0 is the P2 that starts at 25 us.
 Ven en_drive 0 pwl(0 0 1u 0 1.005u {vddd})
-Vint_rst int_rst_drive 0 pwl(0 0 35.02u 0 35.025u {vddd} 45.02u {vddd} 45.025u 0)
+Vint_rst int_rst_drive 0 pwl(0 0 15.02u 0 15.025u {vddd} 25.02u {vddd} 25.025u 0)
 Vlow low 0 0
 Xbuffer_en en_drive 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 Xbuffer_int_rst int_rst_drive 0 0 vddd vddd int_rst sky130_fd_sc_hd__buf_2
@@ -34,15 +33,15 @@ Xbuffer_en2 low 0 0 vddd vddd en2 sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(xanalog.out) v(xanalog.vcm)
-tran 10n 120u 0 20n
+tran 10n 100u 0 20n
 
 * OUT MINUS VCM AT THE END OF EACH P2
-* Eight samples, 20 ns before the CLK falls at 50 us, 60 us and so on.
+* Eight samples, 20 ns before the CLK falls at 30 us, 40 us and so on.
 let cycles = 8
 let level = vector(cycles)
 let cycle = 0
 while cycle < cycles
-  let when = 49.98e-6 + 10e-6 * cycle
+  let when = 29.98e-6 + 10e-6 * cycle
   unlet out_end vcm_end
   meas tran out_end find v(xanalog.out) at=$&when
   meas tran vcm_end find v(xanalog.vcm) at=$&when
