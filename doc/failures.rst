@@ -223,6 +223,42 @@ Whole converter
 * **Density goals could not be read.** Goals on the model bench's ``density_low`` and
   ``density_high`` failed the sign-off run, because a goal only sees the figures of rows. Fix:
   the goals were dropped; the model bench prints both figures at every corner.
+* **Overload recovery shown at tt only.** The overload runs of ss_cold and ff_hot had moved to
+  ``make overloads``, outside CI, so CI no longer showed the railed ota's recovery where it is
+  slowest. Fix: the conversion bench runs the overload run at every corner again, cut short. Once
+  the integrator has railed, the co-simulation wrapper moves the controller's cycle count on to 124
+  and adds the skipped cycles to its count of ones, each as a repeat of the last decision, so the
+  controller judges the count of the whole conversion and ``rtl/`` is unchanged. The bench fails if
+  OUT - VCM still moved by more than 1 mV a cycle over the 4 cycles before the skip. In the
+  full-length runs OUT - VCM moved by about 18 mV a cycle at -20 C and lay within 0.1 mV of its
+  rail (-487 mV at tt, -497 mV at ss_cold) from cycle 41 on. At 60 C at ff_hot it moved by 15 to
+  17 mV a cycle up to cycle 70 and reached its rail of +1326 mV only near cycle 95. A skip from
+  cycle 48 at every corner would have failed the check there, so ff_hot skips from cycle 104 and
+  the other corners from cycle 48.
+
+  ``make overloads`` runs each corner's overload run at full length and cut short, and compares
+  them. At tt and ss_cold it ran on the working tree of commit 60fbee2 with the skip from cycle 48,
+  and at ff_hot ``signoff sim signoff/thermo.toml overloads --corner ff_hot`` ran on commit a8f4089,
+  extracted front end, all under load:
+
+  ============================================  ==================  ==================  ==================
+  figure                                        tt, -20 C           ss_cold, -20 C      ff_hot, 60 C
+  ============================================  ==================  ==================  ==================
+  M count, full and short                       0, 0                0, 0                128, 128
+  OUT - VCM at the end of M, full (mV)          -487.07             -497.43             1326.49
+  OUT - VCM at the end of M, short (mV)         -487.07             -497.43             1326.48
+  VG - VCM at the end of M, full (mV)           3.270               3.236               -2.443
+  VG - VCM at the end of M, short (mV)          3.270               3.236               -2.443
+  first 8 decisions of the repeat, both runs    L 10100010          L 10010010          H 11111101
+  largest difference after the reset (mV)       0.019               0.015               0.026
+  OUT - VCM move before the skip (mV a cycle)   0.010               0.015               0.017
+  CPU of the full run, under load (min)         36.40               37.16               34.64
+  CPU of the short run, under load (min)        16.75               17.09               29.21
+  short against full                            0.460               0.460               0.843
+  ============================================  ==================  ==================  ==================
+
+  The short runs' ends of M differ from the full runs' by at most 0.0067 mV in OUT - VCM and
+  0.0003 mV in VG - VCM. No comparator decision was reversed in any of the six runs.
 
 Second-order blocks
 -------------------
@@ -704,3 +740,68 @@ was read for its decisions and OUT - VCM 20 ns ahead of each of the 24 clock fal
   199.4 CPU-min on a clean clone, exit 0, with every figure of the run of 3bd60c0; the
   conversions at ss_cold started 0.5 min in this time, the spec check took 1349 s and the faults
   298 s.
+
+The next changes followed the review of the modes' landing. Figures marked "under load" come from
+runs made while other simulations kept every core of the machine busy, where a run took up to 3.7
+times the CPU time of the same run in CI, so only ratios of runs made side by side are compared.
+
+* **Block runs copied between benches.** A run's outputs were kept under a key of the deck's lines
+  and the subcircuits that it reached, and another bench of the same sign-off run, or a planted
+  fault's rerun, copied them. A fault whose patch reached a deck through anything the key did not
+  read would have been judged on the unfaulted run, and one bench's figures depended on another
+  having run first. Fix: the store, its key, the copied-runs line and their tests are removed, and
+  every bench and every fault's rerun makes its own runs. The conversion bench's own block runs
+  cost 4.46, 4.66 and 4.76 CPU-min at tt, ss_cold and ff_hot (table above), about 14 CPU-min a CI
+  run.
+* **Planted fault ``unity_switch_wide`` on the model bench.** It reran the whole model bench at
+  three corners, 19.0 CPU-min in the CI run of 2401fbf. Fix: the project row ``integrator_drift``
+  bounds the integrator deck's nominal charge per cycle at every corner (-0.61 to 0.16 fC, derived
+  beside the row from the guarded spans' density margins), and the fault is aimed at it.
+  ``signoff sim signoff/thermo.toml integrator --corner CORNER --samples 0`` with the deck of
+  commit 00a9a6b read -0.146, -0.054 and -0.260 fC at tt, ss_cold and ff_hot, and 3.31, 1.88 and
+  5.55 fC with the patch applied to a copy, which misses the row at every corner. The fault now
+  costs three nominal integrator runs, about 0.67 CPU-min each in CI (20.8 CPU-min for 31 runs in
+  the CI run of 2401fbf), so about 2.0 CPU-min in place of 19.0. Taken.
+* **Integrator reset after the corner's own wake-up.** The deck resets the modulator 14 us after
+  EN, while the cascoded bias wakes in 14.4 us at ss_cold. With the reset 34 us after EN, as the
+  controller resets after its 3 wake-up cycles, and the run 20 us longer, the nominal runs read
+  -0.0500 fC against -0.0540 fC at ss_cold, -0.1512 against -0.1464 fC at tt and -0.2423 against
+  -0.2599 fC at ff_hot. reset_offset_mv read 1.089 against 1.115 at ss_cold. The change at ss_cold
+  is no larger than at tt, where the bias settles by 11.3 us, so it shows no tail of the bias.
+  Note that the model takes each corner's nominal drift from its own idle run, which resets 30 us
+  after EN as the controller does, and not from this deck. The cause of the larger change at ff_hot
+  was not found. Run side by side at tt under load, the later reset took 210.2 s of CPU time
+  against 173.4 s (21 % more), about 4.6 CPU-min over the integrator bench's 33 runs and the fault's 3. Not taken.
+* **Overload runs cut short.** The overload run of every corner is back in CI (entry "Overload
+  recovery shown at tt only" in Whole converter). With the skip from cycle 48, the short runs at tt
+  and ss_cold took 0.460 of the full run's CPU time, both run under load at once (16.75 against
+  36.40 CPU-min at tt, 17.09 against 37.16 at ss_cold). A skip from cycle 48 at ff_hot was started
+  and stopped before its end, because the full run showed OUT - VCM still moving by 15 mV a cycle
+  there (not taken at ff_hot). The skip from cycle 104 at ff_hot took 0.843 of the full run. Taken,
+  with these skips.
+
+The CPU time of the next CI run was estimated, not measured: each bench's share in the CI run of
+2401fbf (README, CI time), with each change above priced at its own measured ratio, a CI
+128-cycle run taken at 9.8 CPU-min and an integrator run at 0.67 CPU-min:
+
+=====================================================  ======  =====  ==============================================
+bench                                                  before  after  change
+=====================================================  ======  =====  ==============================================
+``conversion``                                         108.2   129.6  own block runs +13.9, overload runs 9.8 at tt
+                                                                      to 4.5 at tt and ss_cold and 8.3 at ff_hot
+``model``                                              21.6    21.6
+``integrator``                                         20.8    22.1   nominal runs at ss_cold and ff_hot
+``unity_switch_wide`` fault                            19.0    2.0    three nominal integrator runs
+``comparator``                                         12.2    12.2
+flow, logic bench, pytest, builds, own Python          10.4    10.4
+the other benches and faults, layout checks            5.0     5.0
+processes shorter than the watcher's interval          2.1     2.1
+total                                                  199.4   205.0
+=====================================================  ======  =====  ==============================================
+
+The estimate lies within the 220 CPU-min bound and above the aim of 180. The same commit has read
+199.4 and 219.2 CPU-min in two CI runs, so a run of this state may come near 220. On 8 cores
+205 CPU-min needs at least 25.6 min of wall time, against 30 min. No other saving was found that
+leaves every row's check whole. The conversion bench's block runs (idle, sampled and comparator
+runs at its three temperatures and the front end's DC sweep) each feed a model count that a row
+compares, or the datasheet's count curves.
