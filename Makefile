@@ -57,8 +57,15 @@ typical: setup rtl
 pytest: setup
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed whole once all have
+# ended. The thermo run sets the wall time, and the others fill the cores that its runs leave free.
 signoff: setup rtl gds
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@rm -rf build/logs; mkdir -p build/logs; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; status=0; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+		echo "==== signoff run $$config"; cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.status 2>/dev/null)" = 0 ] || { echo "signoff run $$config: failed"; status=1; }; \
+	done; exit $$status
 
 # the release bars on top of the whole run: nothing may stand open
 release: setup rtl gds
