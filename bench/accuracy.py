@@ -14,7 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import chips, mismatch, process, second, subranges   # noqa: E402
+from model import budget, chips, mismatch, process, second, subranges   # noqa: E402
 from runners import corner, samples, sheets                    # noqa: E402
 from runners import second as second_runs                      # noqa: E402
 from runners.ngspice import CPU_SECONDS, reused_line                # noqa: E402
@@ -125,7 +125,26 @@ def second_order(runs, population_chips, spread, table):
     report["fine_trim"] = {"worst_per_chip": worst.tolist(), "per_range": per_range}
     after = resource.getrusage(resource.RUSAGE_SELF)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
-    return {"figures": figures, "report": report, "cpu_minutes": cpu}
+    return {"figures": figures, "report": report, "cpu_minutes": cpu, "drawn": drawn}
+
+
+def mechanisms(runs, population_chips, second_drawn, spread, table):
+    """The table of the error after trim by mechanism, printed, with the nominal chip's figures."""
+    before = resource.getrusage(resource.RUSAGE_SELF)
+    parameters = runs.parameters
+    tables = {"first": table, "fast": subranges.load_mode("fast"), "fine": subranges.load_mode("fine")}
+    found = budget.table(population_chips, second_drawn, parameters.fronts, spread, tables, parameters.idle,
+                         runs.levels, parameters.threshold, READ_TEMPS)
+    print(f"error after each mode's trim by mechanism, worst of {CHIPS} chips (C):")
+    print(f"  {'mechanism':<22}" + "".join(f"{mode:>8}" for mode in budget.MODES))
+    for name, row in found.items():
+        print(f"  {name:<22}" + "".join("       -" if row[mode] is None else f"{row[mode]:8.3f}"
+                                         for mode in budget.MODES))
+    after = resource.getrusage(resource.RUSAGE_SELF)
+    cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
+    names = {"first": "temp_error_nominal_c", "fast": "temp_error_fast_nominal_c", "fine": "temp_error_fine_nominal_c"}
+    figures = {names[mode]: found["quantization"][mode] for mode in budget.MODES}
+    return {"figures": figures, "table": found, "cpu_minutes": cpu}
 
 
 def main():
@@ -193,11 +212,17 @@ def main():
           f"the spread adds {100 * share:.0f} % of the worst (chip {worst_chip}: sw_rdp "
           f"{rdp[worst_chip]:.1f}, res_high_po {high_po[worst_chip]:.1f})")
     modes = second_order(runs, population_chips, spread, table)
+    budgets = mechanisms(runs, population_chips, modes["drawn"], spread, table)
+    for mode in budget.MODES:
+        worst_all = budgets["table"][budget.ALL][mode]
+        nominal_error = budgets["table"]["quantization"][mode]
+        print(f"{mode}: nominal chip {nominal_error:.3f} C after its trim, worst of {CHIPS} chips {worst_all:.3f} C")
 
     own = resource.getrusage(resource.RUSAGE_SELF)
     minutes = {group: seconds / 60 for group, seconds in sorted(CPU_SECONDS.items())}
-    minutes["model arithmetic"] = (own.ru_utime + own.ru_stime) / 60 - modes["cpu_minutes"]
+    minutes["model arithmetic"] = (own.ru_utime + own.ru_stime) / 60 - modes["cpu_minutes"] - budgets["cpu_minutes"]
     minutes["second-order arithmetic"] = modes["cpu_minutes"]
+    minutes["mechanism table"] = budgets["cpu_minutes"]
     print("CPU (min): " + ", ".join(f"{group} {value:.2f}" for group, value in minutes.items())
           + f", total {sum(minutes.values()):.2f}")
     print(reused_line())
@@ -209,7 +234,7 @@ def main():
         "mismatch_simulated": simulated, "mismatch_pelgrom": pelgrom, "mismatch_lines": lines,
         "idle_start": idle["start"].tolist(), "idle_step": idle["step"].tolist(),
         "threshold": threshold.tolist(), "mirror_gm_over_id": gm_over_id, "cpu_minutes": minutes,
-        "second_order": modes["report"]}, indent=1))
+        "second_order": modes["report"], "mechanisms": budgets["table"]}, indent=1))
     flat = [d for pair in densities.values() for d in pair]
     print(f"temp_error_c = {worst.max():.4f}")
     print(f"temp_error_no_spread_c = {plain.max():.4f}")
@@ -221,7 +246,7 @@ def main():
     print(f"vbe_sigma_pelgrom_pct = {100 * pelgrom['vbe_shift']:.4f}")
     print(f"density_low = {min(flat):.4f}")
     print(f"density_high = {max(flat):.4f}")
-    for name, value in modes["figures"].items():
+    for name, value in {**modes["figures"], **budgets["figures"]}.items():
         print(f"{name} = {value:.4f}")
     print(f"cpu_min = {sum(minutes.values()):.2f}")
 

@@ -37,6 +37,15 @@ def test_r_within_2_5_of_n_n_plus_1_d_over_2(cycles):
     assert np.max(np.abs(error)) <= 2.5
 
 
+# A listed miss (signoff/pending, second-order-quantization): against the loop's own line the
+# peak over densities 0.1 to 0.9 is 2.58 R fast and 2.66 R fine, over the 2.5 R of the budget.
+@pytest.mark.xfail(strict=True, reason="peak 2.58 R fast and 2.66 R fine; listed in signoff/pending")
+@pytest.mark.parametrize("cycles", [32, 128])
+def test_r_within_2_5_of_its_own_line(cycles):
+    error = ideal(DENSITIES, cycles) - (cycles + 1) * (cycles + 2) / 2 * DENSITIES
+    assert np.max(np.abs(error)) <= 2.5
+
+
 def test_the_review_loop_of_32_fed_back_cycles_stays_within_2_5():
     # R of N cycles holds the decisions fed back in N + 1 cycles, so 31 cycles are the review's 32
     error = ideal(DENSITIES, 31) - 32 * 33 / 2 * DENSITIES
@@ -167,3 +176,19 @@ def test_mode_tables_load(tmp_path):
         subranges.load_mode("fast", thresholds=path)
     with pytest.raises(ValueError):
         subranges.load_mode("fast", thresholds=tmp_path / "absent.toml")
+
+
+def test_mean_r_follows_levels_over_temperature():
+    front = synthetic_front()
+    subrange = subranges.load(thresholds=None)["M"]
+    temps = np.array([-20.0, 27.0, 60.0])
+    varying = {"temp": temps, "step": np.array([0.1e-3, -0.1e-3, -0.2e-3]), "start": np.full(3, 2e-3),
+               "start2": np.zeros(3), "step2": np.full(3, -0.08e-3), "threshold": np.full(3, -2e-3)}
+    found = decode.mean_r(front, subrange, 128, varying)
+    for temp in temps:
+        fixed = {name: float(np.interp(temp, temps, values)) for name, values in varying.items() if name != "temp"}
+        assert np.interp(temp, front["temp"], found) == pytest.approx(
+            np.interp(temp, front["temp"], decode.mean_r(front, subrange, 128, fixed)))
+    # the cold end reads higher with its own, larger step
+    plain = decode.mean_r(front, subrange, 128, {name: float(v[1]) for name, v in varying.items() if name != "temp"})
+    assert np.interp(-20.0, front["temp"], found) > np.interp(-20.0, front["temp"], plain) + 5
