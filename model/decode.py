@@ -50,18 +50,42 @@ def reading_code(count, constants, trim=0):
     return ((wide + 2 ** (FRACTION_BITS - 1)) >> FRACTION_BITS) + trim
 
 
+def along_temps(front, levels):
+    """Levels given at a few temperatures (a dict with "temp"), interpolated to the front end's."""
+    temps = np.asarray(levels["temp"], float)
+    if temps.ndim != 1 or len(temps) < 2 or not np.all(np.diff(temps) > 0):
+        raise ValueError("levels need at least two increasing temperatures")
+    result = {}
+    for name, values in levels.items():
+        if name == "temp":
+            continue
+        values = np.asarray(values, float)
+        if values.shape != temps.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"level {name} needs one finite value at each of {len(temps)} temperatures")
+        result[name] = np.interp(front["temp"], temps, values)
+    return result
+
+
 def thresholds(table, fronts, step):
-    """Core limits in counts, guarded span and decode constants of every sub-range."""
+    """Core limits in counts, guarded span and decode constants of every sub-range.
+
+    step is the drift per cycle, one value or a dict of temp and step that is followed over the
+    front end's temperatures.
+    """
     result = {}
     for subrange in table.ranges:
         front = fronts[subrange.name]
-        counts = mean_count(front, subrange, step)
+        if isinstance(step, dict):
+            step_here = along_temps(front, {"temp": step["temp"], "step": step["step"]})["step"]
+        else:
+            step_here = step
+        counts = mean_count(front, subrange, step_here)
         core = np.interp(subrange.core, front["temp"], counts)
         guarded = np.interp(subrange.guarded, front["temp"], counts)
         result[subrange.name] = {
             "core_low": int(round(core[0])), "core_high": int(round(core[1])),
             "guarded_counts": [round(float(g), 2) for g in guarded],
-            "decode": [float(c) for c in fit(front, subrange, step)],
+            "decode": [float(c) for c in fit(front, subrange, step_here)],
         }
         result[subrange.name]["decode_fixed"] = list(fixed_point(result[subrange.name]["decode"]))
     return result
@@ -74,10 +98,13 @@ MODE_FRACTION_BITS = 32
 def mean_r(front, subrange, cycles, levels=None):
     """R without quantization against the front end's temperatures.
 
-    levels holds the loop's drift and reset levels at one temperature (step, start, step2, start2,
-    threshold, in volts), or None for the ideal loop.
+    levels holds the loop's drift and reset levels (step, start, step2, start2, threshold, in
+    volts), each one value or, with a "temp" entry, one value at each of those temperatures, or
+    None for the ideal loop.
     """
     levels = levels or {}
+    if "temp" in levels:
+        levels = along_temps(front, levels)
     density = loop.density(front["dv"], front["vbe"], subrange.a0, subrange.a1, subrange.b)
     feedback = (subrange.a0 - subrange.a1) * front["dv"] / CINT_UNITS
     return loop2.mean_r(density, feedback, cycles, **{name: levels.get(name, 0.0) for name in LEVELS})

@@ -78,6 +78,41 @@ def test_decode_inverts_the_mean_count(table):
         assert decode(count, "M", table, coefficients) == pytest.approx(temp, abs=0.05)
 
 
+def test_levels_follow_the_front_temperatures():
+    from model.decode import along_temps
+    front = synthetic_front(np.array([-20.0, 0.0, 27.0, 60.0]))
+    found = along_temps(front, {"temp": [-20.0, 27.0, 60.0], "step": [-0.5e-3, -0.7e-3, -0.8e-3]})
+    assert np.allclose(found["step"], [-0.5e-3, -0.5e-3 - 0.2e-3 * 20 / 47, -0.7e-3, -0.8e-3])
+    for garbled in ({"temp": [27.0, -20.0], "step": [0.0, 0.0]}, {"temp": [-20.0, 27.0], "step": [0.0]},
+                    {"temp": [-20.0, 27.0], "step": [0.0, np.nan]}, {"temp": [27.0], "step": [0.0]}):
+        with pytest.raises(ValueError):
+            along_temps(front, garbled)
+
+
+def test_fit_with_the_drift_at_each_temperature(table):
+    from model.decode import thresholds
+    front = synthetic_front(np.arange(-25.0, 66.0, 1.0))
+    fronts = {name: front for name in subranges.NAMES}
+    plain = subranges.load(thresholds=None)
+    # a drift that grows toward the cold end decodes back to the temperature only with its own fit
+    drift = {"temp": np.array([-20.0, 27.0, 60.0]), "step": np.array([-0.25e-3, -0.4e-3, -0.6e-3])}
+    followed = thresholds(plain, fronts, drift)
+    fixed = thresholds(plain, fronts, -0.4e-3)
+    subrange = plain["L"]
+    steps = np.interp(front["temp"], drift["temp"], drift["step"])
+    counts = mean_count(front, subrange, steps)
+    inside = (front["temp"] >= subrange.guarded[0]) & (front["temp"] <= subrange.guarded[1])
+    for result, bound in ((followed, 0.03), (fixed, None)):
+        error = np.abs(decode(counts[inside], "L", table, {"L": result["L"]["decode"]}) - front["temp"][inside])
+        if bound is None:
+            assert error.max() > 0.1
+        else:
+            assert error.max() < bound
+    # a constant drift gives the same constants either way
+    same = thresholds(plain, fronts, {"temp": drift["temp"], "step": np.full(3, -0.4e-3)})
+    assert np.allclose(same["M"]["decode"], fixed["M"]["decode"])
+
+
 def test_reading_rules():
     plain = subranges.load(thresholds=None)
     cores = {"L": (34, 104), "M": (28, 101), "H": (33, 104)}

@@ -74,3 +74,14 @@ def test_idle_deck_drives_en2_once(monkeypatch, tmp_path):
     assert sources == ["Ven2 en2_drive 0 pwl(0 0 1u 0 1.005u {vddd})"]
     assert "Vdv5 dv5_drive 0 0" in deck and any("v(xanalog.out2)" in line for line in deck)
     assert "tran 10n 9.1e-05 0 20n" in deck
+
+
+def test_levels_over_temperatures_for_the_fit():
+    levels = {"temp": np.array([-20.0, 27.0, 60.0]), "start": np.array([2.0, 2.3, 2.5]) * 1e-3,
+              "step": np.array([0.1, -0.1, -0.2]) * 1e-3, "start2": np.full(3, 0.07e-3),
+              "step2": np.full(3, -0.08e-3), "source": "block runs"}
+    found = second.over_temps(levels, np.array([-1.0, -1.9, -2.5]) * 1e-3)
+    assert set(found) == {"temp", "start", "step", "start2", "step2", "threshold"}
+    assert found["threshold"][2] == pytest.approx(-2.5e-3) and found["step"][0] == pytest.approx(0.1e-3)
+    with pytest.raises(KeyError):
+        second.over_temps({k: v for k, v in levels.items() if k != "step2"}, np.zeros(3))

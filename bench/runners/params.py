@@ -105,11 +105,13 @@ def main():
     table = subranges.load(thresholds=None)
     parameters = corner.simulate(header, netlist, workdir, table)
     fronts = parameters.fronts
-    step = float(np.interp(27.0, parameters.idle["temp"], parameters.idle["step"]))
-    refitted = decode.thresholds(table, fronts, step)
+    idle = parameters.idle
+    step = float(np.interp(27.0, idle["temp"], idle["step"]))
+    # the drift per cycle more than doubles from 60 to -20 C, so the fit follows it
+    refitted = decode.thresholds(table, fronts, {"temp": idle["temp"], "step": idle["step"]})
     result = refitted if args.first_order else kept_first_order()
-    found = second.levels(header, netlist, workdir, parameters.idle)
-    levels = second.at_temp(found, parameters.threshold, 27.0)
+    found = second.levels(header, netlist, workdir, idle)
+    levels = second.over_temps(found, parameters.threshold)
     modes = {mode: decode.thresholds_r(table, fronts, cycles, levels) for mode, cycles in loop2.CYCLES.items()}
     write_toml(subranges.THRESHOLDS, table, result, modes)
     write_header(ROOT / "rtl/thermo_subranges.svh", table, result, modes)
@@ -120,12 +122,14 @@ def main():
             moved = [new - old for new, old in zip(refitted[name]["decode_fixed"], result[name]["decode_fixed"])]
             print(f"{name}: kept the first-order constants; a refit would move them by {moved} "
                   f"and the core to {refitted[name]['core_low']} to {refitted[name]['core_high']}")
-    print(f"drift {step * 1e3:.3f} mV a cycle at 27 C")
+    print("drift per cycle " + ", ".join(f"{v * 1e3:.3f}" for v in idle["step"]) + " mV at "
+          + ", ".join(f"{t:g}" for t in idle["temp"]) + " C, followed by every fit")
     for name, entry in result.items():
         print(f"{name}: core {entry['core_low']} to {entry['core_high']} counts, "
               f"guarded span {entry['guarded_counts'][0]} to {entry['guarded_counts'][1]}")
-    print(f"second-order levels at 27 C from the {found['source']}: "
-          + ", ".join(f"{name} {value * 1e3:.3f} mV" for name, value in levels.items()))
+    print(f"second-order levels at {', '.join(f'{t:g}' for t in levels['temp'])} C from the {found['source']}: "
+          + "; ".join(f"{name} " + ", ".join(f"{v * 1e3:.3f}" for v in values) + " mV"
+                      for name, values in levels.items() if name != "temp"))
     for mode, entries in modes.items():
         print(f"{mode}: window {entries['window_low']} to {entries['window_high']} in R; " + "; ".join(
             f"{name} core {entries[name]['core_low']} to {entries[name]['core_high']}, guarded "

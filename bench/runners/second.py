@@ -126,8 +126,9 @@ def levels(header, netlist, workdir, idle, temp=27.0):
     return result
 
 
-def at_temp(levels, threshold, temp):
-    """The levels and the comparator threshold at one temperature, as the decode fit takes them."""
-    values = {name: float(np.interp(temp, levels["temp"], levels[name])) for name in ("start", "step", "start2", "step2")}
-    values["threshold"] = float(np.interp(temp, levels["temp"], threshold))
+def over_temps(levels, threshold):
+    """The levels and the comparator threshold at each of the block runs' temperatures, as the decode
+    fit follows them."""
+    values = {name: np.asarray(levels[name], float) for name in ("temp", "start", "step", "start2", "step2")}
+    values["threshold"] = np.asarray(threshold, float)
     return values
