@@ -296,6 +296,35 @@ were a drift of -0.150 fC a cycle, a comparator threshold of -3.27 mV and a wake
   model's R for the same reading. The 60 C reading took another path once its three decisions
   stood, so OUT2 - VCM no longer reached 195.5 mV.
 
+* **Fine readings in L below the model.** ``signoff sim signoff/thermo.toml fine --corner tt``
+  (circuits and constants of commit 42e0e94, H still on b = 3) read R 2510, 5605 and 6964 at -20,
+  27 and 60 C against the model's 2544, 5609 and 6964 (-34, -4 and 0 R). It took 142 CPU-min and
+  42 min on a loaded machine (``/usr/bin/time``). OUT - VCM and OUT2 - VCM were read at each STROBE
+  rise and set beside the model's x1 and x2, driven with the same decisions (a script outside the
+  project, not a recorded bench).
+
+  - x1's change in a cycle is one value after a 0 and one after a 1, within 0.016 mV rms at every
+    temperature, so it depends on neither state nor on the decisions before. It was 17.102 and
+    -40.126 mV at -20 C (model 17.384 and -40.023), 36.241 and -18.023 mV at 27 C (36.385 and
+    -18.050) and 62.485 and -12.776 mV at 60 C (62.712 and -12.826). Taken as a common gain and an
+    offset, the gain is -0.31, -0.31 and -0.37 %, which leaves the density as it is, and the offset
+    -0.228, -0.030 and +0.003 mV a cycle, which over the feedback step gives -33, -4.5 and +0.3 R,
+    the errors read.
+  - x2's change is 0.499 x1 plus a step within 0.03 mV rms. The step was -0.19, -0.15 and
+    -0.27 mV against the model's -0.081 mV, worth under 1 R.
+
+  Try 1, x1's drift with EN2 high at each temperature. The model takes x1's drift from the
+  first-order idle runs (-0.54, -0.72 and -0.80 mV a cycle at -20, 27 and 60 C) shifted by the
+  difference that the second-order idle run gives at 27 C, so +0.085, -0.097 and -0.178 mV. The
+  same idle deck run at all three temperatures gave -0.089, -0.097 and -0.077 mV, with x1 starting
+  at 2.157, 2.297 and 2.336 mV and x2's step at -0.017, -0.081 and -0.060 mV: with EN2 high the
+  drift hardly moves with temperature. With these levels the model gives 2519, 5609 and 6975, so
+  the readings lie -9, -4 and -11 R from it. This accounts for -0.174 of the -0.228 mV at -20 C
+  but leaves offsets of about -0.06, -0.03 and -0.10 mV a cycle that no run has explained, and it
+  moves H from 0 to -11 R. Not taken into the model, because it meets 8 R in none of L and H and
+  adds two idle runs a corner (2.6 CPU-min each in the loaded model run) to a CI that is short of
+  CPU. The fast readings at ff_hot were not run again.
+
 Controller
 ----------
 
@@ -374,6 +403,34 @@ Model
 * **kT/C noise from the capacitor sizes.** The second-order model sizes its seeded noise from kT/C
   of the sampled capacitors, an estimate, and no .noise run of the switched-capacitor loop was
   made. The OTAs' own noise is left out. Fix: open.
+
+* **Decode fitted with the drift of 27 C alone.** ``make params`` fitted every decode with the
+  integrator's drift at 27 C, while the idle runs give -0.54, -0.72 and -0.80 mV a cycle at -20, 27
+  and 60 C (tt), and the second-order fit took the loop's levels at 27 C as well. A nominal chip
+  then read up to 0.125 C off after the fine mode's trim and 0.25 C after the fast mode's (model
+  bench at tt). Fix: the fit follows the drift and every loop level over temperature, and mode 0
+  was refitted with them (``PYTHONPATH=bench python3 -m runners.params --first-order``), which
+  moves M's linear term by 0.46 %. The model bench prints the nominal chip's error after trim
+  beside the worst. On the same block runs of tt the fine mode's nominal chip went to 0.000 C and
+  the fast mode's to 0.1875 C, and with the constants that ``runners.params`` writes from its own
+  typical-corner runs the bench gave 0.0625, 0.1875 and 0.375 C in the fine, fast and first-order
+  modes.
+* **H took its VBE units from two groups.** With b = 3 (VB1 and VB0) in H and b = 2 (VB1) in L and
+  M, the trim in M left VB0's mismatch in H. The capacitor line of the model bench at tt (1000
+  chips, capacitors alone) read 0.625, 0.438 and 0.312 C in the first-order, fast and fine modes.
+  Fix: H takes b = 2 from VB1 with a0 = 25 and a1 = 18 (densities 0.266 to 0.867 over 31 to 62 C,
+  cores 39 to 106 counts), and the line read 0.500, 0.312 and 0.125 C. The integrator's line fell
+  from 0.625, 0.500 and 0.312 C to 0.500, 0.312 and 0.125 C with it, because a drift that the
+  model does not follow shifts the reading as T / b, which the trim in M now removes in every
+  sub-range alike.
+* **Error budget by mechanism.** The model bench draws each mechanism alone (every other draw
+  nominal, no noise, the nominal front end) and all of them together, in every mode. At tt the
+  worst chip lies in L (and in H as well in the first-order mode), and process spread (0.75, 0.56 and 0.44 C alone), the
+  delta-VBE ratio (0.63, 0.50 and 0.44 C) and kT/C noise (0.69, 0.56 and 0.31 C) lead, against
+  0.375, 0.1875 and 0.0625 C for the nominal chip. The fine mode still reads 0.625, 0.6875
+  and 0.625 C at tt, ss_cold and ff_hot (commit 2dfe4aa). The integrator
+  row's bound of 0.060 fC, three times the 0.0201 fC of its samples, was tightened to 0.040 fC.
+  The comparator row's 12 mV leaves 0.05 C and stays.
 
 Planted faults
 --------------
