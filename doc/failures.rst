@@ -818,7 +818,9 @@ times the CPU time of the same run in CI, so only ratios of runs made side by si
   commit 00a9a6b read -0.146, -0.054 and -0.260 fC at tt, ss_cold and ff_hot, and 3.31, 1.88 and
   5.55 fC with the patch applied to a copy, which misses the row at every corner. The fault now
   costs three nominal integrator runs, about 0.67 CPU-min each in CI (20.8 CPU-min for 31 runs in
-  the CI run of 2401fbf), so about 2.0 CPU-min in place of 19.0. Taken.
+  the CI run of 2401fbf), so about 2.0 CPU-min in place of 19.0. Taken. Once H moved to b = 2 with
+  a0 = 25 and a1 = 18, H's upper guarded density of 0.861 with 7 Cu dV set the upward margin, and
+  the row's upper bound was tightened from 0.16 to 0.07 fC by the same derivation.
 * **Integrator reset after the corner's own wake-up.** The deck resets the modulator 14 us after
   EN, while the cascoded bias wakes in 14.4 us at ss_cold. With the reset 34 us after EN, as the
   controller resets after its 3 wake-up cycles, and the run 20 us longer, the nominal runs read
@@ -898,3 +900,19 @@ Sampler layout
   one run each, with the other pair running beside it), 12 % and 25 % more. The extraction adds
   about 700 coupling capacitors and no new nets. If a 128-cycle conversion grows as the integrator
   run did, CI's 199.4 CPU-min gains about 27 CPU-min.
+* **CPU time of the extracted sampler, again.** The 25 % above came from two runs on a loaded
+  machine. The same integrator deck at tt was run four times side by side, each a plain ngspice run
+  of the deck that ``signoff sim`` wrote, with the sampler's subcircuit swapped: the extraction took
+  140.7 CPU-s, the extraction without its coupling capacitors 157.6, without its 30 dummy units
+  156.5, and the schematic 151.7. Runs of one deck differ by about a tenth from run to run, so the
+  extraction costs no CPU time that these runs can show, and the sampler stays extracted in
+  every thermo bench.
+* **Planted fault on a group that no sub-range uses.** Once H took b = 2 from VB1, VB0 is switched
+  in no sub-range, so the first layout fault, VB0's track under TOP's finger, no longer moves the
+  reading, and two model tests that weighed VB0 against DV0 and VB1 against H lost their meaning.
+  Fix: the fault runs DV1's track under the finger in the same way (DRC and LVS pass on the patched
+  copy, ``signoff run signoff/sampler.toml --only drc,lvs``), which ``signoff sim
+  signoff/sampler.toml charge`` read as a shift of 0.0644, 0.0555 and 0.0768 C at tt, ss_cold and
+  ff_hot against the row's 0.05 C (0.0159 and 0.0134 C unpatched at tt and ss_cold). The tests
+  now check that DV5's change of 0.1 % moves L by the same amount with both signs, that DV0 weighs
+  under a quarter of DV5, and that VB0 moves nothing. VB0 stays in the array, its bit held low.

@@ -64,12 +64,12 @@ def test_vb1_change_moves_the_reading_as_expected(table, nominal, change):
 
 def test_both_signs_move_the_reading_apart(table, nominal):
     up, down = dict(nominal), dict(nominal)
-    up["VB1"] *= 1.001
-    down["VB1"] *= 0.999
+    up["DV5"] *= 1.001
+    down["DV5"] *= 0.999
     _, rising = sampler.shift(up, 0.0, nominal, 0.0, table)
     _, falling = sampler.shift(down, 0.0, nominal, 0.0, table)
-    assert rising["H"] == pytest.approx(-falling["H"], rel=0.02)
-    assert abs(rising["H"]) > 0.02
+    assert rising["L"] == pytest.approx(-falling["L"], rel=0.02)
+    assert abs(rising["L"]) > 0.02
 
 
 def test_same_capacitances_do_not_move(table, nominal):
@@ -83,13 +83,22 @@ def test_common_scale_does_not_move(table, nominal):
     assert worst < 1e-6
 
 
-def test_dv0_weighs_far_less_than_vb0(table, nominal):
+def test_dv0_weighs_less_than_dv5(table, nominal):
     moved = {}
-    for name in ("DV0", "VB0"):
+    for name in ("DV0", "DV5"):
         caps = dict(nominal)
         caps[name] *= 1.001
         moved[name] = sampler.shift(caps, 0.0, nominal, 0.0, table)[0]
-    assert moved["VB0"] > 10 * moved["DV0"]
+    assert moved["DV5"] > 4 * moved["DV0"] > 0
+
+
+def test_group_of_no_subrange_does_not_move(table, nominal):
+    used = {name for subrange in table.ranges for name, on in (("VB1", subrange.b & 2), ("VB0", subrange.b & 1)) if on}
+    assert used == {"VB1"}
+    for name in {"VB1", "VB0"} - used:
+        caps = dict(nominal)
+        caps[name] *= 1.01
+        assert sampler.shift(caps, 0.0, nominal, 0.0, table)[0] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("missing", ["VB1", "DV5"])
