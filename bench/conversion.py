@@ -278,7 +278,7 @@ def second_order_run(header, netlist, workdir, temp, vvp, vddd, table, mode):
 
 
 def second_order_model(header, netlist, workdir, first_table):
-    parameters = corner.simulate(header, netlist, workdir, first_table, TEMPERATURES, 1)
+    parameters = corner.simulate(header, netlist, workdir, first_table, TEMPERATURES, 3)
     return parameters, second_runs.levels(header, netlist, workdir, parameters.idle)
 
 
@@ -548,15 +548,16 @@ def main():
 
     fast = corner_name in listed["fast"]
 
-    # three or four ngspice runs, and the model's block runs one at a time on another thread; with
-    # the fast readings three more runs on the same block runs
+    # three or four ngspice runs, and the model's block runs three at a time on another thread;
+    # with the fast readings three more runs on the same block runs. The block runs wait for free
+    # cores behind the conversions, so one at a time they made a long tail once those had ended.
     with ThreadPoolExecutor(max_workers=len(TEMPERATURES) + 2 + (len(TEMPERATURES) if fast else 0)) as pool:
         transistor = {t: pool.submit(transistor_run, header, netlist, workdir / f"t{t}", t, vvp[t], vddd, table,
                                      levels=t == overloaded) for t in TEMPERATURES}
         overload = pool.submit(overload_run, header, netlist, workdir / "overload", overloaded,
                                compile_controller(workdir, skip=OVERLOAD_SKIP[corner_name]), vddd, table,
                                OVERLOAD_SKIP[corner_name]) if overloaded is not None else None
-        model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 1)
+        model = pool.submit(corner.simulate, header, netlist, workdir / "model", table, TEMPERATURES, 3)
         fast_runs = submit_second_order(pool, "fast", header, netlist, workdir, vddd, vvp) if fast else {}
         parameters = model.result()
         fast_levels = pool.submit(second_runs.levels, header, netlist, workdir / "model", parameters.idle) \
