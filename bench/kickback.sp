@@ -19,6 +19,7 @@ Xintegrator vdda 0 vg out p1e p1eb p2e p2eb int_rst integrator
 Xintegrator2 vdda 0 en2 out out2 vcm p1 p1e p2 p2e int_rst ibias2 p1eb p2eb integrator2
 Xcomparator vdda 0 en_comparator out vcm strobe comp out2 vcm en2 comparator
 Cvg vg 0 20f
+Ctop vg 0 15f
 Cveh veh 0 15f
 Cvel vel 0 15f
 Cvbe vbe 0 10f

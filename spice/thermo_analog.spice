@@ -17,6 +17,8 @@ Xcomparator VDDA VSS EN OUT VCM STROBE COMP OUT2 VCM EN2 comparator
 * WIRE LOADS
 * VG runs from the capacitor array to the OTA input, VEH/VEL/VBE from the pnp array to the array
 Cvg VG VSS 20f
+* TOP over the sampler's 42 units, about 150 um of metal3, kept here so that the sampler's LVS sees devices only
+Ctop VG VSS 15f
 Cveh VEH VSS 15f
 Cvel VEL VSS 15f
 Cvbe VBE VSS 10f
