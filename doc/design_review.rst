@@ -6,7 +6,9 @@ requirements and the plan. Each finding below names its failing case, the fix th
 plan, and the test or run that covers it now. The cascoded bias was reviewed in the same way, with
 the requirements and the changed bias alone, and R16 and R17 are its findings. The plan of the
 second-order modes was reviewed with the requirements and that plan alone, and F1 to F5 are its
-findings. Runs that do not exist yet are said so in the last
+findings. G1 to G7 come from a review of the landed second-order modes, made on a clean clone run
+as CI runs it, and S1 to S5 from a review of the drawn sampler's plan with its netlist. Runs that
+do not exist yet are said so in the last
 column, and stand in ``signoff/pending``.
 
 .. list-table::
@@ -253,3 +255,122 @@ column, and stand in ``signoff/pending``.
        reads both OTAs' offsets from its own waveforms and gives them to the model
        (``doc/modes.rst``): on commit 3bd60c0 the seeded run read R 374 against the model's 377, given the 1.42 and
        1.95 mV of offset that its waveforms showed, and the nominal run 375 against 376.
+   * - G1
+     - high
+     - Block runs were kept under a key of their deck and copied by another bench of the same
+       sign-off run, or by a planted fault's rerun, so a fault that reached a deck through anything
+       the key did not read was judged on the unfaulted run.
+     - The store, its key, its counters and their tests are removed (commit 08fd612). Every bench
+       and every fault's rerun makes its own runs.
+     - The closing CI run on a clean clone of commit 3aaa516 (README, CI time), with every bench
+       making its own runs: 124.6 min and 913 CPU-min on 8 cores, on a machine 3.5 to 4 times
+       slower than the one of commit 2401fbf, where the conversion bench did not finish.
+   * - G2
+     - high
+     - The overloaded first reading ran in CI at tt alone, so CI did not show the railed OTA's
+       recovery at ss_cold, where it is slowest.
+     - The conversion bench runs the overloaded first reading at every corner, cut short: its
+       co-simulation wrapper moves the controller's cycle counter, and the count of ones with it,
+       from cycle 48 to 124 at tt and ss_cold and from 104 to 124 at ff_hot, once the integrator
+       has railed. rtl/ is unchanged, and the run fails if OUT still moved more than 1 mV a cycle
+       before the skip.
+     - ``make overloads`` compared each corner's short run with its full-length run once (commits
+       60fbee2 and a8f4089, table in ``doc/failures.rst``, Whole converter): OUT - VCM and VG - VCM
+       at the end of M equal within 0.01 mV, the same first 8 decisions of the repeat, and at most
+       0.026 mV apart after the reset. The closing CI run stopped the conversion bench at 120 min before it printed the short runs'
+       figures (``conversion-not-finished`` in ``signoff/pending``).
+   * - G3
+     - high
+     - With G1 and G2 repaired, CI would take about 240 CPU-min on 8 cores, and a later machine may
+       have 2 cores, where CI has 120 min.
+     - The fault ``unity_switch_wide`` is aimed at the new row ``integrator_drift`` (the integrator
+       deck's nominal charge per cycle at every corner, -0.61 to 0.07 fC) in place of the model
+       bench, and the sign-off configurations run side by side.
+     - The closing CI run (README, CI time): 124.6 min and 913 CPU-min on 8 cores, exit 2, so the
+       bound is unmet (``ci-time`` in ``signoff/pending``); the fault's rerun took 5.9 CPU-min
+       there against 19.0 in the run of 2401fbf. No run on 2 cores was made (``ci-two-cores``).
+   * - G4
+     - medium
+     - The fine readings at tt read L 34 R below the model at -20 C, and the fast readings at
+       ff_hot 1 to 6 R below it, while mode 0 agrees within 1 count.
+     - One recorded try (``doc/failures.rst``, Second-order blocks): with EN2 high the first
+       integrator's drift per cycle hardly moves with temperature (-0.089, -0.097 and -0.077 mV at
+       -20, 27 and 60 C), while the model takes mode 0's drift, which moves from +0.085 to -0.178
+       mV. With the measured drift the model reads -9, -4 and -11 R from the transistors, so L
+       improves and H worsens, and 0.03 to 0.10 mV a cycle stay unexplained. Not put in the model.
+     - ``signoff sim signoff/thermo.toml fine --corner tt`` on commit 42e0e94. The fast readings at
+       ff_hot were not rerun, and two more tries remain (``fast-conversion-corners`` in
+       ``signoff/pending``).
+   * - G5
+     - medium
+     - The integrator deck reset the modulator 14 us after EN, while the cascoded bias wakes in
+       14.4 us at ss_cold.
+     - The reset stays at 14 us. With the reset 34 us after EN the deck read -0.0500 fC against
+       -0.0540 fC at ss_cold, a move no larger than the -0.1512 against -0.1464 fC at tt, where
+       the bias has long settled, and the later reset cost 21 % more CPU time. The model takes its
+       drift from its own idle runs, which reset 30 us after EN.
+     - ``signoff sim signoff/thermo.toml integrator --samples 0`` at tt, ss_cold and ff_hot with both
+       resets (commits 97aa38d and 00a9a6b, ``doc/failures.rst``, CI time).
+   * - G6
+     - medium
+     - No run said which mechanism set the fine mode's 0.75 to 0.81 C after trim, and the decode
+       constants were fitted with the integrator's drift at 27 C alone.
+     - The model bench prints each mode's worst error after trim with one mechanism at a time and
+       with all of them, and the nominal chip's error (datasheet, Error after trim by mechanism).
+       The decode constants of every mode are fitted with the drift and the loop's levels at each
+       temperature, and ``integrator_mismatch`` is tightened from 0.060 to 0.040 fC.
+     - Model bench of the closing CI run (commit 3aaa516): the worst error after trim is 0.94 to 1.00 C
+       in mode 0, 0.75 to 0.81 C fast and 0.62 to 0.69 C fine, against 0.31 to 0.38, 0.19 to 0.31
+       and 0.06 to 0.12 C for the nominal chip, with process spread, the delta-VBE ratio and kT/C
+       noise the largest lines. The fine mode stays unmet
+       (``signoff/pending``).
+   * - G7
+     - low
+     - The README's results table was split by a blank line, and the quantization test compared R
+       with N (N + 1) D / 2, where the loop follows (N + 1) (N + 2) D / 2.
+     - One results table, and the long paragraphs moved to ``doc/runs.rst``. The test keeps its
+       listed miss and gains one against the loop's own line.
+     - README; ``tests/test_loop2.py``, where the loop's own line gives 2.58 R fast and 2.66 R fine
+       against the 2.5 R of the plan, a second listed miss (``second-order-quantization``).
+   * - S1
+     - high
+     - H took b = 3 from VB1 and VB0, so the trim in M left VB0's mismatch, and the part of VB1's
+       that H weighs differently, in H.
+     - H takes b = 2 from VB1 as L and M do, with a0 = 25 and a1 = 18 refitted (commit 2dfe4aa).
+       VB0 serves no sub-range.
+     - The capacitor line of the error budget at tt (model, first, fast and fine mode): 0.625,
+       0.438 and 0.312 C before, from the model bench's arithmetic on the block runs of commit
+       42e0e94, and 0.500, 0.312 and 0.125 C after, ``signoff sim signoff/thermo.toml model`` on
+       2dfe4aa.
+   * - S2
+     - high
+     - One largest deviation in percent weighs every group alike, although 0.1 % costs 0.05 C on a
+       VBE group and 0.002 C on DV0.
+     - The sampler's row is the move of the worst error after trim from -20 to 60 C that the
+       extracted groups' capacitances cause against the schematic's, at most 0.05 C, and the model
+       weighs each group by its unit counts (``model/sampler.py``).
+     - Row ``reading_shift`` (``signoff/sampler.toml``): 0.0159, 0.0134 and 0.0180 C at tt, ss_cold and ff_hot in ``signoff run signoff/sampler.toml`` on commit 9e72144 (SIGNOFF PASS). ``tests/test_sampler.py``
+       checks a change of 0.1 % on VB1 and on DV5 with both signs, and that a missing group fails.
+   * - S3
+     - high
+     - Control and phase lines that couple to TOP add to a group's effective capacitance about 33
+       times over, and a step on the bottom plates alone never shows it.
+     - No control, phase or bit wire runs beside or under TOP. The row's bench drives each switch
+       cell with P1, P2 and its bit through kit buffers, holds TOP at VCM and integrates the charge
+       of each P2.
+     - Row ``reading_shift``; the fixed injection with every group off read at most 0.08 aC at every corner in that run.
+   * - S4
+     - medium
+     - Magic's plane order may let TOP's met4 couple to a unit's bottom plate through capm, about
+       84 aF/um2, so unequal met4 cover reads as a ratio error.
+     - Every unit and dummy carries the same met4, and TOP's fingers and trunk lie off the units.
+     - One unit extracted with full met4 cover and with met4 over its vias alone: 1.351 against
+       0.564 fF from TOP to the bottom plate, 0.786 fF apart (``doc/failures.rst``, Sampler
+       layout).
+   * - S5
+     - medium
+     - A unit moved between groups changes the device counts, so LVS fails first and the row is
+       never shown to catch anything.
+     - The planted fault ``dv1_track_under_top`` runs DV1's bottom-plate track on under TOP's met4
+       finger. It passes DRC and LVS.
+     - ``signoff run signoff/sampler.toml`` on commit 9e72144: the fault is caught by ``reading_shift`` alone, 0.0644, 0.0555 and 0.0768 C at tt, ss_cold and ff_hot. ``signoff run signoff/sampler.toml --only drc,lvs`` on the patched copy passed both.

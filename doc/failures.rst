@@ -916,3 +916,15 @@ Sampler layout
   ff_hot against the row's 0.05 C (0.0159 and 0.0134 C unpatched at tt and ss_cold). The tests
   now check that DV5's change of 0.1 % moves L by the same amount with both signs, that DV0 weighs
   under a quarter of DV5, and that VB0 moves nothing. VB0 stays in the array, its bit held low.
+* **Charge bench timed out beside the thermo run.** In the closing CI run of commit 3aaa516 the
+  configurations ran side by side, and the charge bench's runs waited for free cores behind the
+  thermo conversions, which took 41 to 45 CPU-min each on that machine. signoff stopped the bench
+  at its default 30 min, so ``reading_shift`` gave no value and the fault could catch nothing.
+  Fix: the bench may take 120 min, as the thermo command benches that wait for cores may.
+* **Sequential tail of the conversion bench's block runs.** The conversion bench ran the model's
+  block runs (idle modulator and comparator at three temperatures, the front end's sweep and one
+  sampled run a sub-range) one at a time. They wait for free cores behind the conversions, so in
+  the closing CI run of commit 3aaa516 they started only once the conversions had ended and ran
+  one after another, 3 to 5 CPU-min each on that machine, at the end of the run. Fix: three at a
+  time, as the model bench runs the same decks. The decks and their results are unchanged. Not
+  measured in a whole CI run.
