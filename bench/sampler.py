@@ -12,11 +12,10 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import sampler, subranges                              # noqa: E402
+from runners.decks import BUFFER, PERIOD, control                 # noqa: E402
 from runners.ngspice import (CPU_SECONDS, SimulationError, header_without_temp, kit_cell,  # noqa: E402
                              read_columns, run)
 
-BUFFER = "sky130_fd_sc_hd__buf_2"
-PERIOD = 10e-6
 FIRST_CLOCK = 5e-6           # CLK rises here and every period after
 P1_FALL, P2_RISE = 5e-9, 60e-9               # after the CLK rise
 P2_FALL, P1_RISE = 5.1e-6, 5.155e-6
@@ -96,11 +95,9 @@ def deck(header, netlist, temp, table):
     bits = " ".join(name.lower() for name in ("DV5", "DV4", "DV3", "DV2", "DV1", "DV0", "VB1", "VB0"))
     lines += [f"Xsampler vdda 0 veh vel vbe top p1 p2 {bits} sampler",
               # Tight truncation error keeps every phase edge finely stepped, as the charge needs.
-              ".options trtol=1 reltol=1e-4 abstol=1e-15",
-              ".control", "set num_threads=1", "save v(out)",
-              f"tran 1n {clock_rise(CYCLES - 1) + PERIOD:.9g} 0 20n",
-              "wrdata out.dat v(out)", ".endc", ".end"]
-    return "\n".join(lines) + "\n", (veh, vel, vbe)
+              ".options trtol=1 reltol=1e-4 abstol=1e-15"]
+    lines += control(f"tran 1n {clock_rise(CYCLES - 1) + PERIOD:.9g} 0 20n", ["v(out)"], "out.dat")
+    return "\n".join(lines), (veh, vel, vbe)
 
 
 def charge(time, out, start, stop, feedback=FEEDBACK):
